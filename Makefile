@@ -1,0 +1,25 @@
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIZING := design/mixer.sizing.tcl
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+
+netlist: cells/mixer.spice
+
+cells/mixer.spice: $(SIZING) lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl
+	tclsh bin/rocsize netlist $(SIZING) $@
+
+layout: build/gds/mixer.gds
+
+build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl bin/draw-layout.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
+
+test:
+	tclsh tests/all.tcl
+
+signoff: netlist layout
+	signoff run signoff/mixer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,32 @@
+conv: conversion gain, LO leakage, second LO harmonic and buffer current of the mixer
+.param vdd=1.8
+.param pif_dbm=-20 plo_dbm=0 fif=10e6 flo=915e6
+
+* open-circuit amplitude per side of a differential 2 x 50 ohm source
+.param aif={sqrt(0.2*10**(pif_dbm/10))}
+.param alo={sqrt(0.2*10**(plo_dbm/10))}
+.csparam pif_dbm={pif_dbm} plo_dbm={plo_dbm} fif={fif} flo={flo}
+
+VDD vdd 0 {vdd}
+VIFP if_p_src 0 sin(0 {aif} {fif})
+VIFN if_n_src 0 sin(0 {-aif} {fif})
+RIFP if_p_src if_p 50
+RIFN if_n_src if_n 50
+VLOP lo_p_src 0 sin(0 {alo} {flo})
+VLON lo_n_src 0 sin(0 {-alo} {flo})
+RLOP lo_p_src lo_p 50
+RLON lo_n_src lo_n 50
+RLOAD rf 0 50
+XDUT vdd 0 lo_p lo_n if_p if_n rf mixer
+
+.control
+tran 25p 300n 99n 25p
+set wr_vecnames
+set wr_singlescale
+wrdata conv.dat v(rf) i(vdd)
+echo "pif_dbm $&pif_dbm" > conv.stim
+echo "plo_dbm $&plo_dbm" >> conv.stim
+echo "fif $&fif" >> conv.stim
+echo "flo $&flo" >> conv.stim
+.endc
+.end

@@ -1,0 +1,96 @@
+namespace eval ::rocsize::bench {
+    namespace export read_stimulus conv post
+
+    variable load 50.0
+    variable window_start 100e-9
+    variable window_stop 300e-9
+}
+
+# Stimulus levels that a deck echoes beside its waveform, one "name value" a line.
+proc ::rocsize::bench::read_stimulus {path names} {
+    if {[catch {open $path r} channel]} {
+        error "bench: no stimulus file $path"
+    }
+    set text [read $channel]
+    close $channel
+    set stimulus [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+            error "bench: $path:$number: expected a name and a number: $line"
+        }
+        dict set stimulus [lindex $line 0] [lindex $line 1]
+    }
+    foreach name $names {
+        if {![dict exists $stimulus $name]} {
+            error "bench: $path lacks $name"
+        }
+    }
+    return $stimulus
+}
+
+proc ::rocsize::bench::window {table name} {
+    variable window_start
+    variable window_stop
+    if {![dict exists $table $name]} {
+        error "bench: the waveform has no vector $name"
+    }
+    set samples [::rocsize::dft::resample [dict get $table time] [dict get $table $name] \
+        $window_start $window_stop]
+    return $samples
+}
+
+# Figures of the conversion bench from its waveform and stimulus.
+proc ::rocsize::bench::conv {table stimulus} {
+    variable load
+    variable window_start
+    variable window_stop
+    set duration [expr {$window_stop - $window_start}]
+    set flo [dict get $stimulus flo]
+    set fif [dict get $stimulus fif]
+
+    set rf [window $table v(rf)]
+    set upper [::rocsize::dft::amplitude $rf [expr {$flo + $fif}] $duration]
+    set lower [::rocsize::dft::amplitude $rf [expr {$flo - $fif}] $duration]
+    set leak [::rocsize::dft::amplitude $rf $flo $duration]
+    set second [::rocsize::dft::amplitude $rf [expr {2 * $flo}] $duration]
+
+    set upper_dbm [::rocsize::dft::dbm $upper $load]
+    set figures [dict create]
+    dict set figures gain_db [expr {$upper_dbm - [dict get $stimulus pif_dbm]}]
+    dict set figures gain_lsb_db [expr {[::rocsize::dft::dbm $lower $load] - [dict get $stimulus pif_dbm]}]
+    dict set figures iso_db [expr {[dict get $stimulus plo_dbm] - [::rocsize::dft::dbm $leak $load]}]
+    dict set figures lo2_dbc [expr {[::rocsize::dft::dbm $second $load] - $upper_dbm}]
+
+    # supply current leaves the source's positive node, so ngspice reads it negative
+    if {[dict exists $table i(vdd)]} {
+        set current [window $table i(vdd)]
+        set sum 0.0
+        foreach value $current {
+            set sum [expr {$sum + $value}]
+        }
+        dict set figures idd_ma [expr {-1e3 * $sum / [llength $current]}]
+    }
+    return $figures
+}
+
+# Print a bench's figures from the files its deck left in a run folder.
+proc ::rocsize::bench::post {name folder} {
+    switch -- $name {
+        conv {
+            set table [::rocsize::dft::read_table [file join $folder conv.dat]]
+            set stimulus [read_stimulus [file join $folder conv.stim] {pif_dbm plo_dbm fif flo}]
+            set figures [conv $table $stimulus]
+        }
+        default {
+            error "bench: no post-processing for bench $name"
+        }
+    }
+    set lines {}
+    dict for {figure value} $figures {
+        lappend lines [format "%s = %.6g" $figure $value]
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,112 @@
+namespace eval ::rocsize::dft {
+    namespace export read_table resample amplitude dbm
+    variable points 8192
+}
+
+# Read a table written by ngspice's wrdata with wr_vecnames and wr_singlescale.
+proc ::rocsize::dft::read_table {path} {
+    if {[catch {open $path r} channel]} {
+        error "dft: no waveform file $path"
+    }
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] < 2} {
+        error "dft: $path holds no samples"
+    }
+
+    set names [string tolower [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "dft: $path does not start with a time column"
+    }
+    set columns [llength $names]
+    set table [dict create]
+    foreach name $names {
+        dict set table $name {}
+    }
+
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        if {[llength $line] != $columns} {
+            error "dft: $path:$number: expected $columns columns"
+        }
+        foreach name $names value $line {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]
+                    || [string match -nocase *inf* $value]} {
+                error "dft: $path:$number: not a number: $value"
+            }
+            dict lappend table $name $value
+        }
+    }
+    return $table
+}
+
+# Uniform samples over [start, stop), linearly interpolated: count + 1 points
+# span the window and the last is dropped, so the window holds whole periods.
+proc ::rocsize::dft::resample {times values start stop {count ""}} {
+    variable points
+    if {$count eq ""} {
+        set count $points
+    }
+    set total [llength $times]
+    if {$total < 2 || $total != [llength $values]} {
+        error "dft: time and value vectors differ in length or are empty"
+    }
+    set slack [expr {($stop - $start) * 1e-6}]
+    if {[lindex $times 0] > $start + $slack || [lindex $times end] < $stop - $slack} {
+        error "dft: the samples span [lindex $times 0] to [lindex $times end], not the window $start to $stop"
+    }
+
+    set step [expr {($stop - $start) / double($count)}]
+    set result {}
+    set index 0
+    for {set k 0} {$k < $count} {incr k} {
+        set time [expr {$start + $k * $step}]
+        while {$index < $total - 2 && [lindex $times [expr {$index + 1}]] <= $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$t1 <= $t0} {
+            lappend result $v1
+        } else {
+            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $result
+}
+
+# Peak amplitude of one tone from uniform samples over a whole number of periods.
+proc ::rocsize::dft::amplitude {samples frequency duration} {
+    set count [llength $samples]
+    if {$count == 0} {
+        error "dft: no samples"
+    }
+    set periods [expr {$frequency * $duration}]
+    if {abs($periods - round($periods)) > 1e-6} {
+        error "dft: $frequency Hz does not fit a whole number of periods in $duration s"
+    }
+    set phase [expr {2.0 * acos(-1) * round($periods) / $count}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $samples {
+        set real [expr {$real + $value * cos($phase * $k)}]
+        set imaginary [expr {$imaginary - $value * sin($phase * $k)}]
+        incr k
+    }
+    if {round($periods) == 0} {
+        return [expr {abs($real) / $count}]
+    }
+    return [expr {2.0 * hypot($real, $imaginary) / $count}]
+}
+
+# Power in dBm of a sine of peak amplitude into a resistance.
+proc ::rocsize::dft::dbm {amplitude resistance} {
+    if {!($amplitude > 0)} {
+        error "dft: no power in a tone of amplitude $amplitude"
+    }
+    return [expr {10.0 * log10($amplitude * $amplitude / (2.0 * $resistance) / 1e-3)}]
+}

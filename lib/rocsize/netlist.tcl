@@ -1,0 +1,103 @@
+namespace eval ::rocsize::netlist {
+    namespace export ports strips write text
+
+    variable ports {VDD VSS LO_P LO_N IF_P IF_N RF}
+    variable nfet sky130_fd_pr__nfet_01v8
+    variable mim sky130_fd_pr__cap_mim_m3_1
+    variable xhigh sky130_fd_pr__res_xhigh_po_0p35
+    variable load_res sky130_fd_pr__res_high_po_1p41
+    variable term_res sky130_fd_pr__res_high_po_5p73
+}
+
+proc ::rocsize::netlist::ports {} {
+    variable ports
+    return $ports
+}
+
+# Diffusion strips of a pair drawn in one active area, left to right.
+# Device A sits between outer_a and common, B between common and outer_b, in
+# units of ABBA, so every strip but the common one belongs to one device.
+proc ::rocsize::netlist::strips {fingers outer_a common outer_b} {
+    set order {}
+    for {set unit 0} {$unit < $fingers / 2} {incr unit} {
+        lappend order $outer_a $common $outer_b $common
+    }
+    lappend order $outer_a
+    return $order
+}
+
+proc ::rocsize::netlist::number {value} {
+    return [format %.4g $value]
+}
+
+proc ::rocsize::netlist::text {sizing {command ""}} {
+    variable ports
+    variable nfet
+    variable mim
+    variable xhigh
+    variable load_res
+    variable term_res
+    dict with sizing {}
+
+    set lines {}
+    if {$command ne ""} {
+        lappend lines "* written by $command from the committed sizing; do not edit"
+    }
+    lappend lines ".subckt mixer [join $ports]"
+
+    # switch pair
+    set width [number [expr {$sw_w * $sw_nf}]]
+    lappend lines "XM1 RF G1 IF_P VSS $nfet L=$sw_l W=$width nf=$sw_nf"
+    lappend lines "XM2 RF G2 IF_N VSS $nfet L=$sw_l W=$width nf=$sw_nf"
+    lappend lines "XMD1 IF_P VSS VSS VSS $nfet L=$sw_l W=$sw_w nf=1"
+    lappend lines "XMD2 IF_P VSS VSS VSS $nfet L=$sw_l W=$sw_w nf=1"
+
+    # switch gate bias
+    lappend lines "XRB1 G1 VBSW VSS $xhigh L=$rb_l"
+    lappend lines "XRB2 G2 VBSW VSS $xhigh L=$rb_l"
+    lappend lines "XRBSW VDD VBSW VSS $xhigh L=$rbsw_l"
+    lappend lines "XMBSW VBSW VBSW VSS VSS $nfet L=$sw_l W=$bsw_w nf=1"
+
+    # LO coupling, top plate on the gate
+    lappend lines "XCC1 G1 BUF_N $mim W=$cc_w L=$cc_l"
+    lappend lines "XCC2 G2 BUF_P $mim W=$cc_w L=$cc_l"
+
+    # RF short, one bank per IF side
+    for {set unit 1} {$unit <= $cs_n} {incr unit} {
+        lappend lines "XCSP$unit IF_P VSS $mim W=$cs_w L=$cs_l"
+        lappend lines "XCSN$unit IF_N VSS $mim W=$cs_w L=$cs_l"
+    }
+
+    # LO buffer
+    set width [number [expr {$buf_w * $buf_nf}]]
+    lappend lines "XRT1 LO_P VSS VSS $term_res L=$rt_l"
+    lappend lines "XRT2 LO_N VSS VSS $term_res L=$rt_l"
+    lappend lines "XCI1 GB_P LO_P $mim W=$cin_w L=$cin_l"
+    lappend lines "XCI2 GB_N LO_N $mim W=$cin_w L=$cin_l"
+    lappend lines "XRBB1 GB_P VBBUF VSS $xhigh L=$rbb_l"
+    lappend lines "XRBB2 GB_N VBBUF VSS $xhigh L=$rbb_l"
+    lappend lines "XM3 BUF_P GB_P VSS VSS $nfet L=$buf_l W=$width nf=$buf_nf"
+    lappend lines "XM4 BUF_N GB_N VSS VSS $nfet L=$buf_l W=$width nf=$buf_nf"
+    lappend lines "XMD3 BUF_P VSS VSS VSS $nfet L=$buf_l W=$buf_w nf=1"
+    lappend lines "XMD4 BUF_P VSS VSS VSS $nfet L=$buf_l W=$buf_w nf=1"
+    lappend lines "XRL1 VDD BUF_P VSS $load_res L=$rl_l"
+    lappend lines "XRL2 VDD BUF_N VSS $load_res L=$rl_l"
+
+    # buffer mirror reference
+    set width [number [expr {$ref_w * $ref_nf}]]
+    lappend lines "XM6 VBBUF VBBUF VSS VSS $nfet L=$buf_l W=$width nf=$ref_nf"
+    lappend lines "XRREF VDD VBBUF VSS $xhigh L=$rref_l"
+
+    lappend lines ".ends mixer"
+    return [join $lines \n]\n
+}
+
+# Write through a temporary file so that a failed run leaves the old netlist.
+proc ::rocsize::netlist::write {sizing path {command ""}} {
+    set body [text $sizing $command]
+    set temporary $path.tmp[pid]
+    set channel [open $temporary w]
+    puts -nonewline $channel $body
+    close $channel
+    file rename -force $temporary $path
+}

@@ -1,0 +1,79 @@
+namespace eval ::rocsize::sizing {
+    namespace export load check
+
+    # every key a sizing must hold, with its lower bound
+    variable bounds {
+        sw_w 0.42 sw_l 0.15 sw_nf 2
+        rb_l 0.5 bsw_w 0.42 rbsw_l 0.5
+        cc_w 2 cc_l 2 cs_w 2 cs_l 2 cs_n 1
+        buf_w 0.42 buf_l 0.15 buf_nf 2 rl_l 0.5
+        ref_w 0.42 ref_nf 1 rref_l 0.5 rbb_l 0.5
+        cin_w 2 cin_l 2 rt_l 0.5
+    }
+    variable upper {sw_l 0.5 cc_w 30 cc_l 30 cs_w 30 cs_l 30 cin_w 30 cin_l 30}
+    variable counts {sw_nf buf_nf cs_n ref_nf}
+}
+
+proc ::rocsize::sizing::load {path} {
+    if {[catch {open $path r} channel]} {
+        error "sizing: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+
+    set words {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 2} {
+            error "sizing: $path:$number: expected a name and a value: $line"
+        }
+        lappend words {*}$line
+    }
+    set sizing [dict create]
+    foreach {name value} $words {
+        if {[dict exists $sizing $name]} {
+            error "sizing: $path: $name is given twice"
+        }
+        dict set sizing $name $value
+    }
+    check $sizing
+    return $sizing
+}
+
+proc ::rocsize::sizing::check {sizing} {
+    variable bounds
+    variable upper
+    variable counts
+    foreach name [dict keys $sizing] {
+        if {![dict exists $bounds $name]} {
+            error "sizing: unknown key $name"
+        }
+    }
+    dict for {name least} $bounds {
+        if {![dict exists $sizing $name]} {
+            error "sizing: $name is missing"
+        }
+        set value [dict get $sizing $name]
+        if {![string is double -strict $value]} {
+            error "sizing: $name is not a number: $value"
+        }
+        if {$value < $least} {
+            error "sizing: $name = $value is below its bound $least"
+        }
+        if {[dict exists $upper $name] && $value > [dict get $upper $name]} {
+            error "sizing: $name = $value is above its bound [dict get $upper $name]"
+        }
+        if {$name in $counts && ![string is integer -strict $value]} {
+            error "sizing: $name must be a whole number: $value"
+        }
+    }
+    foreach name {sw_nf buf_nf} {
+        if {[dict get $sizing $name] % 2} {
+            error "sizing: $name must be even for the common-centroid order"
+        }
+    }
+    return $sizing
+}

@@ -1,0 +1,29 @@
+# Rocsize
+
+Rocsize sizes, draws and signs off a 915 MHz passive upconversion mixer with its LO buffer on sky130A, for the least drawn area that meets the client's specification over corners and mismatch. It is a Tcl package (`lib/rocsize`) run from tclsh and from Magic, with the command line `bin/rocsize`.
+
+The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their gate bias, the MIM RF short, and a common-source LO buffer with resistor loads. Its design is described in `doc/design.rst`.
+
+## Commands
+
+| purpose | command |
+|---|---|
+| main job: netlist, layout and sign-off | `make signoff` |
+| tests | `make test` |
+| continuous integration | `bash .ci/run` |
+
+`make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`. Nothing under `build/` is committed.
+
+## Tools
+
+| tool | use |
+|---|---|
+| tclsh 8.6 with tcllib and tcltest | the package and its tests |
+| ngspice | the testbenches, one thread per run |
+| Magic | layout, DRC and extraction, with the kit's `sky130A.magicrc` |
+| sky130A under `$PDK_ROOT` | device models and layout rules |
+| `signoff` | the project's sign-off command, installed on the machine |
+
+Sign-off is the command `signoff run signoff/mixer.toml`. It runs the kit's DRC and LVS, extracts parasitics, simulates the benches on the extracted netlist at every corner and mismatch sample of `signoff/mixer.limits.toml`, and holds each figure against the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, view and fault of the specification that is not met or not built yet, with its reason.
+
+`signoff/mixer.limits.toml` is a locked copy of the specification table and is never edited here.
