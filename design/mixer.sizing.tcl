@@ -7,7 +7,7 @@ sw_l      0.15
 sw_nf     12
 
 # switch gate bias
-rb_l      12.0
+rb_l      2.5
 bsw_w     0.42
 rbsw_l    30.0
 
@@ -26,7 +26,7 @@ rl_l      4.0
 ref_w     1.0
 ref_nf    2
 rref_l    10.0
-rbb_l     12.0
+rbb_l     3.0
 cin_w     15.0
 cin_l     15.0
 rt_l      10.0
