@@ -1,6 +1,6 @@
-conv: conversion gain, LO leakage, second LO harmonic and buffer current of the mixer
+* conv: conversion gain, LO leakage, second LO harmonic and buffer current of the mixer
 .param vdd=1.8
-.param pif_dbm=-20 plo_dbm=0 fif=10e6 flo=915e6
+.param pif_dbm=-20 plo_dbm=0 fif=10e6 flo=915e6 lif=0
 
 * open-circuit amplitude per side of a differential 2 x 50 ohm source
 .param aif={sqrt(0.2*10**(pif_dbm/10))}
@@ -10,8 +10,10 @@ conv: conversion gain, LO leakage, second LO harmonic and buffer current of the 
 VDD vdd 0 {vdd}
 VIFP if_p_src 0 sin(0 {aif} {fif})
 VIFN if_n_src 0 sin(0 {-aif} {fif})
-RIFP if_p_src if_p 50
-RIFN if_n_src if_n 50
+RIFP if_p_src if_p_choke 50
+RIFN if_n_src if_n_choke 50
+LIFP if_p_choke if_p {lif}
+LIFN if_n_choke if_n {lif}
 VLOP lo_p_src 0 sin(0 {alo} {flo})
 VLON lo_n_src 0 sin(0 {-alo} {flo})
 RLOP lo_p_src lo_p 50

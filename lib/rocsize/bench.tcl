@@ -17,11 +17,14 @@ proc ::rocsize::bench::read_stimulus {path names} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[string trim $line] eq ""} continue
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} continue
+        lassign $fields name value
+        if {[llength $fields] != 2 || ![string is double -strict $value]
+                || !($value > -Inf && $value < Inf)} {
             error "bench: $path:$number: expected a name and a number: $line"
         }
-        dict set stimulus [lindex $line 0] [lindex $line 1]
+        dict set stimulus $name $value
     }
     foreach name $names {
         if {![dict exists $stimulus $name]} {
@@ -65,14 +68,12 @@ proc ::rocsize::bench::conv {table stimulus} {
     dict set figures lo2_dbc [expr {[::rocsize::dft::dbm $second $load] - $upper_dbm}]
 
     # supply current leaves the source's positive node, so ngspice reads it negative
-    if {[dict exists $table i(vdd)]} {
-        set current [window $table i(vdd)]
-        set sum 0.0
-        foreach value $current {
-            set sum [expr {$sum + $value}]
-        }
-        dict set figures idd_ma [expr {-1e3 * $sum / [llength $current]}]
+    set current [window $table i(vdd)]
+    set sum 0.0
+    foreach value $current {
+        set sum [expr {$sum + $value}]
     }
+    dict set figures idd_ma [expr {-1e3 * $sum / [llength $current]}]
     return $figures
 }
 

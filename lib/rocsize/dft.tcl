@@ -14,7 +14,7 @@ proc ::rocsize::dft::read_table {path} {
         error "dft: $path holds no samples"
     }
 
-    set names [string tolower [lindex $lines 0]]
+    set names [regexp -all -inline {\S+} [string tolower [lindex $lines 0]]]
     if {[lindex $names 0] ne "time"} {
         error "dft: $path does not start with a time column"
     }
@@ -27,10 +27,11 @@ proc ::rocsize::dft::read_table {path} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        if {[llength $line] != $columns} {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $columns} {
             error "dft: $path:$number: expected $columns columns"
         }
-        foreach name $names value $line {
+        foreach name $names value $values {
             if {![string is double -strict $value] || [string match -nocase *nan* $value]
                     || [string match -nocase *inf* $value]} {
                 error "dft: $path:$number: not a number: $value"

@@ -27,7 +27,7 @@ proc ::rocsize::netlist::strips {fingers outer_a common outer_b} {
 }
 
 proc ::rocsize::netlist::number {value} {
-    return [format %.4g $value]
+    return [format %.10g $value]
 }
 
 proc ::rocsize::netlist::text {sizing {command ""}} {
@@ -95,9 +95,20 @@ proc ::rocsize::netlist::text {sizing {command ""}} {
 # Write through a temporary file so that a failed run leaves the old netlist.
 proc ::rocsize::netlist::write {sizing path {command ""}} {
     set body [text $sizing $command]
+
+    # file rename onto a folder moves the file into it, so a folder is refused
+    if {[file isdirectory $path]} {
+        error "netlist: $path is a folder"
+    }
     set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    puts -nonewline $channel $body
-    close $channel
-    file rename -force $temporary $path
+    try {
+        set channel [open $temporary w]
+        puts -nonewline $channel $body
+        close $channel
+        file rename -force $temporary $path
+    } on error {message options} {
+        catch {close $channel}
+        catch {file delete $temporary}
+        return -options $options $message
+    }
 }

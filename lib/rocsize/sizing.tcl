@@ -12,6 +12,22 @@ namespace eval ::rocsize::sizing {
     }
     variable upper {sw_l 0.5 cc_w 30 cc_l 30 cs_w 30 cs_l 30 cin_w 30 cin_l 30}
     variable counts {sw_nf buf_nf cs_n ref_nf}
+
+    # the RF short must return the RF current by itself
+    variable short_frequency 925e6
+    variable short_reactance 50.0
+}
+
+# cap_mim_m3_1 at its nominal corner: 2 fF/um^2 over the drawn sides plus 0.15 um
+proc ::rocsize::sizing::mim_capacitance {width length} {
+    return [expr {2e-15 * ($width + 0.15) * ($length + 0.15)}]
+}
+
+proc ::rocsize::sizing::short_reactance {sizing} {
+    variable short_frequency
+    set capacitance [expr {[dict get $sizing cs_n]
+        * [mim_capacitance [dict get $sizing cs_w] [dict get $sizing cs_l]]}]
+    return [expr {1.0 / (2.0 * acos(-1) * $short_frequency * $capacitance)}]
 }
 
 proc ::rocsize::sizing::load {path} {
@@ -27,10 +43,11 @@ proc ::rocsize::sizing::load {path} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[llength $line] != 2} {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2} {
             error "sizing: $path:$number: expected a name and a value: $line"
         }
-        lappend words {*}$line
+        lappend words {*}$fields
     }
     set sizing [dict create]
     foreach {name value} $words {
@@ -57,7 +74,7 @@ proc ::rocsize::sizing::check {sizing} {
             error "sizing: $name is missing"
         }
         set value [dict get $sizing $name]
-        if {![string is double -strict $value]} {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
             error "sizing: $name is not a number: $value"
         }
         if {$value < $least} {
@@ -74,6 +91,13 @@ proc ::rocsize::sizing::check {sizing} {
         if {[dict get $sizing $name] % 2} {
             error "sizing: $name must be even for the common-centroid order"
         }
+    }
+
+    variable short_reactance
+    set reactance [short_reactance $sizing]
+    if {$reactance >= $short_reactance} {
+        error [format "sizing: the RF short has %.2f ohm at 925 MHz, not under %g ohm" \
+            $reactance $short_reactance]
     }
     return $sizing
 }

@@ -1,0 +1,236 @@
+Mixer design
+============
+
+The cell ``mixer`` is a balanced passive upconversion mixer with its LO
+buffer, after the resistive mixer of "A W-Band 65nm CMOS Transmitter Front-End
+with 8GHz IF Bandwidth and 20dB IR-Ratio", drawn for sky130A without stubs,
+couplers or inductors. Two nfet_01v8 switches connect RF to the two IF nodes
+and are pumped in antiphase, so the LO coupled through their gate-drain
+capacitances cancels at RF. The switches carry no DC current. The LO buffer
+and two bias references are the only loads on VDD.
+
+.. table:: Ports
+
+   ==========  =========  ==================================================
+   port        direction  function
+   ==========  =========  ==================================================
+   VDD         supply     1.8 V nominal, 1.62 V to 1.98 V
+   VSS         supply     ground, substrate and tap rings
+   LO_P, LO_N  input      differential LO, 0 dBm available at 915 MHz
+   IF_P, IF_N  input      differential IF, DC-coupled at 0 V common mode
+   RF          output     single-ended RF into 50 ohm to ground
+   ==========  =========  ==================================================
+
+Circuit
+-------
+
+M1 connects RF to IF_P and M2 connects RF to IF_N. Each gate is biased from
+VBSW through a res_xhigh_po resistor (Rb) and receives the LO through a
+cap_mim_m3_1 coupling capacitor (Cc). VBSW is the gate of a diode-connected
+nfet_01v8 of the switch length, fed from VDD through a res_xhigh_po resistor,
+so the bias follows the threshold over process and temperature. Each IF node
+has a cap_mim_m3_1 bank (Cs) to VSS, which returns the RF current that the
+switches draw from the IF side. RF has no series capacitor, because RF and
+the IF nodes both sit at 0 V.
+
+The buffer is one common-source nfet_01v8 per LO phase (M3, M4) with a
+res_high_po load (RL) to VDD. LO_P and LO_N are loaded by res_high_po
+resistors (Rt) to VSS and coupled to the buffer gates through cap_mim_m3_1
+capacitors (Cin). The buffer gates are biased through res_xhigh_po resistors
+from VBBUF, the gate of a diode-connected reference (M6) fed from VDD by a
+res_xhigh_po resistor (Rref). The output of the LO_P half drives the gate of
+M2 and the output of the LO_N half drives M1.
+
+Rt is about 640 ohm, not 50 ohm. A matched LO port would halve the LO voltage
+at the buffer gates, and the buffer could then not reach the gate swing that
+compression needs at 1.62 V. The LO port input match is not part of the
+specification.
+
+Dummy fingers at both ends of each matched pair are nfet_01v8 devices with
+gate and outer diffusion on VSS. They appear in the schematic so that LVS
+compares them.
+
+Sizing
+------
+
+The sizing is held in ``design/mixer.sizing.tcl`` and the schematic
+``cells/mixer.spice`` is written from it by ``bin/rocsize netlist``. A finger
+width is what the layout draws. The netlist gives each device its total width,
+w = finger width x nf.
+
+.. table:: Hand first cut
+
+   ========================  ===================  ==============================
+   element                   drawn                value at tt, 27 C
+   ========================  ===================  ==============================
+   M1, M2                    12 x 5 um / 0.15 um  60 um total width each
+   Rb (two)                  xhigh_po 0.35 x 2.5  18 kohm
+   Rbsw, MBSW                xhigh_po 0.35 x 30,  221 kohm, VBSW = 0.76 V
+                             0.42 / 0.15 um
+   Cc (two)                  MIM 20 x 20 um       0.81 pF
+   Cs                        2 x MIM 30 x 30 um   3.64 pF per IF side
+                             per side
+   M3, M4                    6 x 5 um / 0.15 um   30 um total width each
+   RL (two)                  high_po 1.41 x 4     1.20 kohm
+   M6, Rref                  2 x 1 um / 0.15 um,  73.5 kohm, VBBUF = 0.77 V
+                             xhigh_po 0.35 x 10
+   Rbb (two)                 xhigh_po 0.35 x 3    22 kohm
+   Cin (two)                 MIM 15 x 15 um       0.46 pF
+   Rt (two)                  high_po 5.73 x 10    640 ohm
+   ========================  ===================  ==============================
+
+Resistor and capacitor values are ngspice operating-point and AC readings of
+the kit models at tt, 27 C. A MIM capacitor of side w and l is
+2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
+
+First cut
+---------
+
+The first cut uses long-channel equations with nfet_01v8 parameters read once
+from an operating-point run at tt, 27 C on a 60 um / 0.15 um device with
+twelve fingers.
+
+.. table:: Device parameters, tt, 27 C
+
+   =====================================  =============
+   parameter                              value
+   =====================================  =============
+   threshold Vth (L = 0.15 um)            0.71 V
+   mobility-capacitance product unCox     215 uA/V^2
+   gate capacitance Cg, 60 um, inverted   60 fF
+   gate-drain capacitance Cgd, 60 um, on  29 fF
+   =====================================  =============
+
+unCox comes from the triode resistance at Vgs = 1.4 V and Vds = 10 mV
+(16.8 ohm), and predicts 40 ohm at Vgs = 1.0 V, where the model gives 36 ohm.
+
+Switch on-resistance
+   The LO reaches each gate with amplitude Ag around VBSW. At the peak,
+   Ron = L / (unCox W (VBSW + Ag - Vth)). With VBSW = 0.76 V and Ag = 0.86 V
+   at tt, Ron = 0.15 / (215e-6 x 60 x 0.91) = 12.8 ohm. The model gives
+   14 ohm at Vgs = 1.6 V.
+
+Conversion gain
+   An ideal commutating pair between 50 ohm IF sources and a 50 ohm load has
+   a gain of 2/pi^2 (-6.93 dB). The switch resistance adds to the loop, so
+   G = (2/pi^2) (100 / (100 + Ron,eff))^2. Averaged over the half period in
+   which a switch conducts, the overdrive is VBSW - Vth + (2/pi) Ag = 0.60 V,
+   so Ron,eff = 19.4 ohm and G = -8.47 dB. conv reads -7.79 dB at tt, 27 C on
+   the schematic, a power ratio of 1.17. The equation leaves out Cs, which
+   raises the gain by shorting the IF nodes at the LO harmonics.
+
+Gate capacitance and LO divider
+   Cc forms a divider with the gate, Ag = Abuf Cc / (Cc + Cg). With 0.81 pF
+   and 60 fF the ratio is 0.93. The conv run gives 0.856 V at G1 against
+   0.929 V at the buffer output (0.92) at tt, as amplitudes of the 915 MHz
+   component.
+
+Swing for compression
+   With ideal drive, 0.65, 0.72 and 0.80 V of gate swing gave -8.8, -7.9 and
+   -6.9 dBm of output compression at ss, 125 C, 1.62 V. The buffer is
+   therefore sized for at least 0.8 V at its output at that condition, which
+   is 0.74 V at the gate after the divider. The schematic gives 0.809 V at
+   the buffer output and 0.747 V at G1. The compression bench that confirms
+   the op1db row is not written yet.
+
+Buffer current
+   The driven mean current of a common-source stage with a resistor load is
+   (VDD - mean drain voltage) / RL, since the capacitive currents average to
+   zero. The mean drain voltage cannot fall below 0 V, so the two halves draw
+   at most 2 VDD / RL = 2 x 1.98 / 1.20 kohm = 3.3 mA at 1.98 V, and the two
+   references 0.03 mA more, below the 4 mA limit whatever the LO level does
+   to the bias. At tt the mean drain voltage of 0.951 V gives 1.42 mA for the
+   pair plus 0.02 mA for the references, against 1.43 mA measured by conv. The
+   quiescent current without LO is 0.89 mA at tt, so the LO raises it by 60
+   percent. At ff, -40 C, 1.98 V it raises it only from 1.69 to 1.76 mA.
+
+RF short
+   Cs must return the RF current on its own, because a user's IF source can be
+   inductive at 925 MHz. Its reactance is held under 50 ohm at 925 MHz,
+   which needs at least 3.44 pF per side. Two 30 um units give 3.64 pF and
+   47.3 ohm. The IF pole of Cs with the 50 ohm source lies near 875 MHz, far
+   above the 50 MHz IF bandwidth row.
+
+Bias time constants
+   Rb (Cc + Cg) = 18 kohm x 0.87 pF = 16 ns, and Rbb (Cin + Cg,buf) =
+   22 kohm x 0.49 pF = 11 ns. Both are under 20 ns, so the 100 ns settle of
+   the benches covers five time constants. The same products set the noise
+   corner of the bias resistors, 1/(2 pi Rb (Cc + Cg)) = 10 MHz for the
+   switches.
+
+LO leakage
+   If the LO on one gate were not cancelled by the other, the leakage at RF
+   would be about Ag w Cgd x 25 ohm, the load in parallel with the source
+   through the other switch. With Cgd = 20 fF averaged over the period, that
+   is 2.5 mV at 915 MHz, -42 dBm, so one-sided isolation is about 42 dB.
+   This is the margin that remains if the cancellation is lost completely,
+   and it is above the 25 dB row.
+
+Conversion testbench
+--------------------
+
+``benches/conv.sp`` drives the mixer with two antiphase 50 ohm IF sources at
+10 MHz (-20 dBm available, 44.7 mV open-circuit amplitude per side), two
+antiphase 50 ohm LO sources at 915 MHz (0 dBm available, 447 mV per side) and
+loads RF with 50 ohm. Every tone lies on a 5 MHz grid, so the 200 ns window
+from 100 ns to 300 ns holds whole periods of each. The transient has a 25 ps
+maximum step and stores from 99 ns, because ngspice keeps its first point a
+few picoseconds after the start time. The deck writes ``v(rf)`` and
+``i(vdd)`` to ``conv.dat``, and ``bin/rocsize post conv`` resamples the window
+to 8192 uniform points (8193 with the last dropped), takes single-bin DFTs and
+prints the figures.
+
+.. table:: conv figures
+
+   ============  =========================================================
+   figure        definition
+   ============  =========================================================
+   gain_db       power at 925 MHz into 50 ohm over the available IF power
+   gain_lsb_db   the same at 905 MHz
+   iso_db        available LO power over the power at 915 MHz into 50 ohm
+   lo2_dbc       power at 1830 MHz over the power at 925 MHz
+   idd_ma        mean VDD current over the window, positive
+   ============  =========================================================
+
+``benches/conv_choke.sp`` is conv with 100 nH in series with each IF source.
+Such a source has 580 ohm at 925 MHz, so the gain then rests on Cs alone. On
+the schematic with Cs shrunk to one 2 um unit, conv still read -7.9 to
+-9.2 dB at tt, ss and ff, but conv_choke read -12.2 to -19.8 dB. With the
+committed Cs, conv_choke reads -8.1 dB at ss, 125 C, 1.62 V. A project goal
+holds conv_choke above -10 dB.
+
+The step and settle were compared once on the schematic at tt, ss and ff,
+each at its own supply and temperature, at commit 806f8b0.
+
+.. table:: Step and settle against finer settings
+
+   ========================  ===================  ==================
+   change                    gain_db shift        iso_db shift
+   ========================  ===================  ==================
+   25 ps step to 10 ps       at most 0.015 dB     at most 0.03 dB
+   100 ns settle to 200 ns   at most 0.020 dB     at most 0.48 dB
+   ========================  ===================  ==================
+
+Schematic results
+-----------------
+
+``signoff sim signoff/mixer.toml conv --schematic`` at commit 806f8b0 gave
+the following worst figures over the twelve conditions (tt, ss and ff, each
+at -40 C and 125 C and at 1.62 V and 1.98 V) and the 40 mismatch samples at
+tt.
+
+.. table:: conv on the schematic
+
+   =============  ===============  ==========================
+   row            worst            condition
+   =============  ===============  ==========================
+   gain           -8.59 dB         ss, 125 C, 1.62 V
+   isolation      70.5 dB          tt, 125 C, 1.98 V
+   isolation_mc   67.4 dB          tt, sample 4 of 40
+   idd            1.76 mA          ff, -40 C, 1.98 V
+   lo2 (stretch)  -10.6 dBc        ff, -40 C, 1.98 V
+   =============  ===============  ==========================
+
+The second LO harmonic misses its stretch row. The buffer rectifies the LO,
+and the second harmonic reaches both gates in phase, so the switch pair does
+not cancel it.

@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+statement of work and the plan. Each finding below has a failing case worked
+through the plan. The table keeps the fix and the test or run that covers it.
+Where that run does not exist yet, the row says which later step adds it, and
+the item stands in ``signoff/pending``.
+
+Plan findings
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Lengthening one switch by 20 percent cannot fail the 25 dB isolation
+       row: trials gave 75 to 115 dB healthy and 58 to 61 dB faulted, and a
+       gate with no LO at all still gave 35 dB.
+     - high
+     - The fault is kept as the statement of work names it, against
+       isolation_mc, and the design is never unbalanced to make it catch.
+       The first cut records the one-sided leakage (about 42 dB), so the
+       margin is on paper.
+     - Not run yet. The fault and its 40-sample run on the extracted netlist
+       come with the testbench set, and stand in ``signoff/pending`` until
+       then. The clean schematic gave 67.4 dB at its worst of 40 samples.
+   * - DR2
+     - The sign-off simulations overrun 60 minutes of CI on two cores.
+     - high
+     - 25 ps maximum step and 100 ns settle, each compared once against 10 ps
+       and 200 ns. p1db with four transients and ifbw as one multitone
+       transient. Processes and transients are counted apart.
+     - The step and settle comparison in the design notes (at most 0.02 dB of
+       gain). The timed conv run on the extracted netlist and the CI wall time
+       are in the design notes. The p1db and ifbw budgets come with those
+       benches.
+   * - DR3
+     - A sizing with 0.55 V of gate swing met gain, current and isolation but
+       gave -12 dBm of output compression at ss, 125 C, 1.62 V.
+     - medium
+     - The buffer is sized for at least 0.8 V at its output at ss, 125 C,
+       1.62 V.
+     - The first cut in the design notes, with 0.809 V at the buffer output
+       and 0.747 V at the gate on the schematic. The op1db row itself waits
+       for the p1db bench.
+   * - DR4
+     - The common-source stages rectify the LO, so a mirror set to 3.8 mA
+       reads over 4.4 mA when driven.
+     - medium
+     - The idd row is held on the driven current. The first cut bounds it by
+       2 VDD / RL plus the references, 3.3 mA at 1.98 V.
+     - conv's idd_ma at all twelve conditions on the extracted netlist, worst
+       at ff, -40 C, 1.98 V.
+   * - DR5
+     - 39 transients per search evaluation and 300 evaluations take 12 to
+       24 hours.
+     - medium
+     - One conv and one p1db point per search condition, ifbw from the first
+       cut, about eight variables, 300 evaluations and 2 hours on 8 cores.
+     - Not built yet. The search module stands in ``signoff/pending``.
+   * - DR6
+     - A search that stops just above a limit on the schematic lands below it
+       after extraction.
+     - medium
+     - The search extracts each candidate and runs its benches on that
+       netlist.
+     - Not built yet, with the search. The hand sizing is judged on the
+       extracted netlist by ``signoff run``.
+   * - DR7
+     - The ideal-switch calibration reads the same at 905 and 925 MHz, so a
+       swapped sideband or a wrong sense of iso_db and lo2_dbc passes.
+     - medium
+     - Synthetic tones pass through the same resample and DFT code.
+     - ``tests/bench.test``: the two-tone cases and their swap (6.02 dB the
+       right way), 17.8 mV at 915 MHz for 25.0 dB, and a 1830 MHz tone.
+   * - DR8
+     - w=10 nf=6 simulates as 10 um in all while the layout draws six 10 um
+       fingers.
+     - medium
+     - The sizing holds the finger width. The netlist writes w = finger width
+       x nf with nf.
+     - ``tests/netlist.test`` on the written netlist, and ``tests/layout.test``
+       on the extracted width for nf = 1 and nf = 6.
+   * - DR9
+     - A sweep's lower-bound flag never reaches the datasheet.
+     - medium
+     - Project stretch rows carry op1db_bound and bw_bound into values.csv.
+     - Not built yet. It comes with the p1db and ifbw benches and the
+       datasheet.
+   * - DR10
+     - signoff counts a fault whose build fails as no catch, so a guard that
+       stops the build cannot catch drop_guard_ring.
+     - medium
+     - drop_guard_ring is a command fault whose command is the layout build
+       and whose message is the guard's.
+     - Not built yet. It comes with the guard module.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Cs has no lower bound, and the bench's 50 ohm IF sources also return
+       the RF current, so a search could remove the RF short with every row
+       still met. On the schematic with Cs cut to one 2 um unit, conv read
+       -9.2 dB at worst of tt, ss and ff, while an IF source with 100 nH in
+       series read -19.8 dB.
+     - high
+     - The sizing check refuses a Cs whose reactance at 925 MHz is 50 ohm or
+       more (under 3.44 pF per side). The committed Cs is 3.64 pF.
+     - ``tests/sizing.test`` with a Cs just past the bound and one just
+       inside it, and the conv_choke bench with its goal of -10 dB in
+       ``signoff/mixer.toml``.
+   * - 2
+     - A linear Verilog-A model passes the 1 dB comparison of op1db whenever
+       the extracted cell does not reach 1 dB compression in the sweep.
+     - medium
+     - The model comparison extends the IF levels until both the extracted
+       netlist and the model reach 1 dB compression, and fails if either
+       sweep ends with its bound flag set.
+     - Not built yet. The rule is in the Verilog-A row of
+       ``signoff/pending``.
+   * - 3
+     - The search's p1db point at Pin = -8 - G passes a candidate whose
+       output compression point is near -8.9 dBm, and the added failing
+       condition repeats the same test.
+     - medium
+     - The search applies Pin = -7 - G and requires less than 1 dB of
+       compression there, so a pass means an output of at least -8 dBm.
+     - Not built yet. The rule is in the search row of ``signoff/pending``.

@@ -1,0 +1,86 @@
+namespace eval ::rocsize::ngspice {
+    namespace export run library
+    variable limit 600
+    variable settings {
+        "set num_threads=1"
+        "set ngbehavior=hsa"
+        "set ng_nomodcheck"
+    }
+}
+
+# .lib line of a corner
+proc ::rocsize::ngspice::library {corner {kit sky130A}} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "ngspice: PDK_ROOT is unset"
+    }
+    set path [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $path]} {
+        error "ngspice: no model library $path"
+    }
+    return ".lib $path $corner"
+}
+
+proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""}} {
+    variable limit
+    variable settings
+    foreach path [list $deck $netlist] {
+        if {![file readable $path]} {
+            error "ngspice: cannot read $path"
+        }
+    }
+    set channel [open $deck r]
+    set bench [split [read $channel] \n]
+    close $channel
+
+    file mkdir $folder
+    set folder [file normalize $folder]
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel [join $settings \n]
+    close $channel
+
+    # deck
+    set lines [list [lindex $bench 0]]
+    if {$lib_line ne ""} {
+        lappend lines $lib_line
+    }
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines {*}[lrange $bench 1 end]
+    set channel [open [file join $folder run.sp] w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+
+    # ngspice reads .spiceinit and writes the bench's output files in its
+    # working folder, so the run changes into the folder and back
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    try {
+        set status [catch {exec timeout $limit ngspice -b run.sp >& $log} message options]
+    } finally {
+        cd $here
+    }
+
+    set problem ""
+    if {$status} {
+        set errorcode [dict get $options -errorcode]
+        if {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode end] == 124} {
+            error "ngspice: $deck timed out after $limit s, see $log"
+        }
+        set problem $message
+    }
+
+    # ngspice -b exits 0 after a failed control command, so the log is read either way
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[regexp -nocase {\merror\M|timestep too small|simulation(\(s\))? aborted} $line]} {
+            set problem [string trim $line]
+            break
+        }
+    }
+    if {$problem ne ""} {
+        error "ngspice: $deck failed: $problem, see $log"
+    }
+    return $log
+}

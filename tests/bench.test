@@ -1,0 +1,167 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set rocsize [file join $root bin rocsize]
+set measured [dict create]
+
+# conv figures of a calibration case, through the sign-off post command
+proc figures {case} {
+    global measured
+    if {![dict exists $measured $case]} {
+        set folder [scratch bench $case]
+        ::rocsize::ngspice::run [file join $::root benches conv.sp] \
+            [file join $::cases $case.spice] $folder
+        set figures [dict create]
+        foreach line [split [string trim [exec tclsh $::rocsize post conv $folder]] \n] {
+            if {![regexp {^(\w+) = (\S+)$} $line -> name value]
+                    || ![string is double -strict $value]} {
+                error "post printed an unparsed line: $line"
+            }
+            dict set figures $name $value
+        }
+        dict set measured $case $figures
+    }
+    return [dict get $measured $case]
+}
+
+proc figure {case name} {
+    set figures [figures $case]
+    if {![dict exists $figures $name]} {
+        error "$case: post printed no $name"
+    }
+    return [dict get $figures $name]
+}
+
+proc within {case name expected tolerance} {
+    set value [figure $case $name]
+    if {![near $value $expected $tolerance]} {
+        return "$case $name = $value, expected $expected within $tolerance"
+    }
+    return ok
+}
+
+proc power {amplitude} {
+    return [expr {10 * log10($amplitude ** 2 / (2 * 50.0) / 1e-3)}]
+}
+
+proc post_folder {name table stimulus} {
+    set folder [scratch post $name]
+    if {$table ne ""} {
+        file copy [file join $::cases $table] [file join $folder conv.dat]
+    }
+    if {$stimulus ne ""} {
+        file copy [file join $::cases $stimulus] [file join $folder conv.stim]
+    }
+    return $folder
+}
+
+# calibration
+
+test bench-1.1 {an ideal commutating mixer reads 2/pi^2} -body {
+    # Voc per IF side halves into the 50 ohm load and the square-wave LO puts Voc/pi
+    # in each sideband, while Voc^2/200 is available from the two sides, so 2/pi^2
+    within ideal_mixer gain_db [expr {10 * log10(2 / acos(-1) ** 2)}] 0.05
+} -result ok
+
+test bench-1.2 {the ideal mixer's lower sideband reads the same} -body {
+    within ideal_mixer gain_lsb_db [expr {10 * log10(2 / acos(-1) ** 2)}] 0.05
+} -result ok
+
+test bench-1.3 {1.8 kohm across the supply reads 1 mA} -body {
+    within ideal_mixer idd_ma 1.0 1e-6
+} -result ok
+
+test bench-1.4 {20 mV at 925 MHz reads as gain over -20 dBm of IF} -body {
+    within tone_usb gain_db [expr {[power 0.02] + 20}] 0.05
+} -result ok
+
+test bench-1.5 {10 mV at 905 MHz reads as lower sideband gain} -body {
+    within tone_usb gain_lsb_db [expr {[power 0.01] + 20}] 0.05
+} -result ok
+
+test bench-1.6 {the stronger tone at 925 MHz raises gain_db by 6.02 dB} -body {
+    set step [expr {[figure tone_usb gain_db] - [figure tone_lsb gain_db]}]
+    expr {[near $step [expr {20 * log10(2)}] 0.05] ? "ok" : "step $step dB"}
+} -result ok
+
+test bench-1.7 {the stronger tone at 905 MHz raises gain_lsb_db by 6.02 dB} -body {
+    set step [expr {[figure tone_lsb gain_lsb_db] - [figure tone_usb gain_lsb_db]}]
+    expr {[near $step [expr {20 * log10(2)}] 0.05] ? "ok" : "step $step dB"}
+} -result ok
+
+test bench-1.8 {17.8 mV at 915 MHz under 0 dBm of LO reads 25.0 dB isolation} -body {
+    within tone_leak iso_db [expr {0 - [power 0.0178]}] 0.1
+} -result ok
+
+test bench-1.9 {2 mV at 1830 MHz under 20 mV at 925 MHz reads -20.0 dBc} -body {
+    within tone_lo2 lo2_dbc [expr {20 * log10(2.0 / 20.0)}] 0.1
+} -result ok
+
+# post inputs
+
+test bench-2.1 {a folder of well-formed files gives every figure} -body {
+    set folder [post_folder good table_good.dat stim_good.stim]
+    set names {}
+    foreach line [split [::rocsize::bench::post conv $folder] \n] {
+        lappend names [lindex $line 0]
+    }
+    set names
+} -result {gain_db gain_lsb_db iso_db lo2_dbc idd_ma}
+
+test bench-2.2 {a missing conv.dat fails} -body {
+    ::rocsize::bench::post conv [post_folder no_table "" stim_good.stim]
+} -returnCodes error -match glob -result {dft: no waveform file *conv.dat}
+
+test bench-2.3 {a missing conv.stim fails} -body {
+    ::rocsize::bench::post conv [post_folder no_stimulus table_good.dat ""]
+} -returnCodes error -match glob -result {bench: no stimulus file *conv.stim}
+
+test bench-2.4 {a conv.stim without flo fails} -body {
+    ::rocsize::bench::post conv [post_folder no_flo table_good.dat stim_no_flo.stim]
+} -returnCodes error -match glob -result {bench: *conv.stim lacks flo}
+
+test bench-2.5 {a conv.stim line with a trailing word fails} -body {
+    ::rocsize::bench::post conv [post_folder garbled table_good.dat stim_garbled.stim]
+} -returnCodes error -match glob -result {bench: *conv.stim:4: expected a name and a number: flo 9.15E+08 Hz}
+
+test bench-2.6 {a conv.stim line with an unbalanced brace fails} -body {
+    ::rocsize::bench::post conv [post_folder brace table_good.dat stim_brace.stim]
+} -returnCodes error -match glob -result {bench: *conv.stim:3: expected a name and a number: fif \{1E+07}
+
+test bench-2.7 {a nan level in conv.stim fails} -body {
+    ::rocsize::bench::post conv [post_folder nan table_good.dat stim_nan.stim]
+} -returnCodes error -match glob -result {bench: *conv.stim:1: expected a name and a number: pif_dbm nan}
+
+test bench-2.8 {a table without v(rf) fails} -body {
+    ::rocsize::bench::post conv [post_folder no_rf table_no_rf.dat stim_good.stim]
+} -returnCodes error -result {bench: the waveform has no vector v(rf)}
+
+test bench-2.9 {a table without i(vdd) fails} -body {
+    ::rocsize::bench::post conv [post_folder no_idd table_no_idd.dat stim_good.stim]
+} -returnCodes error -result {bench: the waveform has no vector i(vdd)}
+
+test bench-2.10 {an unknown bench fails} -body {
+    ::rocsize::bench::post nobench [post_folder good table_good.dat stim_good.stim]
+} -returnCodes error -result {bench: no post-processing for bench nobench}
+
+# command line
+
+test bench-3.1 {rocsize post conv prints every figure as name = value} -body {
+    set folder [post_folder good table_good.dat stim_good.stim]
+    set lines [split [exec tclsh $rocsize post conv $folder] \n]
+    set result {}
+    foreach line $lines {
+        lappend result [regexp {^\w+ = \S+$} $line]
+    }
+    set result
+} -result {1 1 1 1 1}
+
+test bench-3.2 {rocsize post conv on a missing conv.dat exits non-zero and prints nothing} -body {
+    set folder [post_folder no_table "" stim_good.stim]
+    set stdout [file join $folder stdout]
+    set stderr [file join $folder stderr]
+    set status [catch {exec tclsh $rocsize post conv $folder > $stdout 2> $stderr} message options]
+    list $status [lindex [dict get $options -errorcode] 0] [file size $stdout] \
+        [string match {rocsize: dft: no waveform file *conv.dat*} [contents $stderr]]
+} -result {1 CHILDSTATUS 0 1}
+
+cleanupTests

@@ -1,0 +1,93 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set rocsize [file join $root bin rocsize]
+set committed [file join $root design mixer.sizing.tcl]
+set sizing [::rocsize::sizing::load $committed]
+
+# W and nf of one device line
+proc device {text name} {
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $name} {
+            if {![regexp {\mW=(\S+)} $line -> width] || ![regexp {\mnf=(\S+)} $line -> fingers]} {
+                error "$name has no W or nf: $line"
+            }
+            return [list $width $fingers]
+        }
+    }
+    error "no device $name"
+}
+
+proc leftovers {folder} {
+    return [lsort [glob -nocomplain -tails -directory $folder *]]
+}
+
+test netlist-1.1 {M1 and M2 get the total width of all fingers} -body {
+    set text [::rocsize::netlist::text $sizing]
+    set expected [expr {[dict get $sizing sw_w] * [dict get $sizing sw_nf]}]
+    set result {}
+    foreach name {XM1 XM2} {
+        lassign [device $text $name] width fingers
+        lappend result [near $width $expected 1e-9] [expr {$fingers == [dict get $sizing sw_nf]}]
+    }
+    set result
+} -result {1 1 1 1}
+
+test netlist-1.2 {ten micron fingers times six read 60 um with nf = 6} -body {
+    set text [::rocsize::netlist::text [::rocsize::sizing::check \
+        [dict merge $sizing {sw_w 10 sw_nf 6}]]]
+    device $text XM2
+} -result {60 6}
+
+test netlist-1.3 {a finger width on the 5 nm grid keeps every digit of the total} -body {
+    set text [::rocsize::netlist::text [::rocsize::sizing::check \
+        [dict merge $sizing {sw_w 10.005 sw_nf 12}]]]
+    device $text XM1
+} -result {120.06 12}
+
+test netlist-1.4 {the subcircuit ports are VDD VSS LO_P LO_N IF_P IF_N RF} -body {
+    set text [::rocsize::netlist::text $sizing]
+    regexp -line {^\.subckt mixer (.*)$} $text -> ports
+    set ports
+} -result {VDD VSS LO_P LO_N IF_P IF_N RF}
+
+test netlist-1.5 {cells/mixer.spice is the netlist of the committed sizing} -body {
+    set command "bin/rocsize netlist design/mixer.sizing.tcl cells/mixer.spice"
+    expr {[contents [file join $root cells mixer.spice]] eq [::rocsize::netlist::text $sizing $command]}
+} -result 1
+
+# command line
+
+test netlist-2.1 {rocsize netlist writes the netlist and no temporary file} -body {
+    set folder [scratch netlist written]
+    set output [file join $folder mixer.spice]
+    exec tclsh $rocsize netlist $committed $output
+    list [leftovers $folder] \
+        [expr {[contents $output] eq [::rocsize::netlist::text $sizing "bin/rocsize netlist $committed $output"]}]
+} -result {mixer.spice 1}
+
+test netlist-2.2 {a target in a missing folder exits non-zero and writes nothing} -body {
+    set folder [scratch netlist missing]
+    set status [catch {exec tclsh $rocsize netlist $committed [file join $folder absent mixer.spice]}]
+    list $status [leftovers $folder]
+} -result {1 {}}
+
+test netlist-2.3 {a target that is a folder exits non-zero and is left as it was} -body {
+    set folder [scratch netlist folder]
+    file mkdir [file join $folder mixer.spice]
+    write_file [file join $folder mixer.spice keep] kept
+    set status [catch {exec tclsh $rocsize netlist $committed [file join $folder mixer.spice]}]
+    list $status [leftovers $folder] [leftovers [file join $folder mixer.spice]]
+} -result {1 mixer.spice keep}
+
+test netlist-2.4 {a failed sizing leaves the old netlist and no temporary file} -body {
+    set folder [scratch netlist old]
+    set output [file join $folder mixer.spice]
+    write_file $output "old netlist\n"
+    set bad [file join $folder bad.sizing.tcl]
+    write_file $bad [string map {"sw_nf     12" "sw_nf     11"} [contents $committed]]
+    set status [catch {exec tclsh $rocsize netlist $bad $output}]
+    list $status [leftovers $folder] [contents $output]
+} -result {1 {bad.sizing.tcl mixer.spice} {old netlist
+}}
+
+cleanupTests

@@ -1,0 +1,105 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set conv [file join $root benches conv.sp]
+set leak [file join $cases tone_leak.spice]
+set path $env(PATH)
+
+# run with the stand-in ngspice of tests/cases/fake in the given mode
+proc fake {mode folder} {
+    set ::env(PATH) [file join $::cases fake]:$::path
+    set ::env(ROCSIZE_FAKE) $mode
+    try {
+        ::rocsize::ngspice::run $::conv $::leak $folder
+    } finally {
+        set ::env(PATH) $::path
+        unset ::env(ROCSIZE_FAKE)
+    }
+}
+
+test ngspice-1.1 {a run returns its log and leaves the bench's files} -body {
+    set folder [scratch ngspice clean]
+    set log [::rocsize::ngspice::run $conv $leak $folder]
+    list [file tail $log] [file exists [file join $folder conv.dat]] \
+        [file exists [file join $folder conv.stim]]
+} -result {run.log 1 1}
+
+test ngspice-1.2 {the deck is the title, the netlist and the bench body} -body {
+    set folder [scratch ngspice clean]
+    ::rocsize::ngspice::run $conv $leak $folder
+    set lines [split [contents [file join $folder run.sp]] \n]
+    set bench [split [contents $conv] \n]
+    list [expr {[lindex $lines 0] eq [lindex $bench 0]}] [lindex $lines 1] \
+        [expr {[lrange $lines 2 end] eq [lrange $bench 1 end]}]
+} -result [list 1 ".include $leak" 1]
+
+test ngspice-1.3 {ngspice runs on one thread} -body {
+    set folder [scratch ngspice clean]
+    ::rocsize::ngspice::run $conv $leak $folder
+    contents [file join $folder .spiceinit]
+} -result "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+test ngspice-1.4 {the model library line follows the title} -body {
+    set folder [scratch ngspice nokit]
+    set line ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
+    catch {::rocsize::ngspice::run $conv $leak $folder $line}
+    lindex [split [contents [file join $folder run.sp]] \n] 1
+} -result ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
+
+test ngspice-1.5 {the library line of a corner} -body {
+    ::rocsize::ngspice::library tt
+} -result ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
+
+test ngspice-1.6 {a kit that is not installed has no library line} -body {
+    ::rocsize::ngspice::library tt nokit
+} -returnCodes error -match glob -result {ngspice: no model library */nokit/libs.tech/combined/sky130.lib.spice}
+
+# failed runs
+
+test ngspice-2.1 {a library that is not there fails the run} -body {
+    set line ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
+    ::rocsize::ngspice::run $conv $leak [scratch ngspice nokit] $line
+} -returnCodes error -match glob -result "ngspice: $conv failed: Error: Could not find library file *nokit*"
+
+test ngspice-2.2 {a netlist that uses an undefined cell fails} -body {
+    ::rocsize::ngspice::run $conv [file join $cases unknown_cell.spice] [scratch ngspice unknown]
+} -returnCodes error -match glob -result "ngspice: $conv failed: Error: unknown subckt*"
+
+test ngspice-2.3 {an error line fails a run that exits 0} -body {
+    ::rocsize::ngspice::run [file join $cases no_vector.sp] $leak [scratch ngspice no_vector]
+} -returnCodes error -match glob -result {ngspice: *no_vector.sp failed: Error: no such vector missing*}
+
+test ngspice-2.4 {a missing netlist fails before ngspice starts} -body {
+    ::rocsize::ngspice::run $conv [file join $cases no_such.spice] [scratch ngspice no_netlist]
+} -returnCodes error -match glob -result {ngspice: cannot read *no_such.spice}
+
+test ngspice-2.5 {a machine without ngspice fails the run} -body {
+    set env(PATH) [scratch ngspice empty_path]
+    try {
+        ::rocsize::ngspice::run $conv $leak [scratch ngspice no_tool]
+    } finally {
+        set env(PATH) $path
+    }
+} -returnCodes error -match glob -result "ngspice: $conv failed: couldn't execute*"
+
+test ngspice-2.6 {a non-zero exit fails the run} -body {
+    fake crash [scratch ngspice crash]
+} -returnCodes error -match glob -result "ngspice: $conv failed: child process exited abnormally*"
+
+test ngspice-2.7 {too small a timestep fails a run that exits 0} -body {
+    fake timestep [scratch ngspice timestep]
+} -returnCodes error -match glob -result "ngspice: $conv failed: doAnalyses: TRAN:  Timestep too small*"
+
+test ngspice-2.8 {an aborted analysis fails a run that exits 0} -body {
+    fake aborted [scratch ngspice aborted]
+} -returnCodes error -match glob -result "ngspice: $conv failed: tran simulation(s) aborted*"
+
+test ngspice-2.9 {a run past its time limit fails} -setup {
+    set limit $::rocsize::ngspice::limit
+    set ::rocsize::ngspice::limit 1
+} -body {
+    fake stall [scratch ngspice stall]
+} -cleanup {
+    set ::rocsize::ngspice::limit $limit
+} -returnCodes error -match glob -result "ngspice: $conv timed out after 1 s*"
+
+cleanupTests
