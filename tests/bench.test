@@ -164,4 +164,18 @@ test bench-3.2 {rocsize post conv on a missing conv.dat exits non-zero and print
         [string match {rocsize: dft: no waveform file *conv.dat*} [contents $stderr]]
 } -result {1 CHILDSTATUS 0 1}
 
+test bench-9.1 {sim with a corner the kit lacks fails} -body {
+    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] nokit 27 1.8
+} -returnCodes error -match glob -result {ngspice: *conv.sp failed: *nokit not found*}
+
+test bench-9.2 {sim with a word for a temperature fails} -body {
+    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] tt hot 1.8
+} -returnCodes error -result {bench: temp is not a number: hot}
+
+test bench-9.3 {sim of conv_choke reads through the conv post} -body {
+    set text [::rocsize::bench::simulate [file join $root benches conv_choke.sp] [file join $cases tone_leak.spice] tt 27 1.8]
+    regexp -line {^iso_db = (\S+)$} $text -> iso
+    format %.1f $iso
+} -result 25.0
+
 cleanupTests

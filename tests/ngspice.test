@@ -23,14 +23,21 @@ test ngspice-1.1 {a run returns its log and leaves the bench's files} -body {
         [file exists [file join $folder conv.stim]]
 } -result {run.log 1 1}
 
-test ngspice-1.2 {the deck is the title, the netlist and the bench body} -body {
+test ngspice-1.2 {the deck is the title, the netlist, the bench body and one .end} -body {
     set folder [scratch ngspice clean]
     ::rocsize::ngspice::run $conv $leak $folder
-    set lines [split [contents [file join $folder run.sp]] \n]
-    set bench [split [contents $conv] \n]
+    set lines [split [string trim [contents [file join $folder run.sp]]] \n]
+    set bench [split [string trim [contents $conv]] \n]
     list [expr {[lindex $lines 0] eq [lindex $bench 0]}] [lindex $lines 1] \
         [expr {[lrange $lines 2 end] eq [lrange $bench 1 end]}]
 } -result [list 1 ".include $leak" 1]
+
+test ngspice-1.2a {a relative include of the bench is made whole, and the trailer ends the deck} -body {
+    set folder [scratch ngspice choke]
+    ::rocsize::ngspice::run [file join $root benches conv_choke.sp] $leak $folder "" {{.param lif=1n}}
+    set lines [split [string trim [contents [file join $folder run.sp]]] \n]
+    list [lindex $lines 2] [lrange $lines end-1 end]
+} -result [list ".include [file join $root benches conv.sp]" {{.param lif=1n} .end}]
 
 test ngspice-1.3 {ngspice runs on one thread} -body {
     set folder [scratch ngspice clean]

@@ -95,3 +95,22 @@ proc ::rocsize::bench::post {name folder} {
     }
     return [join $lines \n]
 }
+
+# Run one deck at one condition into build/sim and print its figures.
+proc ::rocsize::bench::simulate {deck netlist corner temp vdd} {
+    foreach {name value} [list temp $temp vdd $vdd] {
+        if {![string is double -strict $value]} {
+            error "bench: $name is not a number: $value"
+        }
+    }
+    set bench [file rootname [file tail $deck]]
+    set kind [lindex [split $bench _] 0]
+    set folder [file join $::rocsize::root build sim ${bench}_${corner}_${temp}_${vdd}]
+    file delete -force $folder
+
+    set start [clock milliseconds]
+    ::rocsize::ngspice::run $deck $netlist $folder [::rocsize::ngspice::library $corner] \
+        [list ".temp $temp" ".param vdd=$vdd"]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    return "[post $kind $folder]\nwall_s = $seconds"
+}

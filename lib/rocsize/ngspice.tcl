@@ -20,7 +20,7 @@ proc ::rocsize::ngspice::library {corner {kit sky130A}} {
     return ".lib $path $corner"
 }
 
-proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""}} {
+proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""} {trailer {}}} {
     variable limit
     variable settings
     foreach path [list $deck $netlist] {
@@ -29,7 +29,7 @@ proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""}} {
         }
     }
     set channel [open $deck r]
-    set bench [split [read $channel] \n]
+    set bench [split [string trim [read $channel]] \n]
     close $channel
 
     file mkdir $folder
@@ -44,7 +44,18 @@ proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""}} {
         lappend lines $lib_line
     }
     lappend lines ".include [file normalize $netlist]"
-    lappend lines {*}[lrange $bench 1 end]
+
+    # the deck moves to the run folder, so its own includes get whole paths
+    set home [file dirname [file normalize $deck]]
+    foreach line [lrange $bench 1 end] {
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
+                && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $home $path]"
+        }
+        if {[string tolower [string trim $line]] eq ".end"} continue
+        lappend lines $line
+    }
+    lappend lines {*}$trailer .end
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel [join $lines \n]
     close $channel
