@@ -1,0 +1,48 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+
+proc fail {message} {
+    puts stderr "draw-layout: $message"
+    exit 1
+}
+
+if {[catch {
+    package require rocsize
+    source [file join $root lib rocsize layout.tcl]
+    set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+    set build [file join $root build]
+    file mkdir [file join $build gds]
+
+    ::rocsize::layout::draw $sizing mixer
+
+    # Write before the DRC run: after a full-rule check Magic writes the
+    # generated resistor cells without their implant markers.
+    set gds [file join $build gds mixer.gds]
+    file delete $gds
+    set partial [file join $build gds mixer.partial.gds]
+    gds write $partial
+
+    select top cell
+    drc euclidean on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    if {$errors > 0} {
+        foreach {why boxes} [drc listall why] {
+            puts stderr "drc: $why ([llength $boxes])"
+        }
+        file delete $partial
+        error "mixer has $errors DRC errors"
+    }
+
+    lassign [box values] x0 y0 x1 y1
+    set width [expr {($x1 - $x0) / 200.0}]
+    set height [expr {($y1 - $y0) / 200.0}]
+    puts [format "mixer: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+
+    file rename -force $partial $gds
+} message]} {
+    fail $message
+}
+quit -noprompt

@@ -1,0 +1,605 @@
+namespace eval ::rocsize::layout {
+    namespace export draw switch_device
+
+    # magic internal units per um
+    variable scale 200
+
+    # placement of local coordinates: global = origin + matrix * local
+    variable frame {0 0 1 0 0 1}
+
+    # finger row
+    variable contact 0.17
+    variable contact_gate 0.145
+    variable gate_extension 0.13
+    variable bar_gap 0.34
+    variable bar_height 0.27
+    variable ring_width 0.29
+    variable ring_gap 0.3
+}
+
+proc ::rocsize::layout::unit {value} {
+    variable scale
+    return [expr {round($value * $scale)}]
+}
+
+proc ::rocsize::layout::place {x y} {
+    variable frame
+    lassign $frame x0 y0 a b c d
+    return [list [expr {$x0 + $a * $x + $b * $y}] [expr {$y0 + $c * $x + $d * $y}]]
+}
+
+proc ::rocsize::layout::rect {type x0 y0 x1 y1} {
+    lassign [place $x0 $y0] ax ay
+    lassign [place $x1 $y1] bx by
+    set left [unit [expr {min($ax, $bx)}]]
+    set right [unit [expr {max($ax, $bx)}]]
+    set bottom [unit [expr {min($ay, $by)}]]
+    set top [unit [expr {max($ay, $by)}]]
+    if {$left == $right || $bottom == $top} return
+    box values $left $bottom $right $top
+    paint $type
+}
+
+proc ::rocsize::layout::label {name type x y} {
+    lassign [place $x $y] gx gy
+    set gx [unit $gx]
+    set gy [unit $gy]
+    box values $gx $gy $gx $gy
+    magic::label $name center $type
+}
+
+# Run body with local coordinates moved to x y and turned by one of the
+# orientations below; frames nest.
+proc ::rocsize::layout::within {x y orientation body} {
+    variable frame
+    set saved $frame
+    lassign [place $x $y] x0 y0
+    lassign $frame - - a b c d
+    switch -- $orientation {
+        north {set m {1 0 0 1}}
+        flip {set m {-1 0 0 1}}
+        down {set m {1 0 0 -1}}
+        rows {set m {0 -1 -1 0}}
+        default {error "layout: unknown orientation $orientation"}
+    }
+    lassign $m p q r s
+    set frame [list $x0 $y0 [expr {$a * $p + $b * $r}] [expr {$a * $q + $b * $s}] \
+        [expr {$c * $p + $d * $r}] [expr {$c * $q + $d * $s}]]
+    set code [catch {uplevel 1 $body} result options]
+    set frame $saved
+    return -options $options $result
+}
+
+# One row of gates on one diffusion, gate i between strips i and i + 1.
+# A gate on the net of a strip beside it is tied to that strip over a poly
+# pad; the others join a bar above the row (nets in top) or below it.
+proc ::rocsize::layout::fingers {nets gates width length top} {
+    variable contact
+    variable contact_gate
+    variable gate_extension
+    variable bar_gap
+    variable bar_height
+    set pitch [expr {$length + 2 * $contact_gate}]
+    set half [expr {$contact / 2.0}]
+    set count [llength $gates]
+    if {[llength $nets] != $count + 1} {
+        error "layout: [llength $nets] strips for $count gates"
+    }
+    set last [expr {$count * $pitch}]
+    rect ndiff [expr {-$contact_gate}] 0 [expr {$last + $contact_gate}] $width
+
+    # strips
+    for {set k 0} {$k <= $count} {incr k} {
+        set c [expr {$k * $pitch}]
+        rect ndc [expr {$c - $half}] 0.06 [expr {$c + $half}] [expr {$width - 0.06}]
+        rect li [expr {$c - $half}] -0.02 [expr {$c + $half}] [expr {$width + 0.02}]
+        rect mcon [expr {$c - $half}] 0.06 [expr {$c + $half}] [expr {$width - 0.06}]
+        rect m1 [expr {$c - 0.115}] 0 [expr {$c + 0.115}] $width
+    }
+
+    # gates
+    set up [expr {$width + $bar_gap}]
+    set down [expr {-$bar_gap}]
+    set spans [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set x0 [expr {$i * $pitch + $contact_gate}]
+        set x1 [expr {$x0 + $length}]
+        set net [lindex $gates $i]
+        set y0 [expr {-$gate_extension}]
+        set y1 [expr {$width + $gate_extension}]
+        set tie [lsearch -exact [lrange $nets $i [expr {$i + 1}]] $net]
+        if {$tie >= 0} {
+            set c [expr {($i + $tie) * $pitch}]
+            set y1 [expr {$up + $bar_height}]
+            rect poly [expr {min($c - 0.165, $x0)}] $up [expr {max($c + 0.165, $x1)}] $y1
+            rect pc [expr {$c - $half}] [expr {$up + 0.05}] [expr {$c + $half}] [expr {$up + 0.22}]
+            rect li [expr {$c - $half}] [expr {$width + 0.02}] [expr {$c + $half}] [expr {$up + 0.3}]
+        } elseif {$net in $top} {
+            set y1 $up
+            dict lappend spans top $x0 $x1
+        } else {
+            set y0 $down
+            dict lappend spans bottom $x0 $x1
+        }
+        rect poly $x0 $y0 $x1 $y1
+    }
+
+    # bars
+    set bars [dict create]
+    dict for {side xs} $spans {
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+        if {$x1 - $x0 < 0.33} {
+            set middle [expr {($x0 + $x1) / 2.0}]
+            set x0 [expr {$middle - 0.165}]
+            set x1 [expr {$middle + 0.165}]
+        }
+        if {$side eq "top"} {
+            set y0 $up
+        } else {
+            set y0 [expr {$down - $bar_height}]
+        }
+        set y1 [expr {$y0 + $bar_height}]
+        rect poly $x0 $y0 $x1 $y1
+        rect pc [expr {$x0 + 0.08}] [expr {$y0 + 0.05}] [expr {$x1 - 0.08}] [expr {$y1 - 0.05}]
+        rect li $x0 [expr {$y0 + 0.05}] $x1 [expr {$y1 - 0.05}]
+        rect mcon [expr {$x0 + 0.08}] [expr {$y0 + 0.05}] [expr {$x1 - 0.08}] [expr {$y1 - 0.05}]
+        rect m1 [expr {$x0 + 0.02}] [expr {$y0 - 0.01}] [expr {$x1 - 0.02}] [expr {$y1 + 0.01}]
+        dict set bars $side [list $x0 [expr {$y0 - 0.01}] $x1 [expr {$y1 + 0.01}]]
+    }
+    return [dict create pitch $pitch count $count bars $bars \
+        left [expr {-$contact_gate}] right [expr {$last + $contact_gate}] \
+        bottom [expr {$down - $bar_height}] top [expr {$up + $bar_height}]]
+}
+
+# Finger row with second-metal buses across it, one per net in buses from
+# the bottom strip edge up; each strip drops a via on its own bus.
+proc ::rocsize::layout::pair {nets gates width length top buses} {
+    set row [fingers $nets $gates $width $length $top]
+    set pitch [dict get $row pitch]
+    set count [llength $buses]
+    set space 0.28
+    set size [expr {($width - 0.06 - ($count - 1) * $space) / $count}]
+    if {$size < 0.26} {
+        error "layout: finger width $width is too small for $count buses"
+    }
+    set x1 [expr {$count == 0 ? 0 : [dict get $row count] * $pitch}]
+    set y 0.03
+    set spans [dict create]
+    foreach net $buses {
+        set y0 $y
+        set y1 [expr {$y + $size}]
+        rect m2 -0.19 $y0 [expr {[dict get $row count] * $pitch + 0.19}] $y1
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            if {[lindex $nets $k] ne $net} continue
+            set c [expr {$k * $pitch}]
+            rect m1 [expr {$c - 0.13}] [expr {$y0 - 0.03}] [expr {$c + 0.13}] [expr {$y1 + 0.03}]
+            rect via1 [expr {$c - 0.13}] $y0 [expr {$c + 0.13}] $y1
+        }
+        dict set spans $net [list $y0 $y1]
+        set y [expr {$y1 + $space}]
+    }
+    dict set row buses $spans
+    return $row
+}
+
+# Closed p+ tap ring on the substrate around the box x0 y0 x1 y1, in first
+# local interconnect; the caller takes it to VSS.
+proc ::rocsize::layout::tap_ring {x0 y0 x1 y1} {
+    variable ring_width
+    set w $ring_width
+    set a [expr {$x0 - $w}]
+    set b [expr {$y0 - $w}]
+    set c [expr {$x1 + $w}]
+    set d [expr {$y1 + $w}]
+    foreach type {psd li} {
+        rect $type $a $b $c $y0
+        rect $type $a $y1 $c $d
+        rect $type $a $y0 $x0 $y1
+        rect $type $x1 $y0 $c $y1
+    }
+    set m [expr {($w - 0.17) / 2.0}]
+    rect psc [expr {$a + 0.12}] [expr {$b + $m}] [expr {$c - 0.12}] [expr {$y0 - $m}]
+    rect psc [expr {$a + 0.12}] [expr {$y1 + $m}] [expr {$c - 0.12}] [expr {$d - $m}]
+    rect psc [expr {$a + $m}] [expr {$y0 + 0.11}] [expr {$x0 - $m}] [expr {$y1 - 0.11}]
+    rect psc [expr {$x1 + $m}] [expr {$y0 + 0.11}] [expr {$c - $m}] [expr {$y1 - 0.11}]
+    return [list $a $b $c $d]
+}
+
+# Ring around a finger row, tying the outer strips named in ends to it.
+proc ::rocsize::layout::row_ring {row width {ends {left right}}} {
+    variable ring_gap
+    set x0 [expr {[dict get $row left] - $ring_gap}]
+    set x1 [expr {[dict get $row right] + $ring_gap}]
+    set y0 [expr {[dict get $row bottom] - $ring_gap}]
+    set y1 [expr {[dict get $row top] + $ring_gap}]
+    set outer [tap_ring $x0 $y0 $x1 $y1]
+    set end [expr {[dict get $row count] * [dict get $row pitch]}]
+    if {"left" in $ends} {
+        rect li $x0 -0.02 0.085 [expr {$width + 0.02}]
+    }
+    if {"right" in $ends} {
+        rect li [expr {$end - 0.085}] -0.02 $x1 [expr {$width + 0.02}]
+    }
+    return $outer
+}
+
+# metal pads at x y from one layer up to another, with the cuts between
+proc ::rocsize::layout::stack {x y from to} {
+    set metals {li m1 m2 m3 m4}
+    set cuts {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
+    set first [lsearch -exact $metals $from]
+    set last [lsearch -exact $metals $to]
+    for {set k $first} {$k <= $last} {incr k} {
+        set h [dict get {li 0.145 m1 0.2 m2 0.2 m3 0.25 m4 0.2} [lindex $metals $k]]
+        rect [lindex $metals $k] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        if {$k < $last} {
+            set h [expr {[lindex $cuts [expr {2 * $k + 1}]] / 2.0}]
+            rect [lindex $cuts [expr {2 * $k}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+    }
+}
+
+# straight wire between two points, squared off half a width past each end
+proc ::rocsize::layout::wire {layer x0 y0 x1 y1 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+        [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+}
+
+# Resistor from the kit's generator, body upright and centred on x y.
+# Returns the centres of its bottom and top contact heads.
+proc ::rocsize::layout::resistor {kind length x y} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind l $length guard 0]
+    lassign [place $x $y] gx gy
+    set gx [unit $gx]
+    set gy [unit $gy]
+    box values $gx $gy $gx $gy
+    getcell $name child 0 0 parent $gx $gy
+    set reach [expr {$length / 2.0 + 1.0}]
+    return [list [expr {$y - $reach}] [expr {$y + $reach}]]
+}
+
+proc ::rocsize::layout::piece {length count} {
+    variable scale
+    return [expr {round($length / $count * $scale) / double($scale)}]
+}
+
+# MIM capacitor with its top plate on the fourth metal; the caller draws
+# the bottom plate beyond the 0.14 um rim.
+proc ::rocsize::layout::mim {x0 y0 x1 y1} {
+    rect m3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]
+    rect mimcap $x0 $y0 $x1 $y1
+    rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
+    rect m4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
+}
+
+proc ::rocsize::layout::port {name layer x y} {
+    label $name $layer $x $y
+    magic::port make
+}
+
+# Gate nets of a pair in one diffusion: gates beside outer_a belong to
+# device a, the rest to device b, and the two ends are dummies on VSS.
+proc ::rocsize::layout::pair_nets {fingers outer_a common outer_b gate_a gate_b} {
+    set strips [::rocsize::netlist::strips $fingers $outer_a $common $outer_b]
+    set gates [list VSS]
+    for {set i 0} {$i < [llength $strips] - 1} {incr i} {
+        if {$outer_a in [lrange $strips $i [expr {$i + 1}]]} {
+            lappend gates $gate_a
+        } else {
+            lappend gates $gate_b
+        }
+    }
+    lappend gates VSS
+    return [list [list VSS {*}$strips VSS] $gates]
+}
+
+# Pair drawn with its fingers across the page, gate a on the left, gate b
+# on the right and the buses (named left to right) running up; top is the
+# outer edge of its ring. Returns the global places of bars and buses.
+proc ::rocsize::layout::pair_block {nets gates width length gate_a buses top ringproc} {
+    set ox [expr {$width / 2.0}]
+    set oy [expr {$top - 0.735}]
+    within $ox $oy rows {
+        set row [pair $nets $gates $width $length $gate_a [lreverse $buses]]
+        $ringproc $row $width
+    }
+    set result [dict create]
+    foreach {side key} {top a bottom b} {
+        lassign [dict get $row bars $side] x0 y0 x1 y1
+        dict set result $key [list [expr {$ox - $y1}] [expr {$oy - $x1}] [expr {$ox - $y0}] [expr {$oy - $x0}]]
+    }
+    set end [expr {[dict get $row count] * [dict get $row pitch]}]
+    dict for {net span} [dict get $row buses] {
+        lassign $span y0 y1
+        dict set result bus $net [list [expr {$ox - $y1}] [expr {$oy - $end - 0.19}] [expr {$ox - $y0}] [expr {$oy + 0.19}]]
+    }
+    dict set result bottom [expr {$oy - [dict get $row right] - 0.59}]
+    dict set result left [expr {$ox - $width - 1.2}]
+    return $result
+}
+
+proc ::rocsize::layout::switch_ring {row width} {
+    row_ring $row $width
+}
+
+proc ::rocsize::layout::buffer_ring {row width} {
+    row_ring $row $width
+}
+
+# Diode-connected device with a ring of its own; strips alternate VSS and
+# net from the left. x is the centre of the ring's left side and top is the
+# ring's outer top edge.
+proc ::rocsize::layout::diode_block {net fingers width length x top} {
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? $net : "VSS"}]
+    }
+    set gates [lrepeat $fingers $net]
+    set pitch [expr {$length + 0.29}]
+    set ox [expr {$x + 0.59}]
+    set oy [expr {$top - $width - 1.2}]
+    set drains {}
+    within $ox $oy north {
+        set row [fingers $nets $gates $width $length {}]
+        set ends left
+        if {[lindex $nets end] eq "VSS"} {
+            lappend ends right
+        }
+        row_ring $row $width $ends
+        for {set k 1} {$k < $fingers} {incr k} {
+            set c [expr {$k * $pitch}]
+            if {[lindex $nets $k] eq "VSS"} {
+                rect m1 [expr {$c - 0.115}] -1.055 [expr {$c + 0.115}] 0
+                stack $c -1.055 li m1
+            }
+        }
+    }
+    for {set k 1} {$k <= $fingers} {incr k 2} {
+        lappend drains [expr {$ox + $k * $pitch}]
+    }
+    return [dict create drains $drains top [expr {$oy + $width}] bottom [expr {$oy - 1.2}] \
+        middle [expr {$oy + $width / 2.0}]]
+}
+
+proc ::rocsize::layout::mirror {x0 y0 x1 y1} {
+    return [list [expr {-$x1}] $y0 [expr {-$x0}] $y1]
+}
+
+# Draw the mixer into cell from a checked sizing. The RF-short bank sits
+# below y = 0 and the coupling and input caps above a channel where the
+# plates drop to the devices underneath; the layout is mirrored about x = 0.
+proc ::rocsize::layout::draw {sizing {cell mixer}} {
+    ::rocsize::sizing::check $sizing
+    dict with sizing {}
+    load $cell
+    cellname delete $cell
+    load $cell
+    units internal
+    box values 0 0 0 0
+
+    # channel levels
+    set drop_low 0.27
+    set island 1.65
+    set gate_track 2.45
+    set row1 3.3
+    set drop_high [expr {$row1 - 0.27}]
+
+    # caps
+    set inner 0.8
+    set cc [list [expr {-$inner - $cc_w}] $row1 [expr {-$inner}] [expr {$row1 + $cc_l}]]
+    set ci_x1 [expr {-$inner - $cc_w - 1.6}]
+    set ci [list [expr {$ci_x1 - $cin_w}] $row1 $ci_x1 [expr {$row1 + $cin_l}]]
+    foreach box [list $cc $ci] {
+        mim {*}$box
+        mim {*}[mirror {*}$box]
+    }
+    set bank_x0 [expr {-0.42 - $cs_w}]
+    for {set k 0} {$k < $cs_n} {incr k} {
+        set y1 [expr {-$k * ($cs_l + 0.84)}]
+        set box [list $bank_x0 [expr {$y1 - $cs_l}] -0.42 $y1]
+        mim {*}$box
+        mim {*}[mirror {*}$box]
+    }
+    set bank_y0 [expr {-$cs_n * $cs_l - ($cs_n - 1) * 0.84}]
+    rect m3 [expr {$bank_x0 - 0.14}] [expr {$bank_y0 - 0.14}] [expr {-$bank_x0 + 0.14}] 0.14
+    set sheet [list [expr {$bank_x0 + 0.195}] [expr {$bank_y0 + 0.195}] -0.615 -0.195]
+    rect m4 {*}$sheet
+    rect m4 {*}[mirror {*}$sheet]
+
+    # switch pair
+    lassign [pair_nets $sw_nf IF_P RF IF_N G1 G2] nets gates
+    set sw [pair_block $nets $gates $sw_w $sw_l G1 {IF_P RF IF_N} -1.2 switch_ring]
+    set half [expr {$sw_w / 2.0}]
+    set x_g1 [expr {-$half - 0.475}]
+    set x_trunk [expr {-$half - 1.055}]
+    lassign [dict get $sw bus IF_P] a - b -
+    set x_if [expr {($a + $b) / 2.0}]
+
+    # buffer pair
+    set buf_half [expr {$buf_w / 2.0}]
+    lassign [pair_nets $buf_nf BUF_P VSS BUF_N GB_P GB_N] nets gates
+    set count [expr {2 * $buf_nf + 2}]
+    set height [expr {$count * ($buf_l + 0.29) + 1.76}]
+    set buf_bottom [expr {$row1 + 0.3}]
+    set buf [pair_block $nets $gates $buf_w $buf_l GB_P {BUF_N VSS BUF_P} \
+        [expr {$buf_bottom + $height}] buffer_ring]
+    set buf_top [expr {$buf_bottom + $height}]
+    lassign [dict get $buf bus BUF_N] a - b -
+    set x_bn [expr {($a + $b) / 2.0}]
+    set x_bnd [expr {min($x_bn, -$inner - 0.6)}]
+
+    set x_gb [expr {$ci_x1 - 0.7}]
+    set x_lo [expr {$ci_x1 - $cin_w + 3.3}]
+    set x_rb [expr {-$half - 2.2}]
+    set x_vdd [expr {-max($half, $buf_half) - 3.0}]
+
+    foreach s {1 -1} {
+        # channel drops and islands
+        foreach x [list [expr {$s * $x_bnd}] [expr {$s * $x_lo}]] {
+            rect m3 [expr {$x - 0.2}] [expr {$row1 - 0.47}] [expr {$x + 0.2}] $row1
+            stack $x $drop_high m2 m3
+        }
+        set x [expr {$s * $x_trunk}]
+        rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.47
+        stack $x $drop_low m2 m3
+        foreach x [list [expr {$s * $x_g1}] [expr {$s * $x_gb}]] {
+            stack $x $island m1 m4
+            rect m4 [expr {$x - 0.2}] $island [expr {$x + 0.2}] [expr {$row1 + 0.6}]
+        }
+        set x [expr {$s * $x_if}]
+        stack $x $island m2 m4
+        rect m4 [expr {$x - 0.2}] -0.6 [expr {$x + 0.2}] $island
+    }
+    rect m3 -0.2 0 0.2 0.47
+    stack 0 $drop_low m2 m3
+
+    # switch gates, drains and ring
+    foreach s {1 -1} key {a b} bus {IF_P IF_N} {
+        lassign [dict get $sw $key] x0 y0 x1 y1
+        rect m1 $x0 $y0 $x1 $island
+        lassign [dict get $sw bus $bus] x0 y0 x1 y1
+        rect m2 $x0 $y1 $x1 [expr {$island + 0.2}]
+        stack [expr {$s * $x_trunk}] -1.7 li m2
+    }
+
+    # switch gate bias
+    foreach s {1 -1} {
+        set x [expr {$s * $x_rb}]
+        set y [expr {$island + 0.2 - $rb_l / 2.0 - 2.05}]
+        lassign [resistor res_xhigh_po_0p35 $rb_l $x $y] rb_low
+        wire m1 $x $island [expr {$s * $x_g1}] $island
+    }
+    set rail_vbsw [expr {min([dict get $sw bottom] - 0.6, $rb_low)}]
+    foreach s {1 -1} {
+        wire m1 [expr {$s * $x_rb}] $rb_low [expr {$s * $x_rb}] $rail_vbsw
+    }
+    wire m1 $x_rb $rail_vbsw [expr {-$x_rb}] $rail_vbsw
+    set replica [diode_block VBSW 1 $bsw_w $sw_l $x_trunk [expr {$rail_vbsw - 0.5}]]
+    foreach x [dict get $replica drains] {
+        wire m1 $x [dict get $replica top] $x $rail_vbsw 0.23
+    }
+    stack $x_trunk [dict get $replica middle] li m2
+    wire m2 $x_trunk $drop_low $x_trunk [dict get $replica middle] 0.4
+
+    # buffer bias
+    set rail_vbbuf [expr {[dict get $replica bottom] - 0.5}]
+    foreach s {1 -1} {
+        set x [expr {$s * $x_gb}]
+        set y [expr {$island + 0.2 - $rbb_l / 2.0 - 2.05}]
+        lassign [resistor res_xhigh_po_0p35 $rbb_l $x $y] rbb_low
+        wire m1 $x $rbb_low $x $rail_vbbuf
+    }
+    wire m1 $x_gb $rail_vbbuf [expr {-$x_gb}] $rail_vbbuf
+    set mirror [diode_block VBBUF $ref_nf $ref_w $buf_l [expr {-$x_trunk}] [expr {$rail_vbbuf - 0.5}]]
+    foreach x [dict get $mirror drains] {
+        wire m1 $x [dict get $mirror top] $x $rail_vbbuf 0.23
+    }
+    stack [expr {-$x_trunk}] [dict get $mirror middle] li m2
+    wire m2 [expr {-$x_trunk}] $drop_low [expr {-$x_trunk}] [dict get $mirror middle] 0.4
+
+    # bias resistor field, odd pieces so that VDD ends at the bottom
+    set field [expr {min([dict get $mirror bottom], [dict get $replica bottom],
+        $rb_low - 1.1, $rbb_low - 1.1) - 0.8}]
+    set lowest $field
+    set ends {}
+    foreach {length s rail} [list $rbsw_l -1 $rail_vbsw $rref_l 1 $rail_vbbuf] {
+        set count [expr {int(ceil($length / 12.0))}]
+        if {$count % 2 == 0} {
+            incr count
+        }
+        set part [piece $length $count]
+        set y [expr {$field - $part / 2.0 - 2.05}]
+        for {set j 0} {$j < $count} {incr j} {
+            set x [expr {$s * (0.8 + 1.6 * $j)}]
+            lassign [resistor res_xhigh_po_0p35 $part $x $y] low high
+            if {$j == 0} {
+                stack $x $high m1 m2
+                wire m2 $x $high $x $rail 0.4
+                stack $x $rail m1 m2
+            } elseif {$j % 2} {
+                wire m1 [expr {$x - $s * 1.6}] $low $x $low
+            } else {
+                wire m1 [expr {$x - $s * 1.6}] $high $x $high
+            }
+        }
+        lappend ends $x $low
+        set lowest [expr {min($lowest, $low)}]
+    }
+    set rail_vdd [expr {$lowest - 1.6}]
+    foreach {x y} $ends {
+        wire m1 $x $y $x $rail_vdd
+    }
+    set xs [list $x_vdd {*}[dict keys $ends]]
+    wire m1 [tcl::mathfunc::min {*}$xs] $rail_vdd [tcl::mathfunc::max {*}$xs] $rail_vdd
+    stack $x_vdd $rail_vdd m1 m2
+
+    # buffer gates, drains and ring
+    foreach s {1 -1} key {a b} {
+        lassign [dict get $buf $key] x0 y0 x1 y1
+        rect m1 $x0 [expr {$gate_track - 0.15}] $x1 $y1
+        set x [expr {$s * $x_gb}]
+        wire m1 $x $gate_track [expr {($x0 + $x1) / 2.0}] $gate_track
+        wire m1 $x $island $x $gate_track
+    }
+    lassign [dict get $buf bus VSS] - y0 - y1
+    wire m2 0 $drop_low 0 $y0 0.4
+    stack 0 [expr {$buf_bottom + 0.145}] li m2
+    set x_rl [expr {min($x_bn, -1.6)}]
+    set y [expr {$buf_top + 0.7 + $rl_l / 2.0 + 2.02}]
+    foreach s {1 -1} bus {BUF_N BUF_P} {
+        lassign [dict get $buf bus $bus] x0 y0 x1 y1
+        set x [expr {$s * $x_bn}]
+        rect m2 $x0 [expr {$drop_high - 0.2}] $x1 $y0
+        wire m2 $x $drop_high [expr {$s * $x_bnd}] $drop_high 0.4
+        lassign [resistor res_high_po_1p41 $rl_l [expr {$s * $x_rl}] $y] low high
+        rect m2 $x0 $y1 $x1 $low
+        wire m2 $x $low [expr {$s * $x_rl}] $low 0.4
+        stack [expr {$s * $x_rl}] $low m1 m2
+    }
+    set rail_high_vdd $high
+    wire m1 $x_vdd $rail_high_vdd [expr {-$x_rl}] $rail_high_vdd
+    stack $x_vdd $rail_high_vdd m1 m2
+    wire m2 $x_vdd $rail_high_vdd $x_vdd $rail_vdd 0.4
+
+    # LO termination
+    set y [expr {$row1 - 0.45 + $rt_l / 2.0 + 2.02}]
+    foreach s {1 -1} {
+        set x [expr {$s * $x_lo}]
+        lassign [resistor res_high_po_5p73 $rt_l $x $y] low top_end
+        stack $x $drop_high m1 m2
+    }
+    set rail_high_vss [expr {max($top_end, $rail_high_vdd + 1.5)}]
+    foreach s {1 -1} {
+        wire m1 [expr {$s * $x_lo}] $top_end [expr {$s * $x_lo}] $rail_high_vss
+    }
+    wire m1 $x_lo $rail_high_vss [expr {-$x_lo}] $rail_high_vss
+    wire m2 0 $y1 0 $rail_high_vss 0.4
+    stack 0 $rail_high_vss m1 m2
+
+    # ports
+    port VDD m1 0 $rail_high_vdd
+    port VSS m3 0 -0.5
+    port LO_P m3 [expr {$ci_x1 - $cin_w / 2.0}] [expr {$row1 + $cin_l / 2.0}]
+    port LO_N m3 [expr {-$ci_x1 + $cin_w / 2.0}] [expr {$row1 + $cin_l / 2.0}]
+    port IF_P m4 [expr {$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
+    port IF_N m4 [expr {-$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
+    port RF m2 0 [expr {[dict get $sw bottom] + 1.0}]
+    return [dict create sw $sw buf $buf]
+}
+
+# One switch device of the given number of fingers in its own ring, drain
+# and source strips alternating, for checking extracted widths.
+proc ::rocsize::layout::switch_device {sizing fingers {cell switch}} {
+    ::rocsize::sizing::check $sizing
+    dict with sizing {}
+    load $cell
+    units internal
+    set nets {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend nets [expr {$k % 2 ? "RF" : "IF_P"}]
+    }
+    set row [fingers $nets [lrepeat $fingers G1] $sw_w $sw_l G1]
+    row_ring $row $sw_w {}
+}

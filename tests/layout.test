@@ -1,0 +1,95 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root lib]
+package require rocsize
+
+set scratch [file join $root build test layout]
+file mkdir $scratch
+
+# Run a Tcl script in Magic with the kit's technology, in the scratch folder;
+# returns the exit status and everything Magic printed.
+proc in_magic {name body} {
+    global root scratch env
+    if {[auto_execok magic] eq ""} {
+        error "magic is not on the path"
+    }
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set script [file join $scratch $name.tcl]
+    set channel [open $script w]
+    puts $channel "lappend auto_path [list [file join $root lib]]"
+    puts $channel "package require rocsize"
+    puts $channel "source [list [file join $root lib rocsize layout.tcl]]"
+    puts $channel "cd [list $scratch]"
+    puts $channel "if {\[catch {$body} message\]} {puts stderr \"error: \$message\"; exit 1}"
+    puts $channel "quit -noprompt"
+    close $channel
+    set status 0
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error "magic did not run: $output"
+        }
+        set status [lindex $code 2]
+    }
+    return [list $status $output]
+}
+
+# Sum of the extracted nfet widths in a SPICE file, in um.
+proc extracted_width {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {![string match -nocase x* $line] || ![string match *nfet_01v8* $line]} continue
+        if {![regexp {\mw=([0-9.eE+-]+)} $line - width]} {
+            error "no width in: $line"
+        }
+        set total [expr {$total + $width}]
+        incr found
+    }
+    if {$found == 0} {
+        error "no transistor in $path"
+    }
+    return $total
+}
+
+# Width the netlist writer gives the switch of the given finger count.
+proc netlist_width {sizing fingers} {
+    set text [::rocsize::netlist::text [dict replace $sizing sw_nf $fingers]]
+    regexp -line {^XM1 .* W=(\S+) nf=} $text - width
+    return $width
+}
+
+set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+
+foreach fingers {1 6} {
+    test layout-width-$fingers "switch with $fingers fingers extracts the netlist's width" -body {
+        set cell switch$fingers
+        lassign [in_magic $cell [string map [list @SIZING@ [list $sizing] @N@ $fingers @CELL@ $cell] {
+            ::rocsize::layout::switch_device @SIZING@ @N@ @CELL@
+            extract all
+            ext2spice lvs
+            ext2spice -o @CELL@.spice
+        }]] status output
+        if {$status != 0} {
+            error "magic exited with $status: $output"
+        }
+        set drawn [extracted_width [file join $scratch $cell.spice]]
+        set wanted [netlist_width $sizing $fingers]
+        expr {abs($drawn - $wanted) <= 0.01 * $wanted ? "ok" : "extracted $drawn, netlist $wanted"}
+    } -result ok
+}
+
+test layout-missing-key "a sizing without a key fails the draw by name" -body {
+    set partial [dict remove $sizing sw_w]
+    lassign [in_magic missing [string map [list @SIZING@ [list $partial]] {
+        ::rocsize::layout::draw @SIZING@ missing
+    }]] status output
+    list $status [string match "*sizing: sw_w is missing*" $output]
+} -result {1 1}
+
+cleanupTests
