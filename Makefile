@@ -12,7 +12,7 @@ cells/mixer.spice: $(SIZING) lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl
 
 layout: build/gds/mixer.gds
 
-build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl bin/draw-layout.tcl
+build/gds/mixer.gds: $(SIZING) cells/mixer.spice lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/resistors.tcl bin/draw-layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
 
 test:

@@ -22,6 +22,28 @@ if {[catch {
     set partial [file join $build gds mixer.partial.gds]
     gds write $partial
 
+    # resistor sizes against the schematic
+    set extract [file join $build extract]
+    file delete -force $extract
+    file mkdir $extract
+    cd $extract
+    extract do local
+
+    # Extract twice: the first extraction after a GDS write gives the
+    # generated resistor cells without their devices.
+    extract all
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice -o mixer.spice
+    if {[catch {::rocsize::resistors::check [file join $root cells mixer.spice] \
+            [file join $extract mixer.spice]} report]} {
+        file delete $partial
+        error $report
+    }
+    puts [join $report \n]
+
     select top cell
     drc euclidean on
     drc style drc(full)

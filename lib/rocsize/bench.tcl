@@ -105,7 +105,8 @@ proc ::rocsize::bench::simulate {deck netlist corner temp vdd} {
     }
     set bench [file rootname [file tail $deck]]
     set kind [lindex [split $bench _] 0]
-    set folder [file join $::rocsize::root build sim ${bench}_${corner}_${temp}_${vdd}]
+    set cell [file rootname [file tail $netlist]]
+    set folder [file join $::rocsize::root build sim ${bench}_${cell}_${corner}_${temp}_${vdd}]
     file delete -force $folder
 
     set start [clock milliseconds]

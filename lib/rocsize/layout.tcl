@@ -224,18 +224,24 @@ proc ::rocsize::layout::row_ring {row width {ends {left right}}} {
     return $outer
 }
 
-# metal pads at x y from one layer up to another, with the cuts between
-proc ::rocsize::layout::stack {x y from to} {
+# Metal pads at x y from one layer up to another, with the cuts between.
+# A width wider than one cut stretches the pads along x, and Magic fills
+# each contact area with a row of cuts. They stay one cut high because the
+# third metal must keep 1.34 um from an unrelated MIM plate.
+proc ::rocsize::layout::stack {x y from to {width 0}} {
     set metals {li m1 m2 m3 m4}
     set cuts {mcon 0.17 via1 0.26 via2 0.28 via3 0.32}
     set first [lsearch -exact $metals $from]
     set last [lsearch -exact $metals $to]
+    set grow [expr {max(0.0, $width / 2.0 - 0.25)}]
     for {set k $first} {$k <= $last} {incr k} {
-        set h [dict get {li 0.145 m1 0.2 m2 0.2 m3 0.25 m4 0.2} [lindex $metals $k]]
-        rect [lindex $metals $k] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        set h [expr {[dict get {li 0.145 m1 0.2 m2 0.2 m3 0.25 m4 0.2} [lindex $metals $k]] + $grow}]
+        set v [expr {$h - $grow}]
+        rect [lindex $metals $k] [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
         if {$k < $last} {
-            set h [expr {[lindex $cuts [expr {2 * $k + 1}]] / 2.0}]
-            rect [lindex $cuts [expr {2 * $k}]] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+            set v [expr {[lindex $cuts [expr {2 * $k + 1}]] / 2.0}]
+            set h [expr {$v + $grow}]
+            rect [lindex $cuts [expr {2 * $k}]] [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}]
         }
     }
 }
@@ -416,6 +422,7 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     set x_trunk [expr {-$half - 1.055}]
     lassign [dict get $sw bus IF_P] a - b -
     set x_if [expr {($a + $b) / 2.0}]
+    set if_width 1.2
 
     # buffer pair
     set buf_half [expr {$buf_w / 2.0}]
@@ -449,8 +456,8 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
             rect m4 [expr {$x - 0.2}] $island [expr {$x + 0.2}] [expr {$row1 + 0.6}]
         }
         set x [expr {$s * $x_if}]
-        stack $x $island m2 m4
-        rect m4 [expr {$x - 0.2}] -0.6 [expr {$x + 0.2}] $island
+        stack $x $island m2 m4 $if_width
+        rect m4 [expr {$x - $if_width / 2.0}] -0.6 [expr {$x + $if_width / 2.0}] $island
     }
     rect m3 -0.2 0 0.2 0.47
     stack 0 $drop_low m2 m3
