@@ -21,6 +21,10 @@ RLON lo_n_src lo_n 50
 RLOAD rf 0 50
 XDUT vdd 0 lo_p lo_n if_p if_n rf mixer
 
+* KLU factors the extracted netlist in half the time of the default solver,
+* with the same figures to six digits
+.option klu
+
 .control
 tran 25p 300n 99n 25p
 set wr_vecnames

@@ -166,6 +166,59 @@ LO leakage
    This is the margin that remains if the cancellation is lost completely,
    and it is above the 25 dB row.
 
+Layout
+------
+
+``make layout`` runs ``bin/draw-layout.tcl`` in Magic with the kit's
+``sky130A.magicrc``. It draws ``mixer`` from the committed sizing with
+``lib/rocsize/layout.tcl``, writes ``build/gds/mixer.gds``, extracts the cell
+to compare every drawn resistor with the schematic, and runs Magic's full DRC.
+Any DRC error or resistor difference fails the build. Transistors and MIM
+capacitors are drawn as plain paint, and resistors come from the kit's Magic
+device generators. Nothing is taken from the kit's cell libraries.
+
+The cell is mirrored about its vertical centre line. M1 and M2 share one
+diffusion, with the fingers in units of ABBA and a dummy finger at each end
+whose gate and outer diffusion are on VSS. RF is the centre bus over the
+fingers, so both drain paths are equal, and G1 and G2 leave on mirrored
+sides. M3 and M4 are drawn the same way with VSS as the common strip. Each
+pair sits in its own closed p+ tap ring on VSS, and the two diode references
+have small rings of their own. VSS is the only net that taps the substrate.
+
+The RF-short banks form one block over the switch pair, with a shared VSS
+bottom plate on the third metal and one top plate per IF side. Cc and Cin
+sit in a row above that block, over the buffer pair. A narrow channel
+between the two capacitor rows carries the vias that bring the plates down
+to the devices. The long bias resistors (Rbsw, Rref) are split into an odd
+number of straight pieces in series.
+
+.. table:: Port labels
+
+   ======  ======  ==================================
+   port    layer   place
+   ======  ======  ==================================
+   VDD     met1    upper VDD rail
+   VSS     met3    RF-short bottom plate
+   LO_P    met3    bottom plate of the LO_P Cin
+   LO_N    met3    bottom plate of the LO_N Cin
+   IF_P    met4    top plate of the IF_P RF short
+   IF_N    met4    top plate of the IF_N RF short
+   RF      met2    centre bus of the switch pair
+   ======  ======  ==================================
+
+The drawn bounding box is 75.08 um x 84.42 um, 6338 um^2, against the
+12000 um^2 limit.
+
+LVS in the sign-off command does not compare resistor bodies, so the layout
+build does. ``lib/rocsize/resistors.tcl`` reads the schematic and Magic's
+extracted netlist, joins resistor pieces in series, and requires each
+schematic resistor to have exactly one drawn chain of the same type between
+the same nets with a length within 1 percent. Internal nets are matched by
+topology, because ext2spice keeps only port names. Mirror-image pairs (G1 and
+G2, GB_P and GB_N, BUF_P and BUF_N) cannot be told apart by the resistors
+alone, so a wrong length on one of them may be reported under its twin's
+name.
+
 Conversion testbench
 --------------------
 
