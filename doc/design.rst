@@ -287,3 +287,62 @@ tt.
 The second LO harmonic misses its stretch row. The buffer rectifies the LO,
 and the second harmonic reaches both gates in phase, so the switch pair does
 not cancel it.
+
+Extracted results
+-----------------
+
+``signoff run signoff/mixer.toml`` in ``.ci/run`` on a clean clone at commit
+73f3ae9 extracted the layout with resistance and capacitance and ran conv at
+the twelve conditions and over the 40 mismatch samples, and conv_choke at the
+three corners. The KLU solver, added after that run, gives the same figures
+to six digits.
+
+.. table:: conv on the extracted netlist
+
+   =============  ===============  ==========================
+   row            worst            condition
+   =============  ===============  ==========================
+   gain           -9.32 dB         ff, 125 C, 1.62 V
+   isolation      71.4 dB          ff, 125 C, 1.98 V
+   isolation_mc   67.0 dB          tt, sample 6 of 40
+   idd            1.76 mA          ff, -40 C, 1.98 V
+   gain_choke     -8.77 dB         ss
+   area           6338 um^2        bounding box
+   lo2 (stretch)  -9.4 dBc         ff, -40 C, 1.98 V
+   =============  ===============  ==========================
+
+At tt, 27 C, 1.8 V the gain falls from -7.79 dB on the schematic to -8.52 dB
+on the extracted netlist (``bin/rocsize sim`` on both). Most of the loss is
+series resistance between the IF ports and the switch sources. With every
+extracted wiring resistor set to 1 mohm the gain returned to -7.77 dB, while
+removing every wiring capacitor left it at -8.77 dB (both on the layout of
+commit 39e291c, whose IF via stacks were one cut wide). The effective
+resistance from the IF_P port to the switch sources is 6.7 ohm, about half
+of it in the diffusion contacts of the source strips.
+
+Simulation time
+---------------
+
+One conv run at tt, 27 C, 1.8 V was timed with ``bin/rocsize sim`` pinned to
+one core of an otherwise idle machine.
+
+.. table:: conv run time on one core
+
+   ==============================  ==========  ===========================
+   netlist                         wall time   note
+   ==============================  ==========  ===========================
+   model library only              7.0 s       ``op`` on one resistor
+   schematic                       9.9 s
+   extracted, default solver       101.8 s     commit 73f3ae9
+   extracted, KLU                  33.8 s      commit 5fadeb7
+   ==============================  ==========  ===========================
+
+The extracted transient takes about 27 s against the 10 s the plan assumed.
+It keeps 12008 time points and needs 3.3 Newton iterations per point, and
+with the default solver the matrix factorisation took 46 s of the run. A
+whole sign-off runs 55 conv transients on the extracted netlist.
+
+``.ci/run`` on a clean clone at commit 5fadeb7, pinned to two cores with
+``taskset -c 0,1``, took 790 s, of which the sign-off simulations took
+766 s. The same script on all eight cores at commit 73f3ae9, before the KLU
+change, took 593 s.

@@ -30,7 +30,8 @@ Plan findings
        margin is on paper.
      - Not run yet. The fault and its 40-sample run on the extracted netlist
        come with the testbench set, and stand in ``signoff/pending`` until
-       then. The clean schematic gave 67.4 dB at its worst of 40 samples.
+       then. The clean extracted netlist gave 67.0 dB at its worst of 40
+       samples (66.97 to 86.20 dB).
    * - DR2
      - The sign-off simulations overrun 60 minutes of CI on two cores.
      - high
@@ -38,9 +39,12 @@ Plan findings
        and 200 ns. p1db with four transients and ifbw as one multitone
        transient. Processes and transients are counted apart.
      - The step and settle comparison in the design notes (at most 0.02 dB of
-       gain). The timed conv run on the extracted netlist and the CI wall time
-       are in the design notes. The p1db and ifbw budgets come with those
-       benches.
+       gain). Still open: one conv run on the extracted netlist takes 33.8 s
+       on one core with KLU (101.8 s with the default solver), so its
+       transient is about 27 s against the plan's 10 s. The plan's 176
+       transients would not fit 60 minutes on two cores at that rate, so the
+       testbench set must bring its own measured budget. The CI wall time on
+       two cores is in the design notes.
    * - DR3
      - A sizing with 0.55 V of gate swing met gain, current and isolation but
        gave -12 dBm of output compression at ss, 125 C, 1.62 V.

@@ -12,7 +12,9 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 | tests | `make test` |
 | continuous integration | `bash .ci/run` |
 
-`make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`. Nothing under `build/` is committed.
+`make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic and runs Magic's full DRC. Nothing under `build/` is committed.
+
+`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time.
 
 ## Tools
 
