@@ -132,4 +132,12 @@ test sizing-6.4 {one unit of the committed size is not enough} -body {
     variant short_one cs_n 1
 } -returnCodes error -match glob -result {sizing: the RF short has 94.* ohm at 925 MHz, not under 50 ohm}
 
+test sizing-7.1 {a resistor just under 1 um fails} -body {
+    variant short_resistor rb_l 0.99
+} -returnCodes error -result {sizing: rb_l = 0.99 is below its bound 1.0}
+
+test sizing-7.2 {a resistor of exactly 1 um loads} -body {
+    dict get [variant unit_resistor rt_l 1.0] rt_l
+} -result 1.0
+
 cleanupTests

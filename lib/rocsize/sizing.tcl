@@ -1,14 +1,16 @@
 namespace eval ::rocsize::sizing {
     namespace export load check
 
-    # every key a sizing must hold, with its lower bound
+    # Every key a sizing must hold, with its lower bound. Resistors stop at
+    # 1 um because the kit's generator draws a 0.5 um xhigh_po body that
+    # fails Magic's poly.1a rule.
     variable bounds {
         sw_w 0.42 sw_l 0.15 sw_nf 2
-        rb_l 0.5 bsw_w 0.42 rbsw_l 0.5
+        rb_l 1.0 bsw_w 0.42 rbsw_l 1.0
         cc_w 2 cc_l 2 cs_w 2 cs_l 2 cs_n 1
-        buf_w 0.42 buf_l 0.15 buf_nf 2 rl_l 0.5
-        ref_w 0.42 ref_nf 1 rref_l 0.5 rbb_l 0.5
-        cin_w 2 cin_l 2 rt_l 0.5
+        buf_w 0.42 buf_l 0.15 buf_nf 2 rl_l 1.0
+        ref_w 0.42 ref_nf 1 rref_l 1.0 rbb_l 1.0
+        cin_w 2 cin_l 2 rt_l 1.0
     }
     variable upper {sw_l 0.5 cc_w 30 cc_l 30 cs_w 30 cs_l 30 cin_w 30 cin_l 30}
     variable counts {sw_nf buf_nf cs_n ref_nf}
