@@ -80,7 +80,9 @@ w = finger width x nf.
    ========================  ===================  ==============================
 
 Resistor and capacitor values are ngspice operating-point and AC readings of
-the kit models at tt, 27 C. A MIM capacitor of side w and l is
+the kit models at tt, 27 C, from a small deck of single devices that is not
+kept in the repository. VBSW and VBBUF are the DC values of the conv run at
+tt, 27 C, 1.8 V on the schematic at commit 806f8b0. A MIM capacitor of side w and l is
 2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
 
 First cut
@@ -88,7 +90,8 @@ First cut
 
 The first cut uses long-channel equations with nfet_01v8 parameters read once
 from an operating-point run at tt, 27 C on a 60 um / 0.15 um device with
-twelve fingers.
+twelve fingers. That deck is not kept in the repository. The first-cut module
+will read the same parameters from a DC bench of its own.
 
 .. table:: Device parameters, tt, 27 C
 
@@ -121,16 +124,17 @@ Conversion gain
 
 Gate capacitance and LO divider
    Cc forms a divider with the gate, Ag = Abuf Cc / (Cc + Cg). With 0.81 pF
-   and 60 fF the ratio is 0.93. The conv run gives 0.856 V at G1 against
-   0.929 V at the buffer output (0.92) at tt, as amplitudes of the 915 MHz
-   component.
+   and 60 fF the ratio is 0.93. A copy of conv that also writes v(xdut.g1)
+   and v(xdut.buf_p), run on the schematic at commit 806f8b0, gives 0.856 V
+   at G1 against 0.929 V at the buffer output (0.92) at tt, 27 C, 1.8 V, as
+   amplitudes of the 915 MHz component.
 
 Swing for compression
    With ideal drive, 0.65, 0.72 and 0.80 V of gate swing gave -8.8, -7.9 and
    -6.9 dBm of output compression at ss, 125 C, 1.62 V. The buffer is
    therefore sized for at least 0.8 V at its output at that condition, which
-   is 0.74 V at the gate after the divider. The schematic gives 0.809 V at
-   the buffer output and 0.747 V at G1. The compression bench that confirms
+   is 0.74 V at the gate after the divider. The same copy of conv at
+   ss, 125 C, 1.62 V gives 0.809 V at the buffer output and 0.747 V at G1. The compression bench that confirms
    the op1db row is not written yet.
 
 Buffer current
@@ -141,8 +145,10 @@ Buffer current
    references 0.03 mA more, below the 4 mA limit whatever the LO level does
    to the bias. At tt the mean drain voltage of 0.951 V gives 1.42 mA for the
    pair plus 0.02 mA for the references, against 1.43 mA measured by conv. The
-   quiescent current without LO is 0.89 mA at tt, so the LO raises it by 60
-   percent. At ff, -40 C, 1.98 V it raises it only from 1.69 to 1.76 mA.
+   quiescent current, from conv with the LO set to -60 dBm through the
+   package's ngspice runner on the schematic at commit 7b983ab, is 0.89 mA at
+   tt, 27 C, 1.8 V, so the LO raises it by 60 percent. At ff, -40 C, 1.98 V
+   it raises it only from 1.69 to 1.76 mA.
 
 RF short
    Cs must return the RF current on its own, because a user's IF source can be
@@ -247,10 +253,13 @@ prints the figures.
 
 ``benches/conv_choke.sp`` is conv with 100 nH in series with each IF source.
 Such a source has 580 ohm at 925 MHz, so the gain then rests on Cs alone. On
-the schematic with Cs shrunk to one 2 um unit, conv still read -7.9 to
--9.2 dB at tt, ss and ff, but conv_choke read -12.2 to -19.8 dB. With the
-committed Cs, conv_choke reads -8.1 dB at ss, 125 C, 1.62 V. A project goal
-holds conv_choke above -10 dB.
+the schematic of commit 806f8b0 with Cs shrunk to one 2 um unit, conv still
+read -7.9 to -9.2 dB at tt, ss and ff, but conv_choke read -12.2 to
+-19.8 dB. With the committed Cs, conv_choke read -8.1 dB at ss, 125 C,
+1.62 V on the same schematic (``signoff sim signoff/mixer.toml conv_choke
+--schematic --corner ss``). The project row gain_choke in
+``signoff/mixer.toml`` holds conv_choke at -10 dB or more at the three
+corners.
 
 The step and settle were compared once on the schematic at tt, ss and ff,
 each at its own supply and temperature, at commit 806f8b0.
@@ -295,7 +304,8 @@ Extracted results
 73f3ae9 extracted the layout with resistance and capacitance and ran conv at
 the twelve conditions and over the 40 mismatch samples, and conv_choke at the
 three corners. The KLU solver, added after that run, gives the same figures
-to six digits.
+to six digits, and the CI runs at commits 5fadeb7 and 7b983ab gave the same
+table.
 
 .. table:: conv on the extracted netlist
 
@@ -318,7 +328,10 @@ extracted wiring resistor set to 1 mohm the gain returned to -7.77 dB, while
 removing every wiring capacitor left it at -8.77 dB (both on the layout of
 commit 39e291c, whose IF via stacks were one cut wide). The effective
 resistance from the IF_P port to the switch sources is 6.7 ohm, about half
-of it in the diffusion contacts of the source strips.
+of it in the diffusion contacts of the source strips. That figure is a
+network solve over the wiring resistors of the netlist that ``signoff
+extract`` wrote at commit 73f3ae9, with every transistor terminal on IF_P
+grounded.
 
 Simulation time
 ---------------

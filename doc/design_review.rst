@@ -31,7 +31,7 @@ Plan findings
      - Not run yet. The fault and its 40-sample run on the extracted netlist
        come with the testbench set, and stand in ``signoff/pending`` until
        then. The clean extracted netlist gave 67.0 dB at its worst of 40
-       samples (66.97 to 86.20 dB).
+       samples (66.97 to 86.20 dB) in the CI run at commit 7b983ab.
    * - DR2
      - The sign-off simulations overrun 60 minutes of CI on two cores.
      - high
@@ -123,15 +123,16 @@ A second reading of the plan and the specification gave three more cases.
    * - 1
      - Cs has no lower bound, and the bench's 50 ohm IF sources also return
        the RF current, so a search could remove the RF short with every row
-       still met. On the schematic with Cs cut to one 2 um unit, conv read
-       -9.2 dB at worst of tt, ss and ff, while an IF source with 100 nH in
-       series read -19.8 dB.
+       still met. On the schematic of commit 806f8b0 with Cs cut to one
+       2 um unit, conv read -9.2 dB at worst of tt, ss and ff, while an IF
+       source with 100 nH in series read -19.8 dB.
      - high
      - The sizing check refuses a Cs whose reactance at 925 MHz is 50 ohm or
        more (under 3.44 pF per side). The committed Cs is 3.64 pF.
      - ``tests/sizing.test`` with a Cs just past the bound and one just
-       inside it, and the conv_choke bench with its goal of -10 dB in
-       ``signoff/mixer.toml``.
+       inside it, and the project row gain_choke (conv_choke at -10 dB or
+       more) in ``signoff/mixer.toml``, which read -8.77 dB at worst on the
+       extracted netlist in the CI run at commit 7b983ab.
    * - 2
      - A linear Verilog-A model passes the 1 dB comparison of op1db whenever
        the extracted cell does not reach 1 dB compression in the sweep.
