@@ -178,4 +178,33 @@ test bench-9.3 {sim of conv_choke reads through the conv post} -body {
     format %.1f $iso
 } -result 25.0
 
+test bench-9.4 {rocsize sim takes the corner's resistors and capacitors} -body {
+    set text [exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases tone_leak.spice] ss 125 1.62 -res low -cap low]
+    set folder [file join $root build sim conv_tone_leak_ss_reslow_caplow_125_1.62]
+    set lines [split [contents [file join $folder run.sp]] \n]
+    list [regexp -line {^iso_db = 25\.0} $text] \
+        [string match "*/continuous/parameters_res_low.spice" [lindex $lines 2]] \
+        [string match "*/continuous/parameters_cap_low.spice" [lindex $lines 3]] \
+        [lrange $lines end-2 end-1]
+} -result {1 1 1 {{.temp 125} {.param vdd=1.62}}}
+
+test bench-9.5 {rocsize sim with an option but no value exits 2} -body {
+    set status [catch {exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases tone_leak.spice] ss 125 1.62 -res} message options]
+    list $status [lindex [dict get $options -errorcode] 2] [string match "usage: *" $message]
+} -result {1 2 1}
+
+test bench-9.6 {rocsize sim with a resistor corner the kit lacks exits non-zero} -body {
+    set status [catch {exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases tone_leak.spice] ss 125 1.62 -res sideways} message options]
+    list $status [lindex [dict get $options -errorcode] 2] $message
+} -result {1 1 {rocsize: ngspice: res corner sideways is not low, high or nom}}
+
+test bench-9.7 {rocsize sim with an unknown option exits 2} -body {
+    set status [catch {exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases tone_leak.spice] -process ss} message options]
+    list $status [lindex [dict get $options -errorcode] 2]
+} -result {1 2}
+
 cleanupTests

@@ -48,23 +48,56 @@ test ngspice-1.3 {ngspice runs on one thread} -body {
 test ngspice-1.4 {the model library line follows the title} -body {
     set folder [scratch ngspice nokit]
     set line ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
-    catch {::rocsize::ngspice::run $conv $leak $folder $line}
+    catch {::rocsize::ngspice::run $conv $leak $folder [list $line]}
     lindex [split [contents [file join $folder run.sp]] \n] 1
 } -result ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
 
-test ngspice-1.5 {the library line of a corner} -body {
-    ::rocsize::ngspice::library tt
-} -result ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
+set combined [file join $env(PDK_ROOT) sky130A libs.tech combined]
+
+test ngspice-1.5 {a corner with typical resistors and capacitors is the .lib line alone} -body {
+    list [::rocsize::ngspice::library tt] [::rocsize::ngspice::library tt nom nom]
+} -result [list [list ".lib [file join $combined sky130.lib.spice] tt"] \
+    [list ".lib [file join $combined sky130.lib.spice] tt"]]
+
+test ngspice-1.5a {resistors and capacitors low follow the .lib section} -body {
+    ::rocsize::ngspice::library ss low low
+} -result [list ".lib [file join $combined sky130.lib.spice] ss" \
+    ".include [file join $combined continuous parameters_res_low.spice]" \
+    ".include [file join $combined continuous parameters_cap_low.spice]"]
+
+test ngspice-1.5b {resistors and capacitors are set apart} -body {
+    list [::rocsize::ngspice::library ff "" high] [::rocsize::ngspice::library ff high ""]
+} -result [list [list ".lib [file join $combined sky130.lib.spice] ff" \
+        ".include [file join $combined continuous parameters_cap_high.spice]"] \
+    [list ".lib [file join $combined sky130.lib.spice] ff" \
+        ".include [file join $combined continuous parameters_res_high.spice]"]]
+
+test ngspice-1.5c {the corner lines sit between the title and the netlist} -body {
+    set folder [scratch ngspice corner]
+    ::rocsize::ngspice::run $conv $leak $folder [::rocsize::ngspice::library ss low low]
+    lrange [split [contents [file join $folder run.sp]] \n] 1 4
+} -result [list ".lib [file join $combined sky130.lib.spice] ss" \
+    ".include [file join $combined continuous parameters_res_low.spice]" \
+    ".include [file join $combined continuous parameters_cap_low.spice]" \
+    ".include $leak"]
 
 test ngspice-1.6 {a kit that is not installed has no library line} -body {
-    ::rocsize::ngspice::library tt nokit
+    ::rocsize::ngspice::library tt "" "" nokit
 } -returnCodes error -match glob -result {ngspice: no model library */nokit/libs.tech/combined/sky130.lib.spice}
+
+test ngspice-1.7 {a resistor corner that the kit lacks fails} -body {
+    ::rocsize::ngspice::library ss lo low
+} -returnCodes error -result {ngspice: res corner lo is not low, high or nom}
+
+test ngspice-1.8 {a capacitor corner that the kit lacks fails} -body {
+    ::rocsize::ngspice::library ss low typical
+} -returnCodes error -result {ngspice: cap corner typical is not low, high or nom}
 
 # failed runs
 
 test ngspice-2.1 {a library that is not there fails the run} -body {
     set line ".lib [file join $env(PDK_ROOT) nokit libs.tech combined sky130.lib.spice] tt"
-    ::rocsize::ngspice::run $conv $leak [scratch ngspice nokit] $line
+    ::rocsize::ngspice::run $conv $leak [scratch ngspice nokit] [list $line]
 } -returnCodes error -match glob -result "ngspice: $conv failed: Error: Could not find library file *nokit*"
 
 test ngspice-2.2 {a netlist that uses an undefined cell fails} -body {

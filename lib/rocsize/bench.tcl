@@ -97,21 +97,28 @@ proc ::rocsize::bench::post {name folder} {
 }
 
 # Run one deck at one condition into build/sim and print its figures.
-proc ::rocsize::bench::simulate {deck netlist corner temp vdd} {
+proc ::rocsize::bench::simulate {deck netlist corner temp vdd {res ""} {cap ""}} {
     foreach {name value} [list temp $temp vdd $vdd] {
         if {![string is double -strict $value]} {
             error "bench: $name is not a number: $value"
         }
     }
+    set models [::rocsize::ngspice::library $corner $res $cap]
     set bench [file rootname [file tail $deck]]
     set kind [lindex [split $bench _] 0]
     set cell [file rootname [file tail $netlist]]
-    set folder [file join $::rocsize::root build sim ${bench}_${cell}_${corner}_${temp}_${vdd}]
+    set condition [list $bench $cell $corner]
+    if {$res ne ""} {
+        lappend condition res$res
+    }
+    if {$cap ne ""} {
+        lappend condition cap$cap
+    }
+    set folder [file join $::rocsize::root build sim [join [list {*}$condition $temp $vdd] _]]
     file delete -force $folder
 
     set start [clock milliseconds]
-    ::rocsize::ngspice::run $deck $netlist $folder [::rocsize::ngspice::library $corner] \
-        [list ".temp $temp" ".param vdd=$vdd"]
+    ::rocsize::ngspice::run $deck $netlist $folder $models [list ".temp $temp" ".param vdd=$vdd"]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     return "[post $kind $folder]\nwall_s = $seconds"
 }

@@ -8,19 +8,35 @@ namespace eval ::rocsize::ngspice {
     }
 }
 
-# .lib line of a corner
-proc ::rocsize::ngspice::library {corner {kit sky130A}} {
+# Model lines of a corner: the .lib section of the process, then the kit's
+# resistor and capacitor parameters where the corner moves them. The .lib
+# sections of ss and ff load nominal resistors and capacitors, so a corner
+# with res or cap low would otherwise simulate at typical values.
+proc ::rocsize::ngspice::library {process {res ""} {cap ""} {kit sky130A}} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "ngspice: PDK_ROOT is unset"
     }
-    set path [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    set home [file join $::env(PDK_ROOT) $kit libs.tech combined]
+    set path [file join $home sky130.lib.spice]
     if {![file readable $path]} {
         error "ngspice: no model library $path"
     }
-    return ".lib $path $corner"
+    set lines [list ".lib $path $process"]
+    foreach {kind level} [list res $res cap $cap] {
+        if {$level in {"" nom}} continue
+        if {$level ni {low high}} {
+            error "ngspice: $kind corner $level is not low, high or nom"
+        }
+        set parameters [file join $home continuous parameters_${kind}_$level.spice]
+        if {![file readable $parameters]} {
+            error "ngspice: no $kind parameters $parameters"
+        }
+        lappend lines ".include $parameters"
+    }
+    return $lines
 }
 
-proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""} {trailer {}}} {
+proc ::rocsize::ngspice::run {deck netlist folder {models {}} {trailer {}}} {
     variable limit
     variable settings
     foreach path [list $deck $netlist] {
@@ -39,10 +55,7 @@ proc ::rocsize::ngspice::run {deck netlist folder {lib_line ""} {trailer {}}} {
     close $channel
 
     # deck
-    set lines [list [lindex $bench 0]]
-    if {$lib_line ne ""} {
-        lappend lines $lib_line
-    }
+    set lines [list [lindex $bench 0] {*}$models]
     lappend lines ".include [file normalize $netlist]"
 
     # the deck moves to the run folder, so its own includes get whole paths

@@ -14,7 +14,7 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 
 `make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic and runs Magic's full DRC. Nothing under `build/` is committed.
 
-`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time.
+`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
 ## Tools
 
