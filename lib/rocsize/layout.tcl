@@ -376,9 +376,9 @@ proc ::rocsize::layout::mirror {x0 y0 x1 y1} {
 # Draw the mixer into cell from a checked sizing. The RF-short bank sits
 # below y = 0 and the coupling and input caps above a channel where the
 # plates drop to the devices underneath; the layout is mirrored about x = 0.
+# The blocks below pass their shared positions along in the dict at.
 proc ::rocsize::layout::draw {sizing {cell mixer}} {
     ::rocsize::sizing::check $sizing
-    dict with sizing {}
     load $cell
     cellname delete $cell
     load $cell
@@ -386,14 +386,38 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     box values 0 0 0 0
 
     # channel levels
-    set drop_low 0.27
-    set island 1.65
-    set gate_track 2.45
     set row1 3.3
-    set drop_high [expr {$row1 - 0.27}]
+    set at [dict create drop_low 0.27 island 1.65 gate_track 2.45 row1 $row1 \
+        drop_high [expr {$row1 - 0.27}] inner 0.8]
 
-    # caps
-    set inner 0.8
+    # caps and pairs
+    set at [coupling_caps $sizing $at]
+    set at [rf_short $sizing $at]
+    set at [switch_pair $sizing $at]
+    set at [buffer_pair $sizing $at]
+
+    # channel and switch wiring
+    channel_drops $at
+    switch_wiring $at
+
+    # bias
+    set at [gate_bias $sizing $at]
+    set at [bias_references $sizing $at]
+    set at [bias_field $sizing $at]
+
+    # buffer wiring, loads and LO terminations
+    buffer_wiring $at
+    set at [loads $sizing $at]
+    lo_terminations $sizing $at
+
+    ports $sizing $at
+    return [dict create sw [dict get $at sw] buf [dict get $at buf]]
+}
+
+# coupling caps and LO input caps
+proc ::rocsize::layout::coupling_caps {sizing at} {
+    dict with sizing {}
+    dict with at {}
     set cc [list [expr {-$inner - $cc_w}] $row1 [expr {-$inner}] [expr {$row1 + $cc_l}]]
     set ci_x1 [expr {-$inner - $cc_w - 1.6}]
     set ci [list [expr {$ci_x1 - $cin_w}] $row1 $ci_x1 [expr {$row1 + $cin_l}]]
@@ -401,6 +425,13 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
         mim {*}$box
         mim {*}[mirror {*}$box]
     }
+    return [dict replace $at ci_x1 $ci_x1 x_gb [expr {$ci_x1 - 0.7}] \
+        x_lo [expr {$ci_x1 - $cin_w + 3.3}]]
+}
+
+# RF short bank with its shared bottom plate
+proc ::rocsize::layout::rf_short {sizing at} {
+    dict with sizing {}
     set bank_x0 [expr {-0.42 - $cs_w}]
     for {set k 0} {$k < $cs_n} {incr k} {
         set y1 [expr {-$k * ($cs_l + 0.84)}]
@@ -413,37 +444,42 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     set sheet [list [expr {$bank_x0 + 0.195}] [expr {$bank_y0 + 0.195}] -0.615 -0.195]
     rect m4 {*}$sheet
     rect m4 {*}[mirror {*}$sheet]
+    return [dict replace $at bank_x0 $bank_x0 bank_y0 $bank_y0]
+}
 
-    # switch pair
+proc ::rocsize::layout::switch_pair {sizing at} {
+    dict with sizing {}
     lassign [pair_nets $sw_nf IF_P RF IF_N G1 G2] nets gates
     set sw [pair_block $nets $gates $sw_w $sw_l G1 {IF_P RF IF_N} -1.2 switch_ring]
     set half [expr {$sw_w / 2.0}]
-    set x_g1 [expr {-$half - 0.475}]
-    set x_trunk [expr {-$half - 1.055}]
     lassign [dict get $sw bus IF_P] a - b -
-    set x_if [expr {($a + $b) / 2.0}]
-    set if_width 1.2
+    return [dict replace $at sw $sw half $half x_g1 [expr {-$half - 0.475}] \
+        x_trunk [expr {-$half - 1.055}] x_rb [expr {-$half - 2.2}] \
+        x_if [expr {($a + $b) / 2.0}] if_width 1.2]
+}
 
-    # buffer pair
-    set buf_half [expr {$buf_w / 2.0}]
+proc ::rocsize::layout::buffer_pair {sizing at} {
+    dict with sizing {}
+    dict with at {}
     lassign [pair_nets $buf_nf BUF_P VSS BUF_N GB_P GB_N] nets gates
     set count [expr {2 * $buf_nf + 2}]
     set height [expr {$count * ($buf_l + 0.29) + 1.76}]
     set buf_bottom [expr {$row1 + 0.3}]
     set buf [pair_block $nets $gates $buf_w $buf_l GB_P {BUF_N VSS BUF_P} \
         [expr {$buf_bottom + $height}] buffer_ring]
-    set buf_top [expr {$buf_bottom + $height}]
     lassign [dict get $buf bus BUF_N] a - b -
     set x_bn [expr {($a + $b) / 2.0}]
-    set x_bnd [expr {min($x_bn, -$inner - 0.6)}]
+    set buf_half [expr {$buf_w / 2.0}]
+    return [dict replace $at buf $buf buf_bottom $buf_bottom \
+        buf_top [expr {$buf_bottom + $height}] x_bn $x_bn \
+        x_bnd [expr {min($x_bn, -$inner - 0.6)}] \
+        x_vdd [expr {-max($half, $buf_half) - 3.0}]]
+}
 
-    set x_gb [expr {$ci_x1 - 0.7}]
-    set x_lo [expr {$ci_x1 - $cin_w + 3.3}]
-    set x_rb [expr {-$half - 2.2}]
-    set x_vdd [expr {-max($half, $buf_half) - 3.0}]
-
+# plate drops and islands in the channel
+proc ::rocsize::layout::channel_drops {at} {
+    dict with at {}
     foreach s {1 -1} {
-        # channel drops and islands
         foreach x [list [expr {$s * $x_bnd}] [expr {$s * $x_lo}]] {
             rect m3 [expr {$x - 0.2}] [expr {$row1 - 0.47}] [expr {$x + 0.2}] $row1
             stack $x $drop_high m2 m3
@@ -461,8 +497,11 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     }
     rect m3 -0.2 0 0.2 0.47
     stack 0 $drop_low m2 m3
+}
 
-    # switch gates, drains and ring
+# switch gates, drains and ring
+proc ::rocsize::layout::switch_wiring {at} {
+    dict with at {}
     foreach s {1 -1} key {a b} bus {IF_P IF_N} {
         lassign [dict get $sw $key] x0 y0 x1 y1
         rect m1 $x0 $y0 $x1 $island
@@ -470,45 +509,64 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
         rect m2 $x0 $y1 $x1 [expr {$island + 0.2}]
         stack [expr {$s * $x_trunk}] -1.7 li m2
     }
+}
 
-    # switch gate bias
+# gate bias resistors of the switch and the buffer
+proc ::rocsize::layout::gate_bias {sizing at} {
+    dict with sizing {}
+    dict with at {}
     foreach s {1 -1} {
         set x [expr {$s * $x_rb}]
         set y [expr {$island + 0.2 - $rb_l / 2.0 - 2.05}]
         lassign [resistor res_xhigh_po_0p35 $rb_l $x $y] rb_low
         wire m1 $x $island [expr {$s * $x_g1}] $island
     }
+    foreach s {1 -1} {
+        set x [expr {$s * $x_gb}]
+        set y [expr {$island + 0.2 - $rbb_l / 2.0 - 2.05}]
+        lassign [resistor res_xhigh_po_0p35 $rbb_l $x $y] rbb_low
+    }
+    return [dict replace $at rb_low $rb_low rbb_low $rbb_low]
+}
+
+# switch replica and buffer mirror on the gate bias rails
+proc ::rocsize::layout::bias_references {sizing at} {
+    dict with sizing {}
+    dict with at {}
     set rail_vbsw [expr {min([dict get $sw bottom] - 0.6, $rb_low)}]
     foreach s {1 -1} {
         wire m1 [expr {$s * $x_rb}] $rb_low [expr {$s * $x_rb}] $rail_vbsw
     }
     wire m1 $x_rb $rail_vbsw [expr {-$x_rb}] $rail_vbsw
-    set replica [diode_block VBSW 1 $bsw_w $sw_l $x_trunk [expr {$rail_vbsw - 0.5}]]
-    foreach x [dict get $replica drains] {
-        wire m1 $x [dict get $replica top] $x $rail_vbsw 0.23
-    }
-    stack $x_trunk [dict get $replica middle] li m2
-    wire m2 $x_trunk $drop_low $x_trunk [dict get $replica middle] 0.4
+    set replica [bias_reference VBSW 1 $bsw_w $sw_l $x_trunk $rail_vbsw $drop_low]
 
-    # buffer bias
     set rail_vbbuf [expr {[dict get $replica bottom] - 0.5}]
     foreach s {1 -1} {
-        set x [expr {$s * $x_gb}]
-        set y [expr {$island + 0.2 - $rbb_l / 2.0 - 2.05}]
-        lassign [resistor res_xhigh_po_0p35 $rbb_l $x $y] rbb_low
-        wire m1 $x $rbb_low $x $rail_vbbuf
+        wire m1 [expr {$s * $x_gb}] $rbb_low [expr {$s * $x_gb}] $rail_vbbuf
     }
     wire m1 $x_gb $rail_vbbuf [expr {-$x_gb}] $rail_vbbuf
-    set mirror [diode_block VBBUF $ref_nf $ref_w $buf_l [expr {-$x_trunk}] [expr {$rail_vbbuf - 0.5}]]
-    foreach x [dict get $mirror drains] {
-        wire m1 $x [dict get $mirror top] $x $rail_vbbuf 0.23
-    }
-    stack [expr {-$x_trunk}] [dict get $mirror middle] li m2
-    wire m2 [expr {-$x_trunk}] $drop_low [expr {-$x_trunk}] [dict get $mirror middle] 0.4
+    set mirror [bias_reference VBBUF $ref_nf $ref_w $buf_l [expr {-$x_trunk}] $rail_vbbuf $drop_low]
 
-    # bias resistor field, odd pieces so that VDD ends at the bottom
-    set field [expr {min([dict get $mirror bottom], [dict get $replica bottom],
-        $rb_low - 1.1, $rbb_low - 1.1) - 0.8}]
+    set bottom [expr {min([dict get $mirror bottom], [dict get $replica bottom])}]
+    return [dict replace $at rail_vbsw $rail_vbsw rail_vbbuf $rail_vbbuf references_bottom $bottom]
+}
+
+# diode block under its rail, ring taken up the trunk at x to VSS
+proc ::rocsize::layout::bias_reference {net fingers width length x rail drop} {
+    set block [diode_block $net $fingers $width $length $x [expr {$rail - 0.5}]]
+    foreach drain [dict get $block drains] {
+        wire m1 $drain [dict get $block top] $drain $rail 0.23
+    }
+    stack $x [dict get $block middle] li m2
+    wire m2 $x $drop $x [dict get $block middle] 0.4
+    return $block
+}
+
+# bias resistor field, odd pieces so that VDD ends at the bottom
+proc ::rocsize::layout::bias_field {sizing at} {
+    dict with sizing {}
+    dict with at {}
+    set field [expr {min($references_bottom, $rb_low - 1.1, $rbb_low - 1.1) - 0.8}]
     set lowest $field
     set ends {}
     foreach {length s rail} [list $rbsw_l -1 $rail_vbsw $rref_l 1 $rail_vbbuf] {
@@ -534,6 +592,8 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
         lappend ends $x $low
         set lowest [expr {min($lowest, $low)}]
     }
+
+    # VDD rail under the field
     set rail_vdd [expr {$lowest - 1.6}]
     foreach {x y} $ends {
         wire m1 $x $y $x $rail_vdd
@@ -541,8 +601,12 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     set xs [list $x_vdd {*}[dict keys $ends]]
     wire m1 [tcl::mathfunc::min {*}$xs] $rail_vdd [tcl::mathfunc::max {*}$xs] $rail_vdd
     stack $x_vdd $rail_vdd m1 m2
+    return [dict replace $at rail_vdd $rail_vdd]
+}
 
-    # buffer gates, drains and ring
+# buffer gates, VSS bus and drains down to the coupling caps
+proc ::rocsize::layout::buffer_wiring {at} {
+    dict with at {}
     foreach s {1 -1} key {a b} {
         lassign [dict get $buf $key] x0 y0 x1 y1
         rect m1 $x0 [expr {$gate_track - 0.15}] $x1 $y1
@@ -553,24 +617,37 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     lassign [dict get $buf bus VSS] - y0 - y1
     wire m2 0 $drop_low 0 $y0 0.4
     stack 0 [expr {$buf_bottom + 0.145}] li m2
+    foreach s {1 -1} bus {BUF_N BUF_P} {
+        lassign [dict get $buf bus $bus] x0 y0 x1 y1
+        rect m2 $x0 [expr {$drop_high - 0.2}] $x1 $y0
+        wire m2 [expr {$s * $x_bn}] $drop_high [expr {$s * $x_bnd}] $drop_high 0.4
+    }
+}
+
+# buffer loads and the upper VDD rail
+proc ::rocsize::layout::loads {sizing at} {
+    dict with sizing {}
+    dict with at {}
     set x_rl [expr {min($x_bn, -1.6)}]
     set y [expr {$buf_top + 0.7 + $rl_l / 2.0 + 2.02}]
     foreach s {1 -1} bus {BUF_N BUF_P} {
         lassign [dict get $buf bus $bus] x0 y0 x1 y1
-        set x [expr {$s * $x_bn}]
-        rect m2 $x0 [expr {$drop_high - 0.2}] $x1 $y0
-        wire m2 $x $drop_high [expr {$s * $x_bnd}] $drop_high 0.4
         lassign [resistor res_high_po_1p41 $rl_l [expr {$s * $x_rl}] $y] low high
         rect m2 $x0 $y1 $x1 $low
-        wire m2 $x $low [expr {$s * $x_rl}] $low 0.4
+        wire m2 [expr {$s * $x_bn}] $low [expr {$s * $x_rl}] $low 0.4
         stack [expr {$s * $x_rl}] $low m1 m2
     }
     set rail_high_vdd $high
     wire m1 $x_vdd $rail_high_vdd [expr {-$x_rl}] $rail_high_vdd
     stack $x_vdd $rail_high_vdd m1 m2
     wire m2 $x_vdd $rail_high_vdd $x_vdd $rail_vdd 0.4
+    return [dict replace $at rail_high_vdd $rail_high_vdd]
+}
 
-    # LO termination
+# LO terminations and the upper VSS rail
+proc ::rocsize::layout::lo_terminations {sizing at} {
+    dict with sizing {}
+    dict with at {}
     set y [expr {$row1 - 0.45 + $rt_l / 2.0 + 2.02}]
     foreach s {1 -1} {
         set x [expr {$s * $x_lo}]
@@ -582,10 +659,14 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
         wire m1 [expr {$s * $x_lo}] $top_end [expr {$s * $x_lo}] $rail_high_vss
     }
     wire m1 $x_lo $rail_high_vss [expr {-$x_lo}] $rail_high_vss
-    wire m2 0 $y1 0 $rail_high_vss 0.4
+    lassign [dict get $buf bus VSS] - - - vss_top
+    wire m2 0 $vss_top 0 $rail_high_vss 0.4
     stack 0 $rail_high_vss m1 m2
+}
 
-    # ports
+proc ::rocsize::layout::ports {sizing at} {
+    dict with sizing {}
+    dict with at {}
     port VDD m1 0 $rail_high_vdd
     port VSS m3 0 -0.5
     port LO_P m3 [expr {$ci_x1 - $cin_w / 2.0}] [expr {$row1 + $cin_l / 2.0}]
@@ -593,7 +674,6 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     port IF_P m4 [expr {$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
     port IF_N m4 [expr {-$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
     port RF m2 0 [expr {[dict get $sw bottom] + 1.0}]
-    return [dict create sw $sw buf $buf]
 }
 
 # One switch device of the given number of fingers in its own ring, drain
