@@ -91,8 +91,7 @@ test resistors-1.2 {three pieces joined only to each other merge into one chain}
         lappend result [dict get $chain name] [dict get $chain nets] [dict get $chain length]
     }
     set result
-} -result {X0 {a_120_400# a_40_n80#} 2.5 x1 {a_40_n80# a_300_400#} 2.5\
-    X2+X3+X4 {a_40_n80# vdd} 30.0 X5 {out vdd} 4.0 X6 {vss in} 5.0}
+} -result {X0 {g1 vb} 2.5 x1 {vb g2} 2.5 X2+X3+X4 {vb vdd} 30.0 X5 {out vdd} 4.0 X6 {vss in} 5.0}
 
 test resistors-1.3 {the ports come from the subcircuit line} -body {
     dict get [::rocsize::resistors::parse [case res_chain]] ports
@@ -100,13 +99,13 @@ test resistors-1.3 {the ports come from the subcircuit line} -body {
 
 # comparison
 
-test resistors-2.1 {an exact layout matches, unnamed nets placed by topology} -body {
+test resistors-2.1 {an exact layout matches by net names} -body {
     drawn [check res_schematic res_exact]
 } -result {XRB1 2.5 XRB2 2.5 XRBSW 30 XRL 4 XRG 5}
 
 test resistors-2.2 {a chain of three pieces matches by its total length} -body {
     lindex [check res_schematic res_chain] 2
-} -match glob -result {XRBSW *L 30 *drawn 30 *X2+X3+X4 between a_40_n80# and VDD}
+} -match glob -result {XRBSW *L 30 *drawn 30 *X2+X3+X4 between VB and VDD}
 
 test resistors-2.3 {a length 1.05 percent long fails} -body {
     check res_schematic res_over
@@ -153,6 +152,14 @@ test resistors-2.10 {the long one of two resistors between the same nets fails i
     set result
 } -result {1 1 1 1}
 
+test resistors-2.11 {a wrong length on the G1 resistor alone is reported under G1} -body {
+    check res_schematic res_g1_long
+} -returnCodes error -result {resistors: XRB1 between G1 and VB: length 2.5 um in the schematic, 2.6 um drawn as X0 between G1 and VB}
+
+test resistors-2.12 {a wrong length on the G2 resistor alone is reported under G2} -body {
+    check res_schematic res_g2_long
+} -returnCodes error -result {resistors: XRB2 between G2 and VB: length 2.5 um in the schematic, 2.6 um drawn as X1 between VB and G2}
+
 # inputs
 
 test resistors-3.1 {a missing schematic fails} -body {
@@ -183,6 +190,14 @@ test resistors-3.7 {a schematic without resistors fails} -body {
     check res_none res_exact
 } -returnCodes error -match glob -result {resistors: no resistor in *res_none.spice}
 
+test resistors-3.8 {a resistor between unlabelled nets fails and names them} -body {
+    check res_schematic res_unlabelled
+} -returnCodes error -result [join {
+    {resistors: drawn X0 sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between a_120_400# and a_40_n80#: a_120_400# and a_40_n80# are not nets of the schematic, so the layout must label them}
+    {resistors: drawn X1 sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between a_40_n80# and a_300_400#: a_40_n80# and a_300_400# are not nets of the schematic, so the layout must label them}
+    {resistors: drawn X2 sky130_fd_pr__res_xhigh_po_0p35 L=30 between a_40_n80# and VDD: a_40_n80# is not a net of the schematic, so the layout must label it}
+} \n]
+
 # drawn mixer
 
 test resistors-4.1 {the drawn mixer matches the schematic of its sizing} -body {
@@ -192,5 +207,84 @@ test resistors-4.1 {the drawn mixer matches the schematic of its sizing} -body {
 test resistors-4.2 {the drawn mixer fails a schematic with a longer RBSW} -body {
     ::rocsize::resistors::check [schematic longer [dict replace $sizing rbsw_l 30.6]] [drawn_mixer]
 } -returnCodes error -match glob -result {resistors: XRBSW between VDD and VBSW: length 30.6 um in the schematic, 30 um drawn as *+*+* between * and *}
+
+# Each resistor of a mirror-image pair, made long in the schematic alone,
+# must be reported under its own nets.
+foreach {resistor key nets} {
+    XRB1 rb_l {G1 and VBSW} XRB2 rb_l {G2 and VBSW}
+    XRBB1 rbb_l {GB_P and VBBUF} XRBB2 rbb_l {GB_N and VBBUF}
+    XRL1 rl_l {VDD and BUF_P} XRL2 rl_l {VDD and BUF_N}
+} {
+    test resistors-4.3-$resistor "a long $resistor alone is reported between $nets" -body {
+        set path [schematic $resistor $sizing]
+        set text [contents $path]
+        set length [dict get $sizing $key]
+        set longer [expr {$length * 1.04}]
+        if {![regsub -line "^($resistor \\S+ \\S+ \\S+ \\S+ L=)$length\$" $text "\\1$longer" text]} {
+            error "no $resistor line with L=$length"
+        }
+        write_file $path $text
+        catch {::rocsize::resistors::check $path [drawn_mixer]} message
+        set message
+    } -match glob -result "resistors: $resistor between $nets: length * um in the schematic, * um drawn as * between *"
+}
+
+# Transistors, capacitors and resistor chains on a net, each as model, the
+# net's roles and the other nets, for telling whether a label sits on its
+# schematic net. Names are compared in upper case.
+proc neighbours {path net} {
+    set found {}
+    foreach line [split [string toupper [contents $path]] \n] {
+        if {![regexp {^X\S*\s+(.*)$} $line -> rest]} continue
+        set words {}
+        foreach word [regexp -all -inline {\S+} $rest] {
+            if {[string first = $word] < 0} {
+                lappend words $word
+            }
+        }
+        set model [lindex $words end]
+        set nets [lrange $words 0 end-1]
+        if {[string match *NFET* $model]} {
+            lassign $nets drain gate source
+            set nets [list $gate [lsort [list $drain $source]]]
+        } elseif {![string match *CAP_MIM* $model]} {
+            continue
+        }
+        if {$net in [concat {*}$nets]} {
+            lappend found [list $model $nets]
+        }
+    }
+    foreach chain [::rocsize::resistors::chains [::rocsize::resistors::parse $path]] {
+        set nets [lsort [string toupper [dict get $chain nets]]]
+        if {$net in $nets} {
+            lappend found [list [string toupper [dict get $chain type]] $nets]
+        }
+    }
+    return [lsort -unique $found]
+}
+
+test resistors-5.1 {every inner label of the drawn mixer sits on its schematic net} -body {
+    set path [schematic labels $sizing]
+    set result {}
+    foreach net {G1 G2 VBSW GB_P GB_N BUF_P BUF_N VBBUF} {
+        set wanted [neighbours $path $net]
+        set drawn [neighbours [drawn_mixer] $net]
+        if {![llength $wanted] || $drawn ne $wanted} {
+            lappend result "$net: drawn $drawn, schematic $wanted"
+        }
+    }
+    set result
+} -result {}
+
+test resistors-5.2 {twin labels swapped in the drawn netlist are told apart} -body {
+    set path [schematic labels $sizing]
+    set result {}
+    foreach {a b} {G1 G2 GB_P GB_N BUF_P BUF_N VBSW VBBUF} {
+        set swapped [file join [scratch resistors swap_$a] mixer.spice]
+        write_file $swapped [string map [list " $a " " $b " " $b " " $a "] [contents [drawn_mixer]]]
+        lappend result $a [expr {[neighbours $swapped $a] ne [neighbours $path $a]}]
+    }
+    set result
+} -result {G1 1 GB_P 1 BUF_P 1 VBSW 1}
 
 cleanupTests

@@ -411,6 +411,7 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     lo_terminations $sizing $at
 
     ports $sizing $at
+    labels $at
     return [dict create sw [dict get $at sw] buf [dict get $at buf]]
 }
 
@@ -674,6 +675,21 @@ proc ::rocsize::layout::ports {sizing at} {
     port IF_P m4 [expr {$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
     port IF_N m4 [expr {-$bank_x0 / 2.0}] [expr {$bank_y0 / 2.0}]
     port RF m2 0 [expr {[dict get $sw bottom] + 1.0}]
+}
+
+# Inner nets are labelled so that extraction keeps the schematic's names,
+# which the resistor check matches by and benches probe. The left half
+# carries G1, GB_P and BUF_N, the right half their twins.
+proc ::rocsize::layout::labels {at} {
+    dict with at {}
+    foreach s {1 -1} gate {G1 G2} buffer_gate {GB_P GB_N} drain {BUF_N BUF_P} {
+        label $gate m1 [expr {$s * ($x_g1 + $x_rb) / 2.0}] $island
+        label $buffer_gate m1 [expr {$s * $x_gb}] [expr {($island + $gate_track) / 2.0}]
+        lassign [dict get $buf bus $drain] x0 - x1 -
+        label $drain m2 [expr {($x0 + $x1) / 2.0}] $drop_high
+    }
+    label VBSW m1 $x_rb $rail_vbsw
+    label VBBUF m1 $x_gb $rail_vbbuf
 }
 
 # One switch device of the given number of fingers in its own ring, drain

@@ -6,10 +6,6 @@ namespace eval ::rocsize::resistors {
 
     # nets per element letter
     variable terminals {c 2 d 2 l 2 v 2 i 2 m 4 q 3 j 3}
-
-    # Net matching stops branching after this many trials, so that a badly
-    # broken layout cannot hang the build; it then follows its best guess.
-    variable budget 20000
 }
 
 # numbered lines, continuations joined
@@ -265,7 +261,8 @@ proc ::rocsize::resistors::near {value wanted} {
 proc ::rocsize::resistors::fits {resistor chain} {
     set width [dict get $resistor width]
     set drawn [dict get $chain width]
-    return [expr {[near [dict get $chain length] [dict get $resistor length]]
+    return [expr {[dict get $chain type] eq [dict get $resistor type]
+        && [near [dict get $chain length] [dict get $resistor length]]
         && ($width eq "" || $drawn eq "" || [near $drawn $width])}]
 }
 
@@ -281,37 +278,21 @@ proc ::rocsize::resistors::by_length {list items} {
     return $result
 }
 
-# Within each pair of nets, fitting resistors of one type pair first,
-# nearest in length, and the rest in length order, so that the order of
-# the lines never matters. A chain with a net not yet in map is left open.
-proc ::rocsize::resistors::pair {resistors chains map} {
+# Pair schematic resistors with drawn chains between the same two nets,
+# fitting ones first and nearest in length, then the rest in length order,
+# so that the order of the lines never matters.
+proc ::rocsize::resistors::pair {resistors chains} {
     set groups [dict create]
-    set index 0
-    foreach resistor $resistors {
-        dict lappend groups [lsort [dict get $resistor nets]] [list s $index]
-        incr index
-    }
-    set open 0
-    set index 0
-    foreach chain $chains {
-        set nets {}
-        foreach net [dict get $chain nets] {
-            if {[dict exists $map $net]} {
-                lappend nets [dict get $map $net]
-            }
+    foreach side {s e} list [list $resistors $chains] {
+        set index 0
+        foreach item $list {
+            dict lappend groups [lsort [dict get $item nets]] [list $side $index]
+            incr index
         }
-        if {[llength $nets] == 2} {
-            dict lappend groups [lsort $nets] [list e $index]
-        } else {
-            incr open
-        }
-        incr index
     }
 
-    set pairs {}
-    set missing {}
+    set pairs [dict create]
     set extra {}
-    set same 0
     dict for {nets members} $groups {
         set ss {}
         set es {}
@@ -322,13 +303,12 @@ proc ::rocsize::resistors::pair {resistors chains map} {
         set ss [by_length $ss $resistors]
         set es [by_length $es $chains]
 
-        # fitting, nearest first
         foreach s $ss {
             set resistor [lindex $resistors $s]
             set best ""
             foreach e $es {
                 set chain [lindex $chains $e]
-                if {[dict get $chain type] ne [dict get $resistor type] || ![fits $resistor $chain]} continue
+                if {![fits $resistor $chain]} continue
                 set gap [expr {abs([dict get $chain length] - [dict get $resistor length])}]
                 if {$best eq "" || $gap < $nearest} {
                     set best $e
@@ -336,154 +316,48 @@ proc ::rocsize::resistors::pair {resistors chains map} {
                 }
             }
             if {$best ne ""} {
-                lappend pairs [list $s $best]
+                dict set pairs $s $best
                 set ss [lsearch -all -inline -not -exact $ss $s]
                 set es [lsearch -all -inline -not -exact $es $best]
-                incr same
             }
         }
-
-        # same type, then any type
-        foreach typed {1 0} {
-            foreach s $ss {
-                set type [dict get [lindex $resistors $s] type]
-                foreach e $es {
-                    if {$typed && [dict get [lindex $chains $e] type] ne $type} continue
-                    lappend pairs [list $s $e]
-                    set ss [lsearch -all -inline -not -exact $ss $s]
-                    set es [lsearch -all -inline -not -exact $es $e]
-                    incr same $typed
-                    break
-                }
-            }
-        }
-        lappend missing {*}$ss
-        lappend extra {*}$es
-    }
-
-    # spread of drawn over schematic sizes, in nepers
-    set spread 0.0
-    foreach pair $pairs {
-        lassign $pair s e
-        set resistor [lindex $resistors $s]
-        set chain [lindex $chains $e]
-        set spread [expr {$spread + abs(log([dict get $chain length] / [dict get $resistor length]))}]
-        set width [dict get $resistor width]
-        set drawn [dict get $chain width]
-        if {$width ne "" && $drawn ne ""} {
-            set spread [expr {$spread + abs(log($drawn / $width))}]
-        }
-    }
-
-    set count [llength $pairs]
-    return [dict create pairs $pairs missing $missing extra $extra open $open \
-        score [list $count $same [expr {-$spread}]] \
-        bound [list [expr {$count + $open}] [expr {$same + $open}] [expr {-$spread}]]]
-}
-
-# more pairs, then more of one type, then less spread
-proc ::rocsize::resistors::rank {a b} {
-    lassign $a pairs same spread
-    lassign $b other_pairs other_same other_spread
-    if {$pairs != $other_pairs} {
-        return [expr {$pairs > $other_pairs ? 1 : -1}]
-    }
-    if {$same != $other_same} {
-        return [expr {$same > $other_same ? 1 : -1}]
-    }
-    if {abs($spread - $other_spread) < 1e-9} {
-        return 0
-    }
-    return [expr {$spread > $other_spread ? 1 : -1}]
-}
-
-# ext2spice names unlabelled nets after their place, so those nets take
-# the schematic names that pair the resistors around them best
-proc ::rocsize::resistors::match {schematic resistors extracted chains} {
-    set known [dict get $schematic names]
-    set map [dict create]
-    set loose {}
-    foreach chain $chains {
-        foreach net [dict get $chain nets] {
-            if {[dict exists $known $net]} {
-                dict set map $net $net
-            } elseif {$net ni $loose} {
-                lappend loose $net
+        foreach s $ss e $es {
+            if {$s ne "" && $e ne ""} {
+                dict set pairs $s $e
+            } elseif {$e ne ""} {
+                lappend extra $e
             }
         }
     }
-    set free {}
-    foreach resistor $resistors {
-        foreach net [dict get $resistor nets] {
-            if {![dict exists [dict get $extracted names] $net] && $net ni $free} {
-                lappend free $net
-            }
-        }
-    }
-
-    set state [dict create best $map score {-1 -1 0} trials 0 cut 0]
-    search $resistors $chains $map $loose $free state
-    set map [dict get $state best]
-    foreach net $loose {
-        if {![dict exists $map $net]} {
-            dict set map $net $net
-        }
-    }
-    return [list $map [dict get $state cut]]
-}
-
-proc ::rocsize::resistors::search {resistors chains map loose free name} {
-    variable budget
-    upvar 1 $name state
-
-    # the loose net with most ends already placed goes first
-    set next ""
-    set most -1
-    foreach net $loose {
-        if {[dict exists $map $net]} continue
-        set placed 0
-        foreach chain $chains {
-            lassign [dict get $chain nets] a b
-            if {($a eq $net && [dict exists $map $b]) || ($b eq $net && [dict exists $map $a])} {
-                incr placed
-            }
-        }
-        if {$placed > $most} {
-            set next $net
-            set most $placed
-        }
-    }
-    if {$next eq ""} {
-        set result [pair $resistors $chains $map]
-        if {[rank [dict get $result score] [dict get $state score]] > 0} {
-            dict set state score [dict get $result score]
-            dict set state best $map
-        }
-        return
-    }
-
-    # candidates best first, the drawn name last
-    set tries {}
-    foreach target [list {*}$free $next] {
-        if {$target ne $next && $target in [dict values $map]} continue
-        set trial [dict replace $map $next $target]
-        dict incr state trials
-        set result [pair $resistors $chains $trial]
-        lappend tries [list $trial [dict get $result score] [dict get $result bound]]
-    }
-    foreach try [lsort -decreasing -command rank -index 1 $tries] {
-        lassign $try trial - bound
-        if {[rank $bound [dict get $state score]] <= 0} continue
-        search $resistors $chains $trial $loose $free state
-        if {[dict get $state trials] >= $budget} {
-            dict set state cut 1
-            break
-        }
-    }
+    return [list $pairs $extra]
 }
 
 proc ::rocsize::resistors::number {value} {
     return [format %g $value]
+}
+
+# Every chain must end on nets that the schematic names, which in the layout
+# means a port or a label in the top cell.
+proc ::rocsize::resistors::unlabelled {schematic extracted chains} {
+    set known [dict get $schematic names]
+    set drawn [dict get $extracted names]
+    set errors {}
+    foreach chain $chains {
+        set loose {}
+        foreach net [dict get $chain nets] {
+            if {![dict exists $known $net]} {
+                lappend loose [dict get $drawn $net]
+            }
+        }
+        if {[llength $loose]} {
+            lassign [dict get $chain nets] p q
+            lappend errors "resistors: drawn [dict get $chain name] [dict get $chain type]\
+                L=[number [dict get $chain length]] between [dict get $drawn $p] and [dict get $drawn $q]:\
+                [join $loose { and }] [expr {[llength $loose] > 1 ? "are not nets" : "is not a net"}]\
+                of the schematic, so the layout must label [expr {[llength $loose] > 1 ? "them" : "it"}]"
+        }
+    }
+    return $errors
 }
 
 proc ::rocsize::resistors::compare {schematic extracted} {
@@ -492,17 +366,15 @@ proc ::rocsize::resistors::compare {schematic extracted} {
         error "resistors: no resistor in [dict get $schematic path]"
     }
     set chains [chains $extracted]
-    lassign [match $schematic $resistors $extracted $chains] map cut
-    set result [pair $resistors $chains $map]
+    set errors [unlabelled $schematic $extracted $chains]
+    if {[llength $errors]} {
+        return [list {} $errors]
+    }
+    lassign [pair $resistors $chains] partner extra
     set spell [dict get $schematic names]
     set drawn [dict get $extracted names]
 
-    set partner [dict create]
-    foreach pair [dict get $result pairs] {
-        dict set partner {*}$pair
-    }
     set rows {}
-    set errors {}
     set index 0
     foreach resistor $resistors {
         set name [dict get $resistor name]
@@ -543,15 +415,12 @@ proc ::rocsize::resistors::compare {schematic extracted} {
         lappend rows "$row  $as"
         incr index
     }
-    foreach e [dict get $result extra] {
+    foreach e $extra {
         set chain [lindex $chains $e]
         lassign [dict get $chain nets] p q
         lappend errors "resistors: drawn [dict get $chain name] [dict get $chain type]\
             L=[number [dict get $chain length]] between [dict get $drawn $p] and [dict get $drawn $q]\
             is not in the schematic"
-    }
-    if {$cut && [llength $errors]} {
-        lappend errors "resistors: net matching stopped after its trial budget, so the pairs above may be off"
     }
     return [list $rows $errors]
 }
