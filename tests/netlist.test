@@ -90,4 +90,18 @@ test netlist-2.4 {a failed sizing leaves the old netlist and no temporary file} 
 } -result {1 {bad.sizing.tcl mixer.spice} {old netlist
 }}
 
+test netlist-3.1 {the switch core of the ideal-drive case is the committed netlist's} -body {
+    set core [split [string trim [contents [file join $cases switch_core.spice]]] \n]
+    set lines [lrange $core 2 end-1]
+    set netlist [split [contents [file join $root cells mixer.spice]] \n]
+    set missing {}
+    foreach line $lines {
+        if {$line ni $netlist} {
+            lappend missing $line
+        }
+    }
+    set switch_lines [lsearch -all -inline -regexp $netlist {^X(M1|M2|MD1|MD2|RB1|RB2|RBSW|MBSW|CC1|CC2|CSP\d+|CSN\d+) }]
+    list [llength $lines] [llength $switch_lines] $missing
+} -result {14 14 {}}
+
 cleanupTests
