@@ -215,15 +215,40 @@ number of straight pieces in series.
 The drawn bounding box is 75.08 um x 84.42 um, 6338 um^2, against the
 12000 um^2 limit.
 
+Every inner net of the schematic is labelled in the top cell, so Magic's
+extraction keeps the schematic's names and a bench can probe them on the
+extracted netlist (``v(xdut.g1)``). The left half of the cell carries G1,
+GB_P and BUF_N, and the right half their twins.
+
+.. table:: Inner net labels
+
+   ======  ======  ===========================================
+   net     layer   place
+   ======  ======  ===========================================
+   G1, G2  met1    strap from the gate bias resistor to the gate
+   GB_P,   met1    gate feed of the buffer pair
+   GB_N
+   BUF_P,  met2    drain bus drop to the coupling capacitor
+   BUF_N
+   VBSW    met1    gate bias rail of the switches
+   VBBUF   met1    gate bias rail of the buffer
+   ======  ======  ===========================================
+
+signoff's LVS passes with these labels (``signoff run signoff/mixer.toml``
+in ``.ci/run`` at commit 3a891ed and later).
+
 LVS in the sign-off command does not compare resistor bodies, so the layout
 build does. ``lib/rocsize/resistors.tcl`` reads the schematic and Magic's
-extracted netlist, joins resistor pieces in series, and requires each
-schematic resistor to have exactly one drawn chain of the same type between
-the same nets with a length within 1 percent. Internal nets are matched by
-topology, because ext2spice keeps only port names. Mirror-image pairs (G1 and
-G2, GB_P and GB_N, BUF_P and BUF_N) cannot be told apart by the resistors
-alone, so a wrong length on one of them may be reported under its twin's
-name.
+extracted netlist, joins resistor pieces in series through unlabelled nets,
+and requires each schematic resistor to have exactly one drawn chain of the
+same type between the same named nets, with a length within 1 percent. A
+chain that ends on a net the schematic does not name fails the build with
+that net's name, because the label is then missing. A wrong length on one
+resistor of a mirror-image pair (G1 and G2, GB_P and GB_N, BUF_P and BUF_N)
+is reported under its own nets, which ``tests/resistors.test`` shows for each
+of the six. The same tests check that every inner label sits on its
+schematic net, by comparing the devices on each labelled net with the
+schematic's, and that swapping twin labels is seen.
 
 Conversion testbench
 --------------------
@@ -293,33 +318,59 @@ tt.
    lo2 (stretch)  -10.6 dBc        ff, -40 C, 1.98 V
    =============  ===============  ==========================
 
-The second LO harmonic misses its stretch row. The buffer rectifies the LO,
-and the second harmonic reaches both gates in phase, so the switch pair does
-not cancel it.
+The second LO harmonic misses its stretch row. Its cause is described under
+"Second LO harmonic" below.
 
 Extracted results
 -----------------
 
-``signoff run signoff/mixer.toml`` in ``.ci/run`` on a clean clone at commit
-73f3ae9 extracted the layout with resistance and capacitance and ran conv at
-the twelve conditions and over the 40 mismatch samples, and conv_choke at the
-three corners. The KLU solver, added after that run, gives the same figures
-to six digits, and the CI runs at commits 5fadeb7 and 7b983ab gave the same
-table.
+The extreme corners of the locked limits take resistors and capacitors at
+their low corner (ss at 125 C and 1.62 V, ff at -40 C and 1.98 V, each with
+``res = "low"`` and ``cap = "low"``), which reads the lower gain and the
+higher buffer current of the two sides. ``signoff run signoff/mixer.toml`` in
+``.ci/run`` on a clean clone at commit 4521deb extracted the layout with
+resistance and capacitance and ran conv at the twelve conditions and over
+the 40 mismatch samples, and conv_choke at the three corners.
 
-.. table:: conv on the extracted netlist
+.. table:: conv on the extracted netlist, resistors and capacitors low at ss and ff
 
    =============  ===============  ==========================
    row            worst            condition
    =============  ===============  ==========================
-   gain           -9.32 dB         ff, 125 C, 1.62 V
-   isolation      71.4 dB          ff, 125 C, 1.98 V
+   gain           -9.43 dB         ss, 125 C, 1.62 V
+   isolation      71.1 dB          ss, 125 C, 1.98 V
    isolation_mc   67.0 dB          tt, sample 6 of 40
-   idd            1.76 mA          ff, -40 C, 1.98 V
-   gain_choke     -8.77 dB         ss
+   idd            1.95 mA          ff, -40 C, 1.98 V
+   gain_choke     -8.95 dB         ss
    area           6338 um^2        bounding box
-   lo2 (stretch)  -9.4 dBc         ff, -40 C, 1.98 V
+   lo2 (stretch)  -9.8 dBc         ff, -40 C, 1.98 V
    =============  ===============  ==========================
+
+Before the corners moved, with nominal resistors and capacitors at every
+corner, the CI run at commit 7b983ab gave a worst gain of -9.32 dB at ff,
+125 C, 1.62 V and a worst current of 1.76 mA at ff, -40 C, 1.98 V.
+
+The project's runner sets a corner as sign-off does. The ``.lib`` sections of
+``sky130.lib.spice`` load nominal resistors and capacitors at every process,
+so ``lib/rocsize/ngspice.tcl`` includes the kit's
+``continuous/parameters_res_low.spice`` and ``parameters_cap_low.spice`` after
+the section where the corner sets them low (``bin/rocsize sim ... ss 125 1.62
+-res low -cap low``). The netlist that ``signoff extract`` wrote at commit
+3a891ed gave the same figures through both at ss, 125 C, 1.62 V.
+
+.. table:: One extracted netlist through the project's runner and sign-off
+
+   ===========================================  ==========  =========  ========
+   run                                          gain_db     iso_db     idd_ma
+   ===========================================  ==========  =========  ========
+   ``bin/rocsize sim``, res and cap low         -9.42755    72.9162    1.33713
+   ``signoff sim ... --samples 0``              -9.42755    72.9162    1.33713
+   ``bin/rocsize sim``, res and cap nominal     -9.2701     72.8492    1.21401
+   ===========================================  ==========  =========  ========
+
+The nominal row is from the netlist of commit f0a88ea, before the inner nets
+were labelled. On that netlist the runner with res and cap low and
+``signoff sim`` both read -9.43319 dB.
 
 At tt, 27 C, 1.8 V the gain falls from -7.79 dB on the schematic to -8.52 dB
 on the extracted netlist (``bin/rocsize sim`` on both). Most of the loss is
@@ -332,6 +383,47 @@ of it in the diffusion contacts of the source strips. That figure is a
 network solve over the wiring resistors of the netlist that ``signoff
 extract`` wrote at commit 73f3ae9, with every transistor terminal on IF_P
 grounded.
+
+Second LO harmonic
+------------------
+
+The 1830 MHz tone at RF arises in the switch pair, not in the buffer. The
+case ``tests/cases/conv_ideal_drive.sp`` drives the switch core of the
+schematic (M1, M2, their dummies, Rb, the VBSW reference, Cc and Cs, copied
+into ``tests/cases/switch_core.spice``) through Cc from ideal antiphase
+915 MHz sines of 0.93 V with no second harmonic, with the conv stimulus and
+load. At tt, 27 C, 1.8 V (``bin/rocsize sim
+tests/cases/conv_ideal_drive.sp tests/cases/switch_core.spice``) it reads
+lo2 = -8.6 dBc at a gain of -7.49 dB. The other rows below were run on copies of that deck with one
+change each, which are not kept.
+
+.. table:: Switch core with ideal drive, tt, 27 C, 1.8 V, schematic
+
+   ==============================================  ========  ========  ===========
+   change                                          gain_db   lo2_dbc   1830 MHz
+                                                                       at RF
+   ==============================================  ========  ========  ===========
+   none                                            -7.49     -8.61     -36.1 dBm
+   IF off                                          n/a       n/a       -36.4 dBm
+   50 mV at 1830 MHz on both drives, sine phase    -7.50     -8.34     -35.8 dBm
+   100 mV at 1830 MHz on both drives, sine phase   -7.51     -7.80     -35.3 dBm
+   100 mV at 1830 MHz on both drives, cosine phase -7.76     -13.13    -40.9 dBm
+   gate bias 1.35 V from an ideal source           -10.86    -11.99    -42.9 dBm
+   ==============================================  ========  ========  ===========
+
+With no harmonic on the drive, each gate carries 6.5 mV at 1830 MHz against
+849 mV at 915 MHz, and the RF tone moves with the gate harmonic by only
+0.023 V/V, so the gates' own harmonic accounts for about 3 percent of the
+tone. The tone does not need the IF. With RF held at AC ground, the two
+switches give twice the 1830 MHz current of one switch in the same phase
+(223 uA against 112 uA), while their 915 MHz currents cancel. Each switch
+therefore makes a component even in its gate voltage, and the antiphase
+drive adds these instead of cancelling them. With the IF nodes also held at
+AC ground, 95 uA of the 223 uA remains, which is the gate-drain charge of
+the switches. The rest needs the LO ripple that the gates couple onto the
+IF nodes (4 to 6 mV at 915 MHz) and most likely reaches RF through the
+channel. These runs do not separate that part further. Raising the gate
+bias lowers the tone by 6.7 dB but costs 3.4 dB of gain.
 
 Simulation time
 ---------------
@@ -359,3 +451,11 @@ whole sign-off runs 55 conv transients on the extracted netlist.
 ``taskset -c 0,1``, took 790 s, of which the sign-off simulations took
 766 s. The same script on all eight cores at commit 73f3ae9, before the KLU
 change, took 593 s.
+
+The runs at commit 4521deb were made on a slower machine. There the same
+pinned ``.ci/run`` on a clean clone took 1603 s, of which the sign-off
+simulations took 1539 s, and a conv run on the extracted netlist took 55 s
+on average with two running at once. One conv run at tt, 27 C, 1.8 V on one
+otherwise idle core took 65.2 s, and loading the model library alone took
+8.2 s. Run times in this section therefore scale with the machine, and a
+budget must be measured on the machine it is meant for.

@@ -150,3 +150,58 @@ A second reading of the plan and the specification gave three more cases.
      - The search applies Pin = -7 - G and requires less than 1 dB of
        compression there, so a pass means an output of at least -8 dBm.
      - Not built yet. The rule is in the search row of ``signoff/pending``.
+
+Search plan review
+------------------
+
+A review of the search plan after the first block found five more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR11
+     - The project's runner loaded the ``.lib`` section of the process alone,
+       with nominal resistors and capacitors, while sign-off takes both low
+       at ss and ff. On one extracted netlist at ss, 125 C, 1.62 V the runner
+       read -9.27 dB of gain and sign-off -9.43 dB.
+     - high
+     - The runner includes the kit's resistor and capacitor parameter files
+       after the ``.lib`` section where the corner sets them, and
+       ``bin/rocsize sim`` takes ``-res`` and ``-cap``. Search candidates are
+       to be extracted with ``signoff extract``.
+     - The agreement table in the design notes (-9.42755 dB through both on
+       the netlist of commit 3a891ed), and ``tests/ngspice.test`` and
+       ``tests/bench.test`` on the corner lines. The candidate extraction
+       comes with the search module, which stands in ``signoff/pending``.
+   * - DR12
+     - A search point at exactly 1 dB of compression is read about 0.1 dB
+       low by a bench that interpolates between 2 dB steps.
+     - high
+     - p1db gets a step at Pin = -7 - G, the search's own point.
+     - Not built yet. It comes with the p1db bench and the search.
+   * - DR13
+     - A penalty of area x (1 + shortfall) can rank a failing candidate
+       first, and a plain Nelder-Mead returns its lowest vertex.
+     - high
+     - The search returns the least-area candidate with every margin zero or
+       more, and a failing candidate scores above the area limit.
+     - Not built yet. It comes with the search module.
+   * - DR14
+     - One candidate at a time keeps three of eight cores busy, and 300
+       evaluations take about 5 hours.
+     - high
+     - The simplex proposes the candidates of a step side by side.
+     - Not built yet. It comes with the search module.
+   * - DR15
+     - Rounding a step can give an odd finger count or a Cs side under the
+       RF-short rule, which cannot be drawn.
+     - medium
+     - Finger counts vary in pairs, the Cs side rises to the rule after
+       rounding, and lengths snap to the 5 nm grid.
+     - Not built yet. It comes with the search module.
