@@ -183,7 +183,8 @@ test bench-9.4 {rocsize sim takes the corner's resistors and capacitors} -body {
         [file join $cases tone_leak.spice] ss 125 1.62 -res low -cap low]
     set folder [file join $root build sim conv_tone_leak_ss_reslow_caplow_125_1.62]
     set lines [split [contents [file join $folder run.sp]] \n]
-    list [regexp -line {^iso_db = 25\.0} $text] \
+    regexp -line {^iso_db = (\S+)$} $text -> iso
+    list [near $iso [expr {-10 * log10(0.0178 ** 2 / 100 / 1e-3)}] 0.01] \
         [string match "*/continuous/parameters_res_low.spice" [lindex $lines 2]] \
         [string match "*/continuous/parameters_cap_low.spice" [lindex $lines 3]] \
         [lrange $lines end-2 end-1]

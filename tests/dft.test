@@ -140,6 +140,40 @@ test dft-3.8 {samples that start 0.5 slack into the window pass} -body {
     llength [::rocsize::dft::resample $times [zeros $times] $start $stop]
 } -result 8192
 
+test dft-3.10 {a time that falls back fails} -body {
+    set times [span 99e-9 301e-9 25e-12]
+    lset times 100 [lindex $times 98]
+    ::rocsize::dft::resample $times [zeros $times] $start $stop
+} -returnCodes error -match glob -result {dft: time falls from * to * at sample 100}
+
+test dft-3.11 {a repeated time, as at a breakpoint, passes} -body {
+    set times [span 99e-9 301e-9 25e-12]
+    set values [zeros $times]
+    set times [linsert $times 101 [lindex $times 100]]
+    set values [linsert $values 101 0.0]
+    llength [::rocsize::dft::resample $times $values $start $stop]
+} -result 8192
+
+test dft-3.12 {a cubic reads a 925 MHz tone on a 50 ps grid within 0.01 dB, a line does not} -body {
+    set times [span 99e-9 301e-9 50e-12]
+    set values {}
+    foreach time $times {
+        lappend values [expr {0.02 * sin(2 * acos(-1) * 925e6 * $time + 0.3)}]
+    }
+    set result {}
+    foreach shape {cubic linear} {
+        set samples [::rocsize::dft::resample $times $values $start $stop "" $shape]
+        set amplitude [::rocsize::dft::amplitude $samples 925e6 $duration]
+        lappend result $shape [expr {abs(20 * log10($amplitude / 0.02)) < 0.01}]
+    }
+    set result
+} -result {cubic 1 linear 0}
+
+test dft-3.13 {an unknown resample shape fails} -body {
+    set times [span 99e-9 301e-9 50e-12]
+    ::rocsize::dft::resample $times [zeros $times] $start $stop "" spline
+} -returnCodes error -result {dft: resample shape spline is not cubic or linear}
+
 test dft-3.9 {times and values of unequal length fail} -body {
     set times [span 99e-9 301e-9 25e-12]
     ::rocsize::dft::resample $times [lrange [zeros $times] 1 end] $start $stop

@@ -34,14 +34,14 @@ proc ::rocsize::bench::read_stimulus {path names} {
     return $stimulus
 }
 
-proc ::rocsize::bench::window {table name} {
+proc ::rocsize::bench::window {table name {shape cubic}} {
     variable window_start
     variable window_stop
     if {![dict exists $table $name]} {
         error "bench: the waveform has no vector $name"
     }
     set samples [::rocsize::dft::resample [dict get $table time] [dict get $table $name] \
-        $window_start $window_stop]
+        $window_start $window_stop "" $shape]
     return $samples
 }
 
@@ -84,6 +84,12 @@ proc ::rocsize::bench::post {name folder} {
             set table [::rocsize::dft::read_table [file join $folder conv.dat]]
             set stimulus [read_stimulus [file join $folder conv.stim] {pif_dbm plo_dbm fif flo}]
             set figures [conv $table $stimulus]
+        }
+        p1db {
+            set figures [::rocsize::p1db::figures $folder]
+        }
+        ifbw {
+            set figures [::rocsize::ifbw::figures $folder]
         }
         default {
             error "bench: no post-processing for bench $name"

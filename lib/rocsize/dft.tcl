@@ -42,16 +42,30 @@ proc ::rocsize::dft::read_table {path} {
     return $table
 }
 
-# Uniform samples over [start, stop), linearly interpolated: count + 1 points
-# span the window and the last is dropped, so the window holds whole periods.
-proc ::rocsize::dft::resample {times values start stop {count ""}} {
+# Uniform samples over [start, stop): count + 1 points span the window and
+# the last is dropped, so the window holds whole periods. Each point is the
+# cubic through the four samples around it, because a straight line between
+# samples 50 ps apart reads a 925 MHz tone 0.06 dB low.
+proc ::rocsize::dft::resample {times values start stop {count ""} {shape cubic}} {
     variable points
     if {$count eq ""} {
         set count $points
     }
+    if {$shape ni {cubic linear}} {
+        error "dft: resample shape $shape is not cubic or linear"
+    }
     set total [llength $times]
     if {$total < 2 || $total != [llength $values]} {
         error "dft: time and value vectors differ in length or are empty"
+    }
+    set previous [lindex $times 0]
+    set number 0
+    foreach time $times {
+        if {$time < $previous} {
+            error "dft: time falls from $previous to $time at sample $number"
+        }
+        set previous $time
+        incr number
     }
     set slack [expr {($stop - $start) * 1e-6}]
     if {[lindex $times 0] > $start + $slack || [lindex $times end] < $stop - $slack} {
@@ -66,17 +80,43 @@ proc ::rocsize::dft::resample {times values start stop {count ""}} {
         while {$index < $total - 2 && [lindex $times [expr {$index + 1}]] <= $time} {
             incr index
         }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times [expr {$index + 1}]]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values [expr {$index + 1}]]
-        if {$t1 <= $t0} {
-            lappend result $v1
-        } else {
-            lappend result [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
-        }
+        lappend result [interpolate $times $values $index $time $shape]
     }
     return $result
+}
+
+# Value at time from the samples around index, which starts the interval
+# that holds time. Repeated times, as ngspice writes at a breakpoint, and
+# sets of fewer than four samples fall back to a straight line.
+proc ::rocsize::dft::interpolate {times values index time {shape cubic}} {
+    set total [llength $times]
+    if {$shape eq "cubic" && $total >= 4} {
+        set first [expr {min(max($index - 1, 0), $total - 4)}]
+        set ts [lrange $times $first [expr {$first + 3}]]
+        set vs [lrange $values $first [expr {$first + 3}]]
+        if {[llength [lsort -unique -real $ts]] == 4} {
+            set sum 0.0
+            for {set j 0} {$j < 4} {incr j} {
+                set weight 1.0
+                set tj [lindex $ts $j]
+                for {set m 0} {$m < 4} {incr m} {
+                    if {$m == $j} continue
+                    set tm [lindex $ts $m]
+                    set weight [expr {$weight * ($time - $tm) / ($tj - $tm)}]
+                }
+                set sum [expr {$sum + $weight * [lindex $vs $j]}]
+            }
+            return $sum
+        }
+    }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times [expr {$index + 1}]]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values [expr {$index + 1}]]
+    if {$t1 <= $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # Peak amplitude of one tone from uniform samples over a whole number of periods.
