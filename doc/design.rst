@@ -250,19 +250,24 @@ of the six. The same tests check that every inner label sits on its
 schematic net, by comparing the devices on each labelled net with the
 schematic's, and that swapping twin labels is seen.
 
-Conversion testbench
---------------------
+Testbenches
+-----------
+
+Conversion
+^^^^^^^^^^
 
 ``benches/conv.sp`` drives the mixer with two antiphase 50 ohm IF sources at
 10 MHz (-20 dBm available, 44.7 mV open-circuit amplitude per side), two
 antiphase 50 ohm LO sources at 915 MHz (0 dBm available, 447 mV per side) and
 loads RF with 50 ohm. Every tone lies on a 5 MHz grid, so the 200 ns window
-from 100 ns to 300 ns holds whole periods of each. The transient has a 25 ps
+from 100 ns to 300 ns holds whole periods of each. The transient has a 50 ps
 maximum step and stores from 99 ns, because ngspice keeps its first point a
 few picoseconds after the start time. The deck writes ``v(rf)`` and
 ``i(vdd)`` to ``conv.dat``, and ``bin/rocsize post conv`` resamples the window
 to 8192 uniform points (8193 with the last dropped), takes single-bin DFTs and
-prints the figures.
+prints the figures. Each resampled point is the cubic through the four
+samples around it, because straight lines between samples 50 ps apart read
+a 925 MHz tone 0.06 dB low and a 1830 MHz tone 0.24 dB low.
 
 .. table:: conv figures
 
@@ -286,17 +291,127 @@ read -7.9 to -9.2 dB at tt, ss and ff, but conv_choke read -12.2 to
 ``signoff/mixer.toml`` holds conv_choke at -10 dB or more at the three
 corners.
 
-The step and settle were compared once on the schematic at tt, ss and ff,
-each at its own supply and temperature, at commit 806f8b0.
+The settle was compared once on the schematic at tt, ss and ff, each at its
+own supply and temperature, at commit 806f8b0: going from 100 ns to 200 ns
+moved the gain by at most 0.020 dB and the isolation by at most 0.48 dB.
 
-.. table:: Step and settle against finer settings
+Time step and resample
+^^^^^^^^^^^^^^^^^^^^^^
 
-   ========================  ===================  ==================
-   change                    gain_db shift        iso_db shift
-   ========================  ===================  ==================
-   25 ps step to 10 ps       at most 0.015 dB     at most 0.03 dB
-   100 ns settle to 200 ns   at most 0.020 dB     at most 0.48 dB
-   ========================  ===================  ==================
+The benches first used a 25 ps step with straight-line resampling. At that
+step a whole sign-off run would not end within 60 minutes on two cores (see
+"Simulation time"), so the step was raised to 50 ps and the resample made
+cubic, after the two design reviews recorded in ``doc/design_review.rst``.
+The extracted netlist of commit 3a891ed was run through ``bin/rocsize sim``
+at three steps with the cubic resample.
+
+.. table:: conv and p1db on the extracted netlist against the step, cubic resample
+
+   ==========================  ==========  ==========  ==========
+   figure and condition        10 ps       25 ps       50 ps
+   ==========================  ==========  ==========  ==========
+   gain_db, tt 27 C 1.8 V      -8.5005     -8.5006     -8.4898
+   gain_db, ss 125 C 1.62 V    -9.4106     -9.4123     -9.4105
+   iso_db, tt 27 C 1.8 V       73.47       73.48       73.39
+   lo2_dbc, tt 27 C 1.8 V      -11.86      -11.83      -11.73
+   idd_ma, tt 27 C 1.8 V       1.4505      1.4502      1.4514
+   op1db_dbm, ss 125 C 1.62 V  -7.796      -7.801      -7.821
+   ==========================  ==========  ==========  ==========
+
+At 50 ps the gain reads up to 0.012 dB high (tt, 27 C and ff, -40 C,
+1.62 V in the review's runs) and op1db 0.025 dB low. A figure within
+0.012 dB of the gain limit is therefore not decided by these benches. With
+straight-line resampling the same runs read the gain 0.05 to 0.06 dB low
+and op1db 0.08 dB low.
+
+Compression
+^^^^^^^^^^^
+
+``benches/p1db.sp`` runs four transients in one ngspice process, changing
+the IF level with ``alterparam`` and ``reset``. The first is the -20 dBm
+reference. Its gain G is read inside the deck, and the three steps follow at
+Pin = -9 - G, -7 - G and -5 - G, so that the step at -7 - G is the point
+where an output of -8 dBm would be compressed by exactly 1 dB. The deck
+writes each step's ``v(rf)`` and the four levels it applied to
+``p1db.stim``, and ``bin/rocsize post p1db`` works from those.
+
+The deck reads G through straight lines between samples, which ngspice does
+exactly and the post repeats. The post fails a run in which the two readings
+differ by more than 0.005 dB. ngspice's own cubic (``interpolate`` with
+``polydegree`` 3) fits each window in absolute time and drops to a quadratic
+where that fit fails its check, and it moved G by up to 0.008 dB in the
+review, so it is not used. The straight-line reading lies 0.01 to 0.06 dB
+under the cubic one of the figures. Each step therefore sits that much
+higher than -7 - G, which is the safe side: a design compressed by less than
+1 dB at that step reads an op1db of at least -8 dBm.
+
+.. table:: p1db figures
+
+   ==============  =================================================================
+   figure          definition
+   ==============  =================================================================
+   p1db_gain_db    gain at 925 MHz of the -20 dBm reference
+   op1db_dbm       output at the input where the gain has fallen by 1 dB, Pin + G - 1,
+                   interpolated linearly in input power between steps
+   op1db_bound     1 when the steps end before 1 dB of compression; op1db_dbm is
+                   then the last step's output, a lower bound
+   ==============  =================================================================
+
+The calibration case ``tests/cases/limiter_cubic.spice`` is a stand-in
+``mixer`` that applies y = x - c x^3 to the open-circuit IF voltage x and
+multiplies it by k times a 915 MHz sine (k = 0.25, c = 0.1274). For
+x = X cos(wt) the fundamental is X (1 - 0.75 c X^2), so the gain falls by
+1 dB at 0.75 c X^2 = 1 - 10^(-1/20), where the output at 925 MHz is
+(k/2) X 10^(-1/20), -8.500 dBm. The bench reads -8.577 dBm. The 0.077 dB
+comes from interpolating between 2 dB steps across a compression that grows
+with input power, and it lies on the safe side. Three more stand-ins in
+``tests/p1db.test`` put the 1 dB point exactly at, 0.02 dB above and 0.02 dB
+below the -7 - G step.
+
+IF bandwidth
+^^^^^^^^^^^^
+
+``benches/ifbw.sp`` applies seven IF tones of -30 dBm available power each
+in one transient. The tones are chosen by ``lib/rocsize/tones.tcl``
+(``bin/rocsize tones 1070e6``), which proves that no product
+m flo + sum n_i f_i with abs(m) up to 3 and sum abs(n_i) from 1 to 3, other
+than the wanted sideband itself, lands on a measured upper sideband.
+
+.. table:: ifbw tones
+
+   =========  ===============
+   tone, MHz  sideband, MHz
+   =========  ===============
+   10         925
+   25         940
+   55         970
+   115        1030
+   250        1165
+   545        1460
+   1070       1985
+   =========  ===============
+
+The top tone keeps every sideband under 2 GHz. On the 5 MHz grid no set of
+more than seven tones passed the product check. ``bin/rocsize post ifbw``
+prints bw_mhz where the gain at flo + f falls 3 dB below its 10 MHz value,
+interpolated in log frequency, and bw_bound = 1 with bw_mhz = 1070 when the
+tones end first. The calibration case ``tests/cases/rc_mixer.spice`` passes
+the open-circuit IF voltage through an RC of 1 kohm and 0.6 pF
+(fc = 265.26 MHz) before it multiplies it by a 915 MHz sine. The bench
+reads 260.87 MHz, 1.7 percent low. Between tones about 2.2 times apart,
+log interpolation of a first-order roll-off can read up to 7.5 percent low.
+
+Mismatch
+^^^^^^^^
+
+The isolation_mc row runs conv over the 40 fixed-seed mismatch samples of
+sign-off at tt, 27 C, 1.8 V on the extracted netlist. In the CI run on a
+clean clone at commit 761d0f7 the isolation ranged from 66.99 dB (sample 6)
+over a median of 74.78 dB to 84.97 dB (sample 7). The fault
+lengthen_one_switch, M2 drawn and netlisted 20 percent long, read 54.91 dB
+(sample 5) over a median of 55.34 dB to 56.47 dB (sample 32) in the same
+run, so it is not caught by the 25 dB row (see DR1 in
+``doc/design_review.rst``).
 
 Schematic results
 -----------------
@@ -325,26 +440,54 @@ Extracted results
 -----------------
 
 The extreme corners of the locked limits take resistors and capacitors at
-their low corner (ss at 125 C and 1.62 V, ff at -40 C and 1.98 V, each with
-``res = "low"`` and ``cap = "low"``), which reads the lower gain and the
-higher buffer current of the two sides. ``signoff run signoff/mixer.toml`` in
-``.ci/run`` on a clean clone at commit 4521deb extracted the layout with
-resistance and capacitance and ran conv at the twelve conditions and over
-the 40 mismatch samples, and conv_choke at the three corners.
+their low corner, which reads the lower gain and the higher buffer current
+of the two sides. Every binding row is evaluated at tt, ss and ff, each at
+-40 C and 125 C and at 1.62 V and 1.98 V, and ss and ff with ``res = "low"``
+and ``cap = "low"``. ``signoff run signoff/mixer.toml`` in ``.ci/run`` on a
+clean clone at commit 761d0f7 extracted the layout with resistance and
+capacitance and ran conv, p1db and ifbw at the twelve conditions, conv over
+the 40 mismatch samples and conv_choke at the three corners.
 
-.. table:: conv on the extracted netlist, resistors and capacitors low at ss and ff
+.. table:: Extracted netlist, worst of twelve conditions, commit 761d0f7
 
-   =============  ===============  ==========================
-   row            worst            condition
-   =============  ===============  ==========================
-   gain           -9.43 dB         ss, 125 C, 1.62 V
-   isolation      71.1 dB          ss, 125 C, 1.98 V
-   isolation_mc   67.0 dB          tt, sample 6 of 40
-   idd            1.95 mA          ff, -40 C, 1.98 V
-   gain_choke     -8.95 dB         ss
-   area           6338 um^2        bounding box
-   lo2 (stretch)  -9.8 dBc         ff, -40 C, 1.98 V
-   =============  ===============  ==========================
+   =============  ===============  ==========================  ===========
+   row            worst            condition                   limit
+   =============  ===============  ==========================  ===========
+   gain           -9.41 dB         ss, 125 C, 1.62 V           -10 dB
+   op1db          -8.65 dBm        ff, 125 C, 1.62 V           -8 dBm
+   ifbw           1070 MHz or      every condition             50 MHz
+                  more
+   isolation      67.2 dB          tt, -40 C, 1.98 V           25 dB
+   isolation_mc   67.0 dB          tt, sample 6 of 40          25 dB
+   idd            1.95 mA          ff, -40 C, 1.98 V           4 mA
+   area           6338 um^2        bounding box                12000 um^2
+   gain_choke     -8.93 dB         ss                          -10 dB
+   lo2 (stretch)  -9.6 dBc         ff, -40 C, 1.98 V           -30 dBc
+   =============  ===============  ==========================  ===========
+
+op1db misses its row at ff, 125 C, 1.62 V and meets it at the other eleven
+conditions, the next worst being -7.82 dBm at ss, 125 C, 1.62 V and
+-7.71 dBm at tt, 125 C, 1.62 V. The hand sizing therefore does not meet the
+specification, and the row stands in ``signoff/pending`` for the area
+search. The IF bandwidth is a lower bound everywhere, because the gain at
+the top tone of 1070 MHz had fallen by at most 2.62 dB (tt, 125 C, 1.62 V).
+At five conditions the compression steps end before 1 dB, and op1db is the
+last step's output as a lower bound, -5.58 to -5.90 dBm.
+
+.. table:: op1db on the extracted netlist, dBm, commit 761d0f7
+
+   =======  ===============  ===============  ===============  ===============
+   corner   -40 C, 1.62 V    -40 C, 1.98 V    125 C, 1.62 V    125 C, 1.98 V
+   =======  ===============  ===============  ===============  ===============
+   tt       -5.94            -5.58 or more    -7.71            -5.86 or more
+   ss       -6.31            -5.62 or more    -7.82            -5.90 or more
+   ff       -6.53            -5.65 or more    -8.65            -6.66
+   =======  ===============  ===============  ===============  ===============
+
+The run at commit 4521deb, before the step and resample changed, read the
+conv rows at 25 ps with straight lines: gain -9.43 dB (ss, 125 C, 1.62 V),
+isolation 71.1 dB (ss, 125 C, 1.98 V), isolation_mc 67.0 dB (sample 6),
+idd 1.95 mA (ff, -40 C, 1.98 V) and gain_choke -8.95 dB (ss).
 
 Before the corners moved, with nominal resistors and capacitors at every
 corner, the CI run at commit 7b983ab gave a worst gain of -9.32 dB at ff,
@@ -394,8 +537,10 @@ into ``tests/cases/switch_core.spice``) through Cc from ideal antiphase
 915 MHz sines of 0.93 V with no second harmonic, with the conv stimulus and
 load. At tt, 27 C, 1.8 V (``bin/rocsize sim
 tests/cases/conv_ideal_drive.sp tests/cases/switch_core.spice``) it reads
-lo2 = -8.6 dBc at a gain of -7.49 dB. The other rows below were run on copies of that deck with one
-change each, which are not kept.
+lo2 = -8.6 dBc at a gain of -7.49 dB. The other rows below were run on
+copies of that deck with one change each, which are not kept. All were run
+at commit 4521deb, with the deck's 25 ps step and the straight-line
+resample of that time.
 
 .. table:: Switch core with ideal drive, tt, 27 C, 1.8 V, schematic
 
@@ -428,34 +573,63 @@ bias lowers the tone by 6.7 dB but costs 3.4 dB of gain.
 Simulation time
 ---------------
 
-One conv run at tt, 27 C, 1.8 V was timed with ``bin/rocsize sim`` pinned to
-one core of an otherwise idle machine.
+A whole CI run must end within 60 minutes on two cores. Run times depend on
+the machine. The runs up to commit 5fadeb7 were made on one about twice as
+fast as the later ones, where a conv run on the extracted netlist took 65 s
+on an idle core against 33.8 s before.
 
-.. table:: conv run time on one core
+.. table:: Bench run time on one core, extracted netlist, tt, 27 C, 1.8 V
 
-   ==============================  ==========  ===========================
-   netlist                         wall time   note
-   ==============================  ==========  ===========================
-   model library only              7.0 s       ``op`` on one resistor
-   schematic                       9.9 s
-   extracted, default solver       101.8 s     commit 73f3ae9
-   extracted, KLU                  33.8 s      commit 5fadeb7
-   ==============================  ==========  ===========================
+   ===================  ===========  ==========  ==========
+   run                  transients   25 ps       50 ps
+   ===================  ===========  ==========  ==========
+   conv                 1            53.9 s      38.2 s
+   p1db                 4            189.4 s     113.1 s
+   ifbw                 1            49.5 s      38.0 s
+   ===================  ===========  ==========  ==========
 
-The extracted transient takes about 27 s against the 10 s the plan assumed.
-It keeps 12008 time points and needs 3.3 Newton iterations per point, and
-with the default solver the matrix factorisation took 46 s of the run. A
-whole sign-off runs 55 conv transients on the extracted netlist.
+The 25 ps column was timed on the benches just before commit 7920308 and
+the 50 ps column at commit 761d0f7, each run pinned to its own core of the
+later machine (``bin/rocsize sim``). The 50 ps runs shared the machine with
+a two-core CI run on two other cores. Loading the model library alone took
+8.2 s of each, and each p1db ``reset`` reloads the models, about 2.5 s a
+step. A whole sign-off run counts as follows, with the 50 ps
+times above.
 
-``.ci/run`` on a clean clone at commit 5fadeb7, pinned to two cores with
-``taskset -c 0,1``, took 790 s, of which the sign-off simulations took
-766 s. The same script on all eight cores at commit 73f3ae9, before the KLU
-change, took 593 s.
+.. table:: Sign-off simulations of one CI run
 
-The runs at commit 4521deb were made on a slower machine. There the same
-pinned ``.ci/run`` on a clean clone took 1603 s, of which the sign-off
-simulations took 1539 s, and a conv run on the extracted netlist took 55 s
-on average with two running at once. One conv run at tt, 27 C, 1.8 V on one
-otherwise idle core took 65.2 s, and loading the model library alone took
-8.2 s. Run times in this section therefore scale with the machine, and a
-budget must be measured on the machine it is meant for.
+   ==================================  ==========  ===========  ===========
+   item                                processes   transients   CPU at 50 ps
+   ==================================  ==========  ===========  ===========
+   conv, twelve conditions             12          12           458 s
+   conv, 40 mismatch samples           40          40           1528 s
+   conv_choke, three corners           3           3            115 s
+   p1db, twelve conditions             12          48           1357 s
+   ifbw, twelve conditions             12          12           456 s
+   lengthen_one_switch, 40 samples     40          40           1528 s
+   total                               119         155          5442 s
+   ==================================  ==========  ===========  ===========
+
+On two cores that projects to 45 minutes of simulation, and ``make test``,
+the layout build, DRC, LVS, extraction and the fault's rebuild add about
+3 minutes. The same count at 25 ps comes to 7988 s, about 70 minutes with
+the rest, which is why the step was raised. The measured two-core run below
+took 31 minutes, because its conv runs took 23.8 s on average and its p1db
+runs 83 s, less than the single runs timed beside it. ``.ci/run`` prints its
+own wall time.
+
+.. table:: CI wall time
+
+   ==========================================  ==========  =============
+   run                                         wall time   machine
+   ==========================================  ==========  =============
+   clean clone, commit 5fadeb7, 2 cores         790 s       earlier
+   clean clone, commit 4521deb, 2 cores         1603 s      later
+   clean clone, commit 761d0f7, 2 cores         1839 s      later
+   working tree of commit 761d0f7, 8 cores      561 s       later
+   ==========================================  ==========  =============
+
+The two-core runs were pinned with ``taskset -c 0,1``. At commit 4521deb
+the only sign-off simulations were the 55 conv runs, at 25 ps. At commit
+761d0f7 the sign-off simulations took 1309 s and the fault 454 s of the
+1839 s.

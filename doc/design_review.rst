@@ -28,23 +28,25 @@ Plan findings
        isolation_mc, and the design is never unbalanced to make it catch.
        The first cut records the one-sided leakage (about 42 dB), so the
        margin is on paper.
-     - Not run yet. The fault and its 40-sample run on the extracted netlist
-       come with the testbench set, and stand in ``signoff/pending`` until
-       then. The clean extracted netlist gave 67.0 dB at its worst of 40
-       samples (66.97 to 86.20 dB) in the CI run at commit 7b983ab.
+     - The fault lengthen_one_switch in ``signoff/mixer.toml`` runs the 40
+       samples on its extracted netlist in every CI run and is not caught.
+       In the CI run at commit 761d0f7 the clean netlist read 66.99 to
+       84.97 dB (median 74.78 dB) and the faulted one 54.91 to 56.47 dB
+       (median 55.34 dB). It stands in ``signoff/pending`` as a listed miss.
+       No second entry against a project goal was added, because the faulted
+       figure was known before any guard band could be chosen, so no bound
+       chosen now could be shown to come from the clean spread alone.
    * - DR2
      - The sign-off simulations overrun 60 minutes of CI on two cores.
      - high
      - 25 ps maximum step and 100 ns settle, each compared once against 10 ps
        and 200 ns. p1db with four transients and ifbw as one multitone
        transient. Processes and transients are counted apart.
-     - The step and settle comparison in the design notes (at most 0.02 dB of
-       gain). Still open: one conv run on the extracted netlist takes 33.8 s
-       on one core with KLU (101.8 s with the default solver), so its
-       transient is about 27 s against the plan's 10 s. The plan's 176
-       transients would not fit 60 minutes on two cores at that rate, so the
-       testbench set must bring its own measured budget. The CI wall time on
-       two cores is in the design notes.
+     - The measured budget in the design notes. At 25 ps an extracted conv
+       run took 54 s on one core of the machine at hand and a whole sign-off
+       projected to about 69 minutes on two cores, so the step was raised to
+       50 ps with a cubic resample after the review below. The CI wall time
+       on two cores and the projection are in the design notes.
    * - DR3
      - A sizing with 0.55 V of gate swing met gain, current and isolation but
        gave -12 dBm of output compression at ss, 125 C, 1.62 V.
@@ -52,8 +54,10 @@ Plan findings
      - The buffer is sized for at least 0.8 V at its output at ss, 125 C,
        1.62 V.
      - The first cut in the design notes, with 0.809 V at the buffer output
-       and 0.747 V at the gate on the schematic. The op1db row itself waits
-       for the p1db bench.
+       and 0.747 V at the gate on the schematic. The p1db bench reads
+       -7.82 dBm at ss, 125 C, 1.62 V, but -8.65 dBm at ff, 125 C, 1.62 V,
+       which fails the row (CI run at commit 761d0f7). The row stands in
+       ``signoff/pending``, and the area search must include that condition.
    * - DR4
      - The common-source stages rectify the LO, so a mirror set to 3.8 mA
        reads over 4.4 mA when driven.
@@ -96,8 +100,10 @@ Plan findings
      - A sweep's lower-bound flag never reaches the datasheet.
      - medium
      - Project stretch rows carry op1db_bound and bw_bound into values.csv.
-     - Not built yet. It comes with the p1db and ifbw benches and the
-       datasheet.
+     - The project stretch rows op1db_bound and bw_bound carry the flags into
+       ``spec/values.csv``. In the CI run at commit 761d0f7 bw_bound was 1 at
+       all twelve conditions and op1db_bound at five. The datasheet that
+       states such a figure as a lower bound is not built yet.
    * - DR10
      - signoff counts a fault whose build fails as no catch, so a guard that
        stops the build cannot catch drop_guard_ring.
@@ -184,7 +190,12 @@ A review of the search plan after the first block found five more cases.
        low by a bench that interpolates between 2 dB steps.
      - high
      - p1db gets a step at Pin = -7 - G, the search's own point.
-     - Not built yet. It comes with the p1db bench and the search.
+     - ``benches/p1db.sp`` has its middle step at Pin = -7 - G. G is read in
+       the deck through straight lines between samples, 0.01 to 0.06 dB under
+       the figure's cubic reading, so the step sits on the safe side.
+       ``tests/p1db.test`` covers a limiter compressed by exactly 1 dB at the
+       step and ones whose 1 dB point lies 0.02 dB above and below it, and
+       the cubic limiter calibration. The search side comes with the search.
    * - DR13
      - A penalty of area x (1 + shortfall) can rank a failing candidate
        first, and a plain Nelder-Mead returns its lowest vertex.
@@ -205,3 +216,84 @@ A review of the search plan after the first block found five more cases.
      - Finger counts vary in pairs, the Cs side rises to the rule after
        rounding, and lengths snap to the 5 nm grid.
      - Not built yet. It comes with the search module.
+
+Bench step and resample review
+------------------------------
+
+Two reviews, each given only the statement of work and the change, hunted
+faults in raising the bench step from 25 ps to 50 ps. The first worked with
+the straight-line resample and found the cubic one as a remedy, and the
+second reviewed the cubic resample with the compression bench's in-deck
+gain. Rows S1 to S6 are the first review's, rows S7 to S9 the second's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With straight lines at 50 ps, op1db read 0.06 to 0.11 dB low against
+       25 ps (-7.907 against -7.824 dBm at 10 ps, ss, 125 C, 1.62 V).
+     - medium
+     - The resample became cubic.
+     - The step table in the design notes: op1db reads 0.025 dB low at 50 ps
+       against 10 ps.
+   * - S2
+     - With straight lines at 50 ps, the gain read 0.034 to 0.062 dB low.
+     - low
+     - The cubic resample.
+     - The step table in the design notes. The gain now reads up to 0.012 dB
+       high (S8).
+   * - S3
+     - op1db at ff, 125 C, 1.62 V read -8.73 dBm, which fails the row at
+       any step.
+     - high
+     - None in the bench. The row stands in ``signoff/pending`` and the area
+       search must include the condition.
+     - The CI run at commit 761d0f7 (-8.65 dBm).
+   * - S4
+     - Lengthening one switch leaves isolation near 56 dB, so the fault cannot
+       fail the row.
+     - high, for the fault
+     - None. It is DR1's case, kept as a listed miss.
+     - DR1 above.
+   * - S5
+     - ``set rndseed`` in .spiceinit does not fix the mismatch draws in
+       ngspice 45, while ``.option seed`` does.
+     - medium, if used
+     - None needed. Sign-off writes ``.option seed`` into each run's deck,
+       and the project's runner runs no mismatch samples.
+     - The decks sign-off writes under ``build/signoff``.
+   * - S6
+     - At tt, 27 C, 1.8 V and ff, -40 C, 1.98 V the steps end before 1 dB of
+       compression, so there is nothing to interpolate.
+     - low
+     - The bench prints the last output with op1db_bound = 1, a lower bound.
+     - ``tests/p1db.test`` (a limiter that never reaches 1 dB) and the
+       op1db_bound row.
+   * - S7
+     - ngspice's ``interpolate`` with ``polydegree`` 3 differs from the
+       project's cubic by up to 0.008 dB of gain, which trips the 0.005 dB
+       check of the compression bench at tt and ff, -40 C, 1.62 V.
+     - high
+     - The deck reads its gain through straight lines, which ngspice and the
+       post compute alike, and the post checks that reading. The figures stay
+       cubic.
+     - ``tests/p1db.test`` (p1db-1.5 and the drift case), and all twelve p1db
+       runs of the CI run at commit 761d0f7.
+   * - S8
+     - With the cubic resample at 50 ps the gain reads up to 0.012 dB high
+       against 10 ps, because the integration error is no longer hidden.
+     - low
+     - None with the present margins. The design notes state it.
+     - The step table in the design notes.
+   * - S9
+     - The resample took times that fall back without an error.
+     - low
+     - It fails such a waveform.
+     - ``tests/dft.test`` (dft-3.10).
+

@@ -6,14 +6,15 @@ namespace eval ::rocsize::bench {
     variable window_stop 300e-9
 }
 
-# Stimulus levels that a deck echoes beside its waveform, one "name value" a line.
-proc ::rocsize::bench::read_stimulus {path names} {
+# Numbered "name value" lines of a stimulus file that a deck echoes beside
+# its waveform; module names the caller in the messages.
+proc ::rocsize::bench::read_pairs {path {module bench}} {
     if {[catch {open $path r} channel]} {
-        error "bench: no stimulus file $path"
+        error "$module: no stimulus file $path"
     }
     set text [read $channel]
     close $channel
-    set stimulus [dict create]
+    set pairs {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -22,8 +23,17 @@ proc ::rocsize::bench::read_stimulus {path names} {
         lassign $fields name value
         if {[llength $fields] != 2 || ![string is double -strict $value]
                 || !($value > -Inf && $value < Inf)} {
-            error "bench: $path:$number: expected a name and a number: $line"
+            error "$module: $path:$number: expected a name and a number: $line"
         }
+        lappend pairs $number $name $value
+    }
+    return $pairs
+}
+
+# Stimulus levels of a deck as a dict, each name required.
+proc ::rocsize::bench::read_stimulus {path names} {
+    set stimulus [dict create]
+    foreach {number name value} [read_pairs $path] {
         dict set stimulus $name $value
     }
     foreach name $names {

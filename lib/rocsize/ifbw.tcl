@@ -8,24 +8,9 @@ namespace eval ::rocsize::ifbw {
 # each, then one "tone" line per IF tone in rising order.
 proc ::rocsize::ifbw::read_stimulus {path} {
     variable reference
-    if {[catch {open $path r} channel]} {
-        error "ifbw: no stimulus file $path"
-    }
-    set text [read $channel]
-    close $channel
-
     set stimulus [dict create]
     set tones {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        lassign $fields name value
-        if {[llength $fields] != 2 || ![string is double -strict $value]
-                || !($value > -Inf && $value < Inf)} {
-            error "ifbw: $path:$number: expected a name and a number: $line"
-        }
+    foreach {number name value} [::rocsize::bench::read_pairs $path ifbw] {
         switch -- $name {
             tone {
                 lappend tones $value

@@ -1,4 +1,4 @@
-* switch core of cells/mixer.spice at the committed sizing, copied by hand for the ideal-drive run
+* switch core of cells/mixer.spice at the committed sizing, copied for the ideal-drive run; netlist-3.1 holds it to the netlist
 .subckt switch_core VDD VSS BUF_P BUF_N IF_P IF_N RF
 XM1 RF G1 IF_P VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12
 XM2 RF G2 IF_N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12

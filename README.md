@@ -14,6 +14,8 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 
 `make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic and runs Magic's full DRC. Nothing under `build/` is committed.
 
+The testbenches in `benches/` are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
+
 `bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
 ## Tools
