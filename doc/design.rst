@@ -134,8 +134,11 @@ Swing for compression
    -6.9 dBm of output compression at ss, 125 C, 1.62 V. The buffer is
    therefore sized for at least 0.8 V at its output at that condition, which
    is 0.74 V at the gate after the divider. The same copy of conv at
-   ss, 125 C, 1.62 V gives 0.809 V at the buffer output and 0.747 V at G1. The compression bench that confirms
-   the op1db row is not written yet.
+   ss, 125 C, 1.62 V gives 0.809 V at the buffer output and 0.747 V at G1.
+   On the extracted netlist p1db reads -7.82 dBm at that condition but
+   -8.65 dBm at ff, 125 C, 1.62 V (see "Extracted results"), so the
+   compression row is decided at that condition, not at ss. Why it
+   compresses earlier there was not studied.
 
 Buffer current
    The driven mean current of a common-source stage with a resistor load is
