@@ -306,7 +306,7 @@ step a whole sign-off run would not end within 60 minutes on two cores (see
 "Simulation time"), so the step was raised to 50 ps and the resample made
 cubic, after the two design reviews recorded in ``doc/design_review.rst``.
 The extracted netlist of commit 3a891ed was run through ``bin/rocsize sim``
-at three steps with the cubic resample.
+at three steps with the cubic resample of commit 7920308.
 
 .. table:: conv and p1db on the extracted netlist against the step, cubic resample
 
@@ -324,8 +324,8 @@ at three steps with the cubic resample.
 At 50 ps the gain reads up to 0.012 dB high (tt, 27 C and ff, -40 C,
 1.62 V in the review's runs) and op1db 0.025 dB low. A figure within
 0.012 dB of the gain limit is therefore not decided by these benches. With
-straight-line resampling the same runs read the gain 0.05 to 0.06 dB low
-and op1db 0.08 dB low.
+straight-line resampling, runs at 50 ps on the same netlist read the gain
+0.05 to 0.06 dB low and op1db 0.08 dB low against 10 ps.
 
 Compression
 ^^^^^^^^^^^
@@ -578,8 +578,10 @@ Simulation time
 
 A whole CI run must end within 60 minutes on two cores. Run times depend on
 the machine. The runs up to commit 5fadeb7 were made on one about twice as
-fast as the later ones, where a conv run on the extracted netlist took 65 s
-on an idle core against 33.8 s before.
+fast as the later ones. A conv run on the extracted netlist at 25 ps took
+33.8 s on an idle core at commit 5fadeb7, and 65.2 s at commit 4521deb on
+the later machine, where the same run also took 53.9 s at another time
+(table below).
 
 .. table:: Bench run time on one core, extracted netlist, tt, 27 C, 1.8 V
 

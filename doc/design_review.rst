@@ -44,7 +44,7 @@ Plan findings
        transient. Processes and transients are counted apart.
      - The measured budget in the design notes. At 25 ps an extracted conv
        run took 54 s on one core of the machine at hand and a whole sign-off
-       projected to about 69 minutes on two cores, so the step was raised to
+       projected to about 70 minutes on two cores, so the step was raised to
        50 ps with a cubic resample after the review below. The CI wall time
        on two cores and the projection are in the design notes.
    * - DR3

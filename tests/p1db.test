@@ -60,7 +60,7 @@ proc check {what value expected tolerance} {
 
 test p1db-1.1 {the cubic limiter reads its hand op1db within 0.2 dB} -body {
     # x = X cos gives X (1 - 0.75 c X^2) at the IF, so 1 dB falls at 0.75 c X^2 = 1 - 10^(-1/20),
-    # where the output at flo + fif is (k/2) X 10^(-1/20). Here -8.500 dBm, read 0.09 dB low.
+    # where the output at flo + fif is (k/2) X 10^(-1/20). Here -8.500 dBm, read 0.08 dB low.
     lassign [limiter limiter_cubic] k c
     set x [expr {sqrt((1 - 10 ** (-1 / 20.0)) / (0.75 * $c))}]
     set hand [power [expr {$k / 2.0 * $x * 10 ** (-1 / 20.0)}]]
@@ -146,8 +146,8 @@ test p1db-2.4 {steps that never reach 1 dB give the last output as a lower bound
 # straight lines between the 25 ps samples, is 0.0153 dB lower.
 proc written {name} {
     set good [file join $::root build tests p1db_post template]
-    if {![file exists [file join $good p1db.stim]]} {
-        scratch p1db_post template
+    if {![info exists ::template]} {
+        set ::template [scratch p1db_post template]
         foreach k {0 1 2 3} level {-20 0 2 4} compression {0 0.5 1.5 2.5} {
             set amplitude [expr {sqrt(2 * 50 * 1e-3 * 10 ** (($level - 9 - $compression) / 10.0))}]
             set lines [list " time v(rf)"]
@@ -246,6 +246,19 @@ test p1db-3.11 {a step with no output fails rather than reading zero} -body {
     write_file $path [join $lines \n]\n
     ::rocsize::p1db::figures $folder
 } -returnCodes error -match glob -result {p1db: */silent/p1db_0.dat: dft: no power in a tone of amplitude 0.0}
+
+test p1db-3.13 {a deck gain 0.0051 dB off the waveform's, just past the limit, fails} -body {
+    ::rocsize::p1db::figures [edit [written drift_past] p1db.stim "gain_db -9.01528" "gain_db -9.01018"]
+} -returnCodes error -match glob -result {p1db: */drift_past/p1db.stim: the deck set its steps from a reference gain of -9.01018 dB, *}
+
+test p1db-3.14 {a deck gain 0.0049 dB off the waveform's, just inside the limit, passes} -body {
+    dict get [::rocsize::p1db::figures [edit [written drift_inside] p1db.stim "gain_db -9.01528" "gain_db -9.01038"]] op1db_bound
+} -result 0
+
+test p1db-3.15 {a deck gain 0.0049 dB off the other way also passes, and 0.0051 dB fails} -body {
+    list [dict get [::rocsize::p1db::figures [edit [written drift_low] p1db.stim "gain_db -9.01528" "gain_db -9.02018"]] op1db_bound] \
+        [catch {::rocsize::p1db::figures [edit [written drift_lower] p1db.stim "gain_db -9.01528" "gain_db -9.02038"]}]
+} -result {0 1}
 
 test p1db-3.12 {a deck gain off the waveform's by more than 0.005 dB fails} -body {
     ::rocsize::p1db::figures [edit [written drift] p1db.stim "gain_db -9.01528" "gain_db -9.00528"]

@@ -7,7 +7,7 @@ namespace eval ::rocsize::bench {
 }
 
 # Numbered "name value" lines of a stimulus file that a deck echoes beside
-# its waveform; module names the caller in the messages.
+# its waveform. The module argument names the caller in the messages.
 proc ::rocsize::bench::read_pairs {path {module bench}} {
     if {[catch {open $path r} channel]} {
         error "$module: no stimulus file $path"
