@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test firstcut-check signoff clean
 
 all: netlist layout
 
@@ -17,6 +17,9 @@ build/gds/mixer.gds: $(SIZING) cells/mixer.spice lib/rocsize/layout.tcl lib/rocs
 
 test:
 	tclsh tests/all.tcl
+
+firstcut-check:
+	tclsh bin/rocsize firstcut-check build/firstcut-check
 
 signoff: netlist layout
 	signoff run signoff/mixer.toml

@@ -88,92 +88,348 @@ tt, 27 C, 1.8 V on the schematic at commit 806f8b0. A MIM capacitor of side w an
 First cut
 ---------
 
-The first cut uses long-channel equations with nfet_01v8 parameters read once
-from an operating-point run at tt, 27 C on a 60 um / 0.15 um device with
-twelve fingers. That deck is not kept in the repository. The first-cut module
-will read the same parameters from a DC bench of its own.
+``lib/rocsize/firstcut.tcl`` sizes the cell from long-channel equations and
+fixed rules. Its device parameters come from ``benches/device.sp``, a
+testbench of single kit devices that the package runs through
+``::rocsize::deck::run`` with the model lines of each condition, so that ss
+and ff take the kit's low resistor and capacitor parameters as sign-off does.
+The module predicts the figures of a sizing at each condition and returns
+the sizing that the rules below choose.
 
-.. table:: Device parameters, tt, 27 C
+.. table:: Procedures in ``::rocsize::firstcut``
 
-   =====================================  =============
-   parameter                              value
-   =====================================  =============
-   threshold Vth (L = 0.15 um)            0.71 V
-   mobility-capacitance product unCox     215 uA/V^2
-   gate capacitance Cg, 60 um, inverted   60 fF
-   gate-drain capacitance Cgd, 60 um, on  29 fF
-   =====================================  =============
+   ==========================  =====================================================
+   procedure                   returns
+   ==========================  =====================================================
+   parameters PATH             device parameters read from a device.meas file
+   measure CONDITION FOLDER    parameters of one device testbench run at CONDITION
+   measure_all FOLDER ?COUNT?  parameters at the three conditions, by name
+   size PARAMETERS             dict of ``sizing`` and ``figures``
+   run FOLDER                  ``measure_all`` and ``size``, with the parameters
+   check FOLDER PENDING        the agreement run below, as printable lines and a
+                               verdict
+   write SIZING PATH COMMAND   PATH, a sizing file whose first line names COMMAND
+   report RESULT               ``name = value`` lines of the figures
+   ==========================  =====================================================
 
-unCox comes from the triode resistance at Vgs = 1.4 V and Vds = 10 mV
-(16.8 ohm), and predicts 40 ohm at Vgs = 1.0 V, where the model gives 36 ohm.
+A condition is a dict of process, temp, vdd, res and cap. ``size`` takes
+parameters by condition name and needs tt (27 C, 1.8 V), ss_125c_1v62
+(125 C, 1.62 V) and ff_m40c_1v98 (-40 C, 1.98 V), the last two with
+resistors and capacitors at their low corner. Any further condition counts
+for the worst gain and the bias time constants. ``write`` goes through a
+temporary file, so a failed write leaves the old file, and it refuses a
+folder.
+
+Device testbench
+^^^^^^^^^^^^^^^^
+
+Every device sits at a fixed bias in one operating point, and the MIM
+capacitors are read in one AC point at 1 MHz. The deck writes its readings
+and its own bias values to ``device.meas``.
+
+.. table:: device.sp
+
+   ===================  ===============================  =================================
+   device               bias                             parameters
+   ===================  ===============================  =================================
+   switch, 12 x 5 um    Vds = 10 mV, Vgs = 1.0 and       Vth and unCox, from 1/Ron as a
+                        1.6 V                            straight line in Vgs
+   switch, 12 x 5 um    Vgs = 1.6 V and 0 V              Cox and Cgb per area (BSIM4
+                                                         cgg), Cov per width (cgdo), Cdb
+                                                         per width
+   0.42 um diode        0.75 and 0.85 V                  square law of the VBSW device
+   2 x 1 um diode       0.75 and 0.85 V                  square law of M6
+   6 x 5 um             diode at 0.8 and 1.0 V, and      square law of M3 and M4, with a
+                        Vgs = 0.8 V at Vds = 1.5 V       threshold lowered by the drain
+   cap_mim_m3_1         10 and 30 um squares             C = Ca (w + dw)(l + dw)
+   res_xhigh_po_0p35,   0.1 V, 2 and 20 um long          R = head + slope x L
+   res_high_po_1p41
+   res_high_po_5p73     0.1 V, 5 and 20 um long          R = head + slope x L
+   ===================  ===============================  =================================
+
+Every nfet is 0.15 um long. A straight line through two triode points gives
+a threshold below the model's own (0.617 V against 0.708 V at tt), because
+it takes up the fall of mobility with gate voltage, and it reproduces Ron at
+both points. BSIM4's cgg leaves out the overlap, which it reports apart as
+cgdo and cgso. At Vgs = 1.6 V, cgg + cgdo + cgso = 61.1 + 2 x 14.8 =
+90.6 fF, and an AC reading of the same gate in a scratch deck, not kept,
+gave 90.6 fF. The body of res_xhigh_po has no temperature coefficient in
+ngspice, so its slope at tt read 7376 ohm/um at both 27 C and -40 C, and tt
+sets the longest bias time constant.
+
+.. table:: Device parameters
+
+   ==========================  ==========  =============  =============
+   parameter                   tt          ss_125c_1v62   ff_m40c_1v98
+   ==========================  ==========  =============  =============
+   Vth, V                      0.617       0.560          0.660
+   unCox, uA/V^2               179.5       121.9          258.4
+   Cox, fF/um^2                6.78        6.72           6.83
+   Cgb, off, fF/um^2           2.52        2.58           2.52
+   Cov, fF/um                  0.246       0.238          0.255
+   MIM Ca, fF/um^2             2.00        1.78           1.78
+   MIM dw, um                  0.150       0.055          0.055
+   xhigh_po slope, ohm/um      7376        6270           6270
+   xhigh_po head, ohm          -214        -210           -181
+   high_po 1.41 slope, ohm/um  230.3       206.7          192.2
+   high_po 1.41 head, ohm      277.9       243.1          242.2
+   high_po 5.73 slope, ohm/um  56.64       51.15          46.99
+   high_po 5.73 head, ohm      72.8        64.0           63.1
+   ==========================  ==========  =============  =============
+
+These come from ``::rocsize::firstcut::measure_all build/firstcut_work/all``
+in tclsh with the package loaded, on the uncommitted working tree of commit
+601a4d5. They are kept with the square-law fits of the diode devices in
+``tests/cases/firstcut_parameters.tcl``, and the tt run's ``device.meas`` is
+kept as ``tests/cases/firstcut_device.meas``.
+
+With the tt parameters, the 60 um switch at Vgs = 1.3 V, between the two
+fitted points, has Ron = 0.15 / (179.45e-6 x 60 x (1.3 - 0.617)) =
+20.4 ohm. An operating point of the same device at Vds = 10 mV in a scratch
+deck, not kept, gives 18.9 ohm. The line reads 8 percent high between its
+points, where the conductance bends above it.
+
+Equations
+^^^^^^^^^
 
 Switch on-resistance
-   The LO reaches each gate with amplitude Ag around VBSW. At the peak,
-   Ron = L / (unCox W (VBSW + Ag - Vth)). With VBSW = 0.76 V and Ag = 0.86 V
-   at tt, Ron = 0.15 / (215e-6 x 60 x 0.91) = 12.8 ohm. The model gives
-   14 ohm at Vgs = 1.6 V.
+   At the peak of the LO, Ron = L / (unCox W (VBSW + Ag - Vth)). Over the
+   half period in which a switch conducts, the gate averages
+   VBSW + (2/pi) Ag, which gives Ron,eff in the same form.
 
 Conversion gain
    An ideal commutating pair between 50 ohm IF sources and a 50 ohm load has
    a gain of 2/pi^2 (-6.93 dB). The switch resistance adds to the loop, so
-   G = (2/pi^2) (100 / (100 + Ron,eff))^2. Averaged over the half period in
-   which a switch conducts, the overdrive is VBSW - Vth + (2/pi) Ag = 0.60 V,
-   so Ron,eff = 19.4 ohm and G = -8.47 dB. conv reads -7.79 dB at tt, 27 C on
-   the schematic, a power ratio of 1.17. The equation leaves out Cs, which
+   G = (2/pi^2) (100 / (100 + Ron,eff))^2. The equation leaves out Cs, which
    raises the gain by shorting the IF nodes at the LO harmonics.
 
 Gate capacitance and LO divider
-   Cc forms a divider with the gate, Ag = Abuf Cc / (Cc + Cg). With 0.81 pF
-   and 60 fF the ratio is 0.93. A copy of conv that also writes v(xdut.g1)
-   and v(xdut.buf_p), run on the schematic at commit 806f8b0, gives 0.856 V
-   at G1 against 0.929 V at the buffer output (0.92) at tt, 27 C, 1.8 V, as
-   amplitudes of the 915 MHz component.
+   Ag = Abuf Cc / (Cc + Cg). The switch conducts for half the period, so Cg
+   is the mean of the inverted gate, Cox W L + 2 Cov W, and the off gate,
+   Cgb W L + 2 Cov W. For the hand cut this is 71.4 fF and a ratio of 0.919.
+   A copy of conv that also writes v(xdut.g1) and v(xdut.buf_p), run on the
+   schematic at commit 806f8b0, gave 0.856 V at G1 against 0.929 V at the
+   buffer output (0.92) at tt, 27 C, 1.8 V, as amplitudes of the 915 MHz
+   component.
+
+Bias references
+   VBSW and VBBUF solve (VDD - V) / R = (beta/2) (V - Vth)^2 with the diode
+   fits. For the hand cut at tt they are 0.800 V and 0.765 V, against
+   0.803 V and 0.767 V in an operating point of ``cells/mixer.spice`` with
+   the LO sources at 0 V, in a scratch deck that is not kept. With the LO
+   applied, conv reads VBSW = 0.76 V, because the diode rectifies the LO
+   ripple on VBSW. The first cut leaves that out.
+
+LO buffer
+   Each buffer gate receives the open-circuit LO amplitude of 447 mV
+   divided by Rt against the 50 ohm source, and then by Cin against the
+   buffer gate, whose overlap counts (1 + gain) times. One half of the
+   buffer is stepped through an LO period in 32 steps. At each step the
+   drain is solved where VDD - RL Id meets it, with
+   Id = (beta/2) (Vgs - Vth + eta Vds)^2 in saturation and the triode form
+   below. The capacitive currents average to zero, so the mean drain
+   voltage gives the driven current. The 915 MHz component of the drain,
+   divided by sqrt(1 + (w RL Cload)^2) for the output pole, gives Abuf.
+   Cload is Cc in series with Cg, plus the overlap and drain junction of the
+   buffer device. For the hand cut this gives 0.907 V at the buffer output
+   at tt and 0.805 V at ss, 125 C, 1.62 V, against 0.929 V and 0.809 V
+   from the copy of conv above, which gave 0.747 V at G1 at ss. The driven
+   supply current is 1.31 mA at tt against 1.43 mA in conv, and the
+   quiescent current 0.87 mA against 0.89 mA in conv with the LO at
+   -60 dBm (commit 7b983ab).
 
 Swing for compression
-   With ideal drive, 0.65, 0.72 and 0.80 V of gate swing gave -8.8, -7.9 and
-   -6.9 dBm of output compression at ss, 125 C, 1.62 V. The buffer is
-   therefore sized for at least 0.8 V at its output at that condition, which
-   is 0.74 V at the gate after the divider. The same copy of conv at
-   ss, 125 C, 1.62 V gives 0.809 V at the buffer output and 0.747 V at G1.
-   On the extracted netlist p1db reads -7.82 dBm at that condition but
-   -8.65 dBm at ff, 125 C, 1.62 V (see "Extracted results"), so the
-   compression row is decided at that condition, not at ss. Why it
-   compresses earlier there was not studied.
-
-Buffer current
-   The driven mean current of a common-source stage with a resistor load is
-   (VDD - mean drain voltage) / RL, since the capacitive currents average to
-   zero. The mean drain voltage cannot fall below 0 V, so the two halves draw
-   at most 2 VDD / RL = 2 x 1.98 / 1.20 kohm = 3.3 mA at 1.98 V, and the two
-   references 0.03 mA more, below the 4 mA limit whatever the LO level does
-   to the bias. At tt the mean drain voltage of 0.951 V gives 1.42 mA for the
-   pair plus 0.02 mA for the references, against 1.43 mA measured by conv. The
-   quiescent current, from conv with the LO set to -60 dBm through the
-   package's ngspice runner on the schematic at commit 7b983ab, is 0.89 mA at
-   tt, 27 C, 1.8 V, so the LO raises it by 60 percent. At ff, -40 C, 1.98 V
-   it raises it only from 1.69 to 1.76 mA.
+   The peak overdrive must reach a fixed multiple k of the RF amplitude at
+   op1db, 126 mV for -8 dBm into 50 ohm, so the gate swing needed is
+   Vth - VBSW + k x 126 mV. k is calibrated once on the ideal-drive bench
+   below at ss, 125 C, 1.62 V with the hand sizing, where op1db reaches
+   -8 dBm at 0.700 V of gate amplitude. With Vth = 0.560 V and
+   VBSW = 0.821 V there, k = 7.63. On the extracted netlist p1db reads
+   -7.82 dBm at that condition but -8.65 dBm at ff, 125 C, 1.62 V (see
+   "Extracted results"), so the compression row is decided at that
+   condition, not at ss. Why it compresses earlier there was not studied,
+   and the first cut checks the swing at ss only.
 
 RF short
-   Cs must return the RF current on its own, because a user's IF source can be
-   inductive at 925 MHz. Its reactance is held under 50 ohm at 925 MHz,
-   which needs at least 3.44 pF per side. Two 30 um units give 3.64 pF and
-   47.3 ohm. The IF pole of Cs with the 50 ohm source lies near 875 MHz, far
-   above the 50 MHz IF bandwidth row.
+   Cs must return the RF current on its own, because a user's IF source can
+   be inductive at 925 MHz. Its reactance is held under 50 ohm at 925 MHz
+   with typical capacitors, the rule of ``sizing::check``. Two 30 um units
+   give 3.64 pF and 47.3 ohm, and 53.5 ohm at the low capacitor corner. The
+   IF pole of Cs with the 50 ohm source lies near 875 MHz, far above the
+   50 MHz IF bandwidth row.
 
 Bias time constants
-   Rb (Cc + Cg) = 18 kohm x 0.87 pF = 16 ns, and Rbb (Cin + Cg,buf) =
-   22 kohm x 0.49 pF = 11 ns. Both are under 20 ns, so the 100 ns settle of
-   the benches covers five time constants. The same products set the noise
-   corner of the bias resistors, 1/(2 pi Rb (Cc + Cg)) = 10 MHz for the
-   switches.
+   Rb (Cc + Cg) and Rbb (Cin + Cg,buf) are held under 20 ns, so that the
+   100 ns settle of the benches covers five time constants. The same
+   products set the noise corner of the bias resistors,
+   1/(2 pi Rb (Cc + Cg)).
 
 LO leakage
    If the LO on one gate were not cancelled by the other, the leakage at RF
-   would be about Ag w Cgd x 25 ohm, the load in parallel with the source
-   through the other switch. With Cgd = 20 fF averaged over the period, that
-   is 2.5 mV at 915 MHz, -42 dBm, so one-sided isolation is about 42 dB.
-   This is the margin that remains if the cancellation is lost completely,
-   and it is above the 25 dB row.
+   would be Ag w Cgd x 25 ohm, the load in parallel with the source through
+   the other switch. Over the period Cgd is Cox W L / 4 + Cov W, half the
+   channel while on plus the overlap, which is 30.0 fF for the hand cut.
+   Its 0.83 V at the gate at tt then leaks 3.6 mV (-38.9 dBm), so
+   one-sided isolation is 38.9 dB, above the 25 dB row.
+
+Ideal-drive compression bench
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+``benches/p1db_drive.sp`` is the p1db bench with the buffer taken out. It
+drives the switch core (M1, M2, their dummies, Rb, the VBSW reference, Cc
+and Cs, written by ``::rocsize::netlist::core`` from the same lines as the
+cell's netlist) through Cc from ideal antiphase 915 MHz sines of amplitude
+adrv on BUF_P and BUF_N, with the steps and output files of p1db, so that
+the p1db post reads it unchanged. It also writes the gate G1, whose
+915 MHz amplitude in the -20 dBm reference is the gate amplitude below.
+``::rocsize::drive::swing`` runs it at 0.7, 0.8 and 0.9 V of drive and
+reads the drive and gate amplitude at which op1db crosses -8 dBm on a
+straight line between the bracketing points. It fails when no pair of
+points brackets the level or when op1db of a point up to the bracket is a
+lower bound.
+
+.. table:: Hand sizing with ideal drive, schematic (working tree of commit 601a4d5)
+
+   ======================  ==========  ===========  ==========  ========
+   condition               drive, V    op1db, dBm   gain, dB    gate, V
+   ======================  ==========  ===========  ==========  ========
+   ss, 125 C, 1.62 V, low  0.70        -9.03        -8.55       0.632
+   ss, 125 C, 1.62 V, low  0.75        -8.30        -8.44       0.677
+   ss, 125 C, 1.62 V, low  0.80        -7.67        -8.35       0.723
+   ss, 125 C, 1.62 V, low  0.85        -7.13        -8.26       0.768
+   ss, 125 C, 1.62 V, low  0.90        -6.56        -8.19       0.813
+   tt, 27 C, 1.8 V         0.60        -9.75        -8.00       0.548
+   tt, 27 C, 1.8 V         0.65        -9.05        -7.89       0.593
+   tt, 27 C, 1.8 V         0.70        -8.31        -7.79       0.639
+   tt, 27 C, 1.8 V         0.75        -7.66        -7.70       0.685
+   tt, 27 C, 1.8 V         0.80        -7.12        -7.63       0.731
+   ======================  ==========  ===========  ==========  ========
+
+From the 0.7, 0.8 and 0.9 V points, op1db reaches -8 dBm at 0.776 V of
+drive and 0.700 V at the gate at ss, 125 C, 1.62 V, and at 0.726 V and
+0.663 V at tt. The 0.05 V steps give a crossing 2 mV lower. The real buffer
+gives 0.81 V at its output and 0.734 V at G1 at ss, 125 C, 1.62 V (a copy of
+conv that also writes BUF_P, BUF_N and G1, not kept), which is -7.6 dBm on
+the ideal-drive line against -7.82 dBm of p1db on the extracted cell. The
+equation with k = 7.63 needs 0.778 V at tt, 0.11 V more than the bench,
+because it leaves out the on-resistance, which is lower at tt. The gate
+reads a divider of 0.90 with Cc at its low corner (0.716 pF), an effective
+Cg of 77 fF.
+
+Rules
+^^^^^
+
+``size`` takes the switch finger count from 2 upwards in steps of 2, sizes
+the rest of the cell for each count by the rules below, and returns the
+first sizing whose worst predicted gain over the conditions is -9 dB or
+more. That target is 1 dB above the row, because the equation reads 0.3 to
+0.8 dB below conv on the schematic (table below) and extraction has cost
+the hand cut about 0.7 dB at tt and at ss, 125 C, 1.62 V (-8.50 and
+-9.41 dB extracted against -7.81 and -8.75 dB on the schematic).
+
+.. table:: Sizing rules
+
+   ==============  ==============================================================
+   element         rule
+   ==============  ==============================================================
+   M1, M2          5 um fingers, 0.15 um long, an even count
+   Cc, Cin         smallest square on a 0.5 um grid with C / (C + Cg) at least
+                   0.92 at tt, the divider that the hand cut reaches in conv
+   Rb, Rbb         longest xhigh_po on a 0.5 um grid whose time constant stays
+                   under 20 ns at every condition
+   Cs              30 um squares, the fewest per side under 50 ohm at 925 MHz at tt
+   M3, M4, RL      the fewest even 5 um fingers whose best load gives the swing
+                   that compression needs at ss_125c_1v62, the best load being
+                   the high_po length from 1 to 12 um with the most swing there
+                   among those whose driven current at ff_m40c_1v98 is under 4 mA
+   Rref            10 um, lengthened in 5 um steps only when no buffer qualifies
+   Rt              the 0.5 um step nearest 640 ohm at tt
+   Rbsw, M6, MBSW  held from the hand cut (30 um, 2 x 1 um, 0.42 um)
+   ==============  ==============================================================
+
+Result
+^^^^^^
+
+On the committed parameters the rules give the sizing below, which
+``bin/rocsize firstcut design/firstcut.sizing.tcl`` writes. At 12 fingers
+the worst predicted gain is -9.04 dB at ss, 125 C, 1.62 V, so the switch
+has 14. The buffer keeps 6 fingers with a shorter load.
+
+.. table:: First cut against the hand cut
+
+   ==========  ===================  ===================
+   element     first cut            hand cut
+   ==========  ===================  ===================
+   M1, M2      14 x 5 um / 0.15 um  12 x 5 um / 0.15 um
+   Cc          MIM 22 x 22 um       MIM 20 x 20 um
+   Rb          xhigh_po 2.5 um      xhigh_po 2.5 um
+   Cs          2 x MIM 30 x 30 um   2 x MIM 30 x 30 um
+   M3, M4      6 x 5 um / 0.15 um   6 x 5 um / 0.15 um
+   RL          high_po 1.41 x 3.5   high_po 1.41 x 4
+   Rbb         xhigh_po 5.5 um      xhigh_po 3 um
+   Cin         MIM 14.5 x 14.5 um   MIM 15 x 15 um
+   Rref, Rt    10 um, 10 um         10 um, 10 um
+   ==========  ===================  ===================
+
+The predicted figures at tt are Ron = 11.9 ohm at the peak and 17.0 ohm
+effective, 0.819 V at the gate, 177 ohm for Cc at 915 MHz, 47.3 ohm for Cs
+(53.5 ohm at the low capacitor corner), an IF corner of 875 MHz, a noise
+corner of 8.2 MHz and 37.7 dB of one-sided isolation. The longest bias time
+constant is 19.4 ns. At ss, 125 C, 1.62 V the gate swing is 0.717 V against
+the 0.700 V needed. The first cut was not drawn, so its area is not known.
+
+Agreement with ngspice
+^^^^^^^^^^^^^^^^^^^^^^
+
+``make firstcut-check`` measures the device parameters, makes the first
+cut, writes its schematic, and runs it against ngspice. Each figure is the
+first cut's over the simulation's, and passes within its bound either way.
+A ratio outside its bound must stand in the pending list as
+``rocsize:firstcut:NAME``, and a listed ratio that passes fails the check.
+
+.. table:: First cut against ngspice (make firstcut-check, working tree of commit 601a4d5)
+
+   =========  ================================  ==========  ==========  ======  ======
+   ratio      simulation                        first cut   ngspice     ratio   bound
+   =========  ================================  ==========  ==========  ======  ======
+   ron        device bench, tt, Vgs 1.618 V     11.92 ohm   12.00 ohm   0.994   1.5
+   gain       conv, tt, 27 C, 1.8 V             -8.29 dB    -7.70 dB    0.873   1.5
+   swing      ideal drive, ss, 125 C, 1.62 V    0.700 V     0.686 V     1.021   1.1
+   idd        conv, ff, -40 C, 1.98 V, low      2.07 mA     2.16 mA     0.960   1.5
+   =========  ================================  ==========  ==========  ======  ======
+
+Ron is compared at the first cut's own peak gate voltage, just above the
+fit's upper point of 1.6 V, so that ratio tests the device fit and not the
+bias and divider, which the gain and swing ratios take up. The gain ratio
+is a ratio of powers. The swing ratio compares the needed gate swing of
+the equation with the one at which the ideal-drive bench reaches -8 dBm on
+the first cut's own switch core, a sizing other than the hand cut of the
+calibration.
+
+The hand cut's predicted and simulated figures on its schematic
+(``cells/mixer.spice``, conv through ``::rocsize::deck::fill`` and
+``::rocsize::ngspice::batch``, working tree of commit 601a4d5) are below.
+
+.. table:: Hand cut, predicted and conv on the schematic
+
+   =======  =============  ==========  ==========
+   figure   condition      predicted   conv
+   =======  =============  ==========  ==========
+   gain_db  tt             -8.48       -7.81
+   gain_db  ss_125c_1v62   -9.09       -8.75
+   gain_db  ff_m40c_1v98   -8.01       -7.20
+   idd_ma   tt             1.31        1.43
+   idd_ma   ss_125c_1v62   1.21        1.32
+   idd_ma   ff_m40c_1v98   1.92        2.00
+   =======  =============  ==========  ==========
+
+Ron at the peak drive of the hand cut, 1.63 V, is 13.7 ohm by the equation,
+where the model gives 14.2 ohm at 1.6 V. The buffer model reads the driven
+current 4 to 8 percent low. At ff, -40 C, 1.98 V
+it puts the driven current only 0.09 mA above the quiescent one for the
+first cut (2.07 against 1.98 mA), while conv on the hand cut's schematic
+with nominal resistors and capacitors (commit 7b983ab) rose there from
+1.69 to 1.76 mA with the LO applied.
 
 Layout
 ------
@@ -572,6 +828,45 @@ the switches. The rest needs the LO ripple that the gates couple onto the
 IF nodes (4 to 6 mV at 915 MHz) and most likely reaches RF through the
 channel. These runs do not separate that part further. Raising the gate
 bias lowers the tone by 6.7 dB but costs 3.4 dB of gain.
+
+Simulation runner
+-----------------
+
+Rocsize runs its own simulations with the same bench files that sign-off
+runs. A run deck is written from a bench in its own folder: the bench's title,
+the model lines of the condition (the ``.lib`` section of the process from
+sky130.lib.spice, then the kit's resistor and capacitor parameter files where
+the corner sets them low or high), the netlist, the bench's circuit with its
+relative includes read in place, then ``.temp`` and ``.param vdd``, and last
+the bench's control section. The supply must follow the bench's own
+``.param vdd=1.8``, because ngspice takes the last definition of a parameter.
+Every ngspice process runs on one thread.
+
+Several stimulus points of one bench at one condition run in one ngspice
+process, which loads the model library once. Each point has a control block
+of its own that changes into the point's folder, sets the point's parameters
+with ``alterparam`` and ``reset``, and repeats the bench's control section.
+A bench that changes its own parameters (p1db) runs one point per process.
+Two points of conv on the schematic at tt, 27 C, 1.8 V with lif = 0 and
+100 nH took 22 s in one process and read the same five figures to six digits
+as conv and conv_choke run apart, which took 32 s (working tree after commit
+601a4d5). A reset with a changed parameter took 0.05 s there.
+
+Different benches at one condition run in processes of their own. Loading a
+second circuit into the same process with ``source`` took 25.8 s against
+6.4 s for the first, in a hand-written deck of one mixer operating point at
+tt that is not kept, so one process per bench is the faster choice.
+
+A batch of run folders is run with a fixed number of workers (two by
+default), each an ngspice process. Every run finishes before the first
+failure in job order is raised, naming the bench, the condition and the log.
+A non-zero exit, a line with "error", "timestep too small" or "simulation
+aborted" in the log, or a missing run deck fails the run, and a figure that
+a post-processor or ``lib/rocsize/meas.tcl`` cannot find or read as a finite
+number is an error. Runs longer than 5 s print a line when they finish, and a
+batch prints its count of finished runs every 30 s. A run that hangs is
+stopped after 600 s, a limit in seconds that stays until ngspice offers a
+count of steps to stop on.
 
 Simulation time
 ---------------

@@ -26,7 +26,7 @@ Plan findings
      - high
      - The fault is kept as the statement of work names it, against
        isolation_mc, and the design is never unbalanced to make it catch.
-       The first cut records the one-sided leakage (about 42 dB), so the
+       The first cut records the one-sided leakage (about 38 dB), so the
        margin is on paper.
      - The fault lengthen_one_switch in ``signoff/mixer.toml`` runs the 40
        samples on its extracted netlist in every CI run and is not caught.

@@ -166,11 +166,11 @@ test bench-3.2 {rocsize post conv on a missing conv.dat exits non-zero and print
 
 test bench-9.1 {sim with a corner the kit lacks fails} -body {
     ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] nokit 27 1.8
-} -returnCodes error -match glob -result {ngspice: *conv.sp failed: *nokit not found*}
+} -returnCodes error -match glob -result {ngspice: conv at nokit_27_1.8 failed: *nokit not found*, see *run.log}
 
 test bench-9.2 {sim with a word for a temperature fails} -body {
     ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] tt hot 1.8
-} -returnCodes error -result {bench: temp is not a number: hot}
+} -returnCodes error -result {deck: temp is not a number: hot}
 
 test bench-9.3 {sim of conv_choke reads through the conv post} -body {
     set text [::rocsize::bench::simulate [file join $root benches conv_choke.sp] [file join $cases tone_leak.spice] tt 27 1.8]
@@ -179,15 +179,16 @@ test bench-9.3 {sim of conv_choke reads through the conv post} -body {
 } -result 25.0
 
 test bench-9.4 {rocsize sim takes the corner's resistors and capacitors} -body {
+    set progress [file join [scratch bench sim_progress] stderr]
     set text [exec tclsh $rocsize sim [file join $root benches conv.sp] \
-        [file join $cases tone_leak.spice] ss 125 1.62 -res low -cap low]
+        [file join $cases tone_leak.spice] ss 125 1.62 -res low -cap low 2> $progress]
     set folder [file join $root build sim conv_tone_leak_ss_reslow_caplow_125_1.62]
     set lines [split [contents [file join $folder run.sp]] \n]
     regexp -line {^iso_db = (\S+)$} $text -> iso
     list [near $iso [expr {-10 * log10(0.0178 ** 2 / 100 / 1e-3)}] 0.01] \
         [string match "*/continuous/parameters_res_low.spice" [lindex $lines 2]] \
         [string match "*/continuous/parameters_cap_low.spice" [lindex $lines 3]] \
-        [lrange $lines end-2 end-1]
+        [lrange $lines [expr {[lsearch -exact $lines .control] - 2}] [expr {[lsearch -exact $lines .control] - 1}]]
 } -result {1 1 1 {{.temp 125} {.param vdd=1.62}}}
 
 test bench-9.5 {rocsize sim with an option but no value exits 2} -body {

@@ -104,4 +104,46 @@ test netlist-3.1 {the switch core of the ideal-drive case is the committed netli
     list [llength $lines] [llength $switch_lines] $missing
 } -result {14 14 {}}
 
+# switch core
+
+proc core_lines {text} {
+    return [lsearch -all -inline -not -regexp [split [string trimright $text \n] \n] {^\*}]
+}
+
+test netlist-4.1 {the switch core of the committed sizing is the ideal-drive case's, line for line} -body {
+    set core [core_lines [::rocsize::netlist::core $sizing]]
+    set case [core_lines [contents [file join $cases switch_core.spice]]]
+    set netlist [split [contents [file join $root cells mixer.spice]] \n]
+    set missing {}
+    foreach line [lrange $core 1 end-1] {
+        if {$line ni $netlist} {
+            lappend missing $line
+        }
+    }
+    list [expr {$core eq $case}] [llength $core] $missing
+} -result {1 16 {}}
+
+test netlist-4.2 {the switch core takes the mixer's ports with the buffer outputs for the LO} -body {
+    lindex [split [::rocsize::netlist::core $sizing] \n] 0
+} -result {.subckt switch_core VDD VSS BUF_P BUF_N IF_P IF_N RF}
+
+test netlist-4.3 {three Cs units a side and a new switch width reach the core, and no buffer device does} -body {
+    set other [::rocsize::sizing::check [dict merge $sizing {sw_w 7.5 sw_nf 10 cs_n 3}]]
+    set core [lrange [core_lines [::rocsize::netlist::core $other]] 1 end-1]
+    set mixer [split [::rocsize::netlist::text $other] \n]
+    set names {}
+    set missing 0
+    foreach line $core {
+        lappend names [lindex $line 0]
+        if {$line ni $mixer} {
+            incr missing
+        }
+    }
+    list $names [device [join $core \n] XM2] $missing
+} -result {{XM1 XM2 XMD1 XMD2 XRB1 XRB2 XRBSW XMBSW XCC1 XCC2 XCSP1 XCSN1 XCSP2 XCSN2 XCSP3 XCSN3} {75 10} 0}
+
+test netlist-4.4 {a command puts its note above the switch core} -body {
+    lrange [split [::rocsize::netlist::core $sizing "bin/rocsize test"] \n] 0 1
+} -result {{* switch core of mixer, written by bin/rocsize test; do not edit} {.subckt switch_core VDD VSS BUF_P BUF_N IF_P IF_N RF}}
+
 cleanupTests

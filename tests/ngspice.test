@@ -23,21 +23,26 @@ test ngspice-1.1 {a run returns its log and leaves the bench's files} -body {
         [file exists [file join $folder conv.stim]]
 } -result {run.log 1 1}
 
-test ngspice-1.2 {the deck is the title, the netlist, the bench body and one .end} -body {
+test ngspice-1.2 {the deck is the title, the netlist, the circuit, the control section and one .end} -body {
     set folder [scratch ngspice clean]
     ::rocsize::ngspice::run $conv $leak $folder
     set lines [split [string trim [contents [file join $folder run.sp]]] \n]
     set bench [split [string trim [contents $conv]] \n]
+    set open [lsearch -exact $bench .control]
+    set close [lsearch -exact $bench .endc]
     list [expr {[lindex $lines 0] eq [lindex $bench 0]}] [lindex $lines 1] \
-        [expr {[lrange $lines 2 end] eq [lrange $bench 1 end]}]
+        [expr {[lrange $lines 2 end] eq [list {*}[lrange $bench 1 [expr {$open - 1}]] \
+            {*}[lrange $bench $open $close] .end]}]
 } -result [list 1 ".include $leak" 1]
 
-test ngspice-1.2a {a relative include of the bench is made whole, and the trailer ends the deck} -body {
+test ngspice-1.2a {a relative include of the bench is read in place, and the trailer follows the circuit} -body {
     set folder [scratch ngspice choke]
     ::rocsize::ngspice::run [file join $root benches conv_choke.sp] $leak $folder "" {{.param lif=1n}}
     set lines [split [string trim [contents [file join $folder run.sp]]] \n]
-    list [lindex $lines 2] [lrange $lines end-1 end]
-} -result [list ".include [file join $root benches conv.sp]" {{.param lif=1n} .end}]
+    set open [lsearch -exact $lines .control]
+    list [lsearch -all -regexp $lines {^\.include}] [lrange $lines [expr {$open - 2}] $open] \
+        [llength [lsearch -all -exact $lines .control]] [lindex $lines end]
+} -result {1 {{.param lif=100n} {.param lif=1n} .control} 1 .end}
 
 test ngspice-1.3 {ngspice runs on one thread} -body {
     set folder [scratch ngspice clean]
@@ -119,11 +124,11 @@ test ngspice-2.5 {a machine without ngspice fails the run} -body {
     } finally {
         set env(PATH) $path
     }
-} -returnCodes error -match glob -result "ngspice: $conv failed: couldn't execute*"
+} -returnCodes error -match glob -result "ngspice: $conv failed: couldn't execute timeout or ngspice, see *"
 
 test ngspice-2.6 {a non-zero exit fails the run} -body {
     fake crash [scratch ngspice crash]
-} -returnCodes error -match glob -result "ngspice: $conv failed: child process exited abnormally*"
+} -returnCodes error -match glob -result "ngspice: $conv failed: ngspice exited with status 3, see *"
 
 test ngspice-2.7 {too small a timestep fails a run that exits 0} -body {
     fake timestep [scratch ngspice timestep]
@@ -141,5 +146,118 @@ test ngspice-2.9 {a run past its time limit fails} -setup {
 } -cleanup {
     set ::rocsize::ngspice::limit $limit
 } -returnCodes error -match glob -result "ngspice: $conv timed out after 1 s*"
+
+# several runs
+
+# folders with a stand-in deck each, the named ones failing
+proc decks {name count {failing {}}} {
+    set jobs {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set folder [scratch ngspice $name $index]
+        write_file [file join $folder run.sp] [expr {$index in $failing ? "FAIL\n" : "* run $index\n"}]
+        lappend jobs [list $folder "deck $index"]
+    }
+    return $jobs
+}
+
+proc batch {jobs args} {
+    set ::env(PATH) [file join $::cases fake]:$::path
+    set ::env(ROCSIZE_FAKE) deck
+    try {
+        ::rocsize::ngspice::batch $jobs {*}$args
+    } finally {
+        set ::env(PATH) $::path
+        unset ::env(ROCSIZE_FAKE)
+    }
+}
+
+# greatest number of runs alive at once, from their start and end stamps
+proc overlap {jobs} {
+    set events {}
+    foreach job $jobs {
+        set folder [lindex $job 0]
+        lappend events [list [string trim [contents [file join $folder start]]] 1]
+        lappend events [list [string trim [contents [file join $folder end]]] -1]
+    }
+    set alive 0
+    set most 0
+    foreach event [lsort -index 0 -integer $events] {
+        incr alive [lindex $event 1]
+        set most [expr {max($most, $alive)}]
+    }
+    return $most
+}
+
+test ngspice-3.1 {a batch returns the logs in job order} -body {
+    set jobs [decks order 3]
+    set logs [batch $jobs 3]
+    set expected {}
+    foreach job $jobs {
+        lappend expected [file join [lindex $job 0] run.log]
+    }
+    expr {$logs eq $expected}
+} -result 1
+
+test ngspice-3.2 {no more runs than workers are alive at once} -body {
+    set two [decks two 4]
+    batch $two 2
+    set one [decks one 3]
+    batch $one 1
+    list [overlap $two] [overlap $one]
+} -result {2 1}
+
+test ngspice-3.3 {the workers do run side by side} -body {
+    set jobs [decks side 3]
+    batch $jobs 3
+    overlap $jobs
+} -result 3
+
+test ngspice-3.4 {a failed run is named, and the others still run} -body {
+    set jobs [decks failing 3 2]
+    set status [catch {batch $jobs 2} message]
+    list $status [string match "ngspice: deck 2 failed: ngspice exited with status 3, see *2/run.log" $message] \
+        [file exists [file join [lindex $jobs 0 0] end]] [file exists [file join [lindex $jobs 2 0] end]]
+} -result {1 1 1 1}
+
+test ngspice-3.5 {the first failure in job order is raised with a count of the rest} -body {
+    set jobs [decks failing_two 3 {3 1}]
+    catch {batch $jobs 2} message
+    list [string match "ngspice: deck 1 failed:*" $message] [string match "*(and 1 more failed runs)" $message]
+} -result {1 1}
+
+test ngspice-3.6 {a worker count that is not a whole number from 1 fails} -body {
+    set jobs [decks count 1]
+    list [catch {batch $jobs 0} first] $first [catch {batch $jobs two} second] $second
+} -result {1 {ngspice: the worker count must be a whole number from 1: 0} 1 {ngspice: the worker count must be a whole number from 1: two}}
+
+test ngspice-3.7 {a job without a deck fails before any run starts} -body {
+    set jobs [decks missing 2]
+    file delete [file join [lindex $jobs 1 0] run.sp]
+    list [catch {batch $jobs 2} message] [string match "ngspice: deck 2: no deck *run.sp" $message] \
+        [file exists [file join [lindex $jobs 0 0] start]]
+} -result {1 1 0}
+
+test ngspice-3.8 {an empty batch runs nothing} -body {
+    batch {} 2
+} -result {}
+
+test ngspice-3.9 {runs past the quiet time print a line each, and the ticker reports} -setup {
+    set capture [file join [scratch ngspice progress_out] progress]
+    set channel [open $capture w]
+    set ::rocsize::ngspice::progress $channel
+    set ::rocsize::ngspice::quiet_for 0.5
+    set every $::rocsize::ngspice::report_every
+    set ::rocsize::ngspice::report_every 1
+} -body {
+    batch [decks progress 3] 1
+    close $channel
+    set lines [split [string trim [contents $capture]] \n]
+    list [llength [lsearch -all -regexp $lines {^ngspice: deck \d done in \d+ s \(\d of 3\)$}]] \
+        [expr {[llength [lsearch -all -regexp $lines {^ngspice: \d of 3 runs done, \d running, \d+ s$}]] >= 1}]
+} -cleanup {
+    set ::rocsize::ngspice::progress ""
+    set ::rocsize::ngspice::quiet_for 5
+    set ::rocsize::ngspice::report_every $every
+} -result {3 1}
 
 cleanupTests

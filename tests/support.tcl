@@ -8,6 +8,9 @@ package require rocsize
 
 set cases [file join $root tests cases]
 
+# progress lines on stderr would count as a test file error
+set ::rocsize::ngspice::progress ""
+
 # fresh folder under build/tests
 proc scratch {args} {
     set folder [file join $::root build tests {*}$args]

@@ -87,26 +87,30 @@ proc ::rocsize::bench::conv {table stimulus} {
     return $figures
 }
 
-# Print a bench's figures from the files its deck left in a run folder.
-proc ::rocsize::bench::post {name folder} {
+# Figures of a bench from the files its deck left in a run folder.
+proc ::rocsize::bench::figures {name folder} {
     switch -- $name {
         conv {
             set table [::rocsize::dft::read_table [file join $folder conv.dat]]
             set stimulus [read_stimulus [file join $folder conv.stim] {pif_dbm plo_dbm fif flo}]
-            set figures [conv $table $stimulus]
+            return [conv $table $stimulus]
         }
         p1db {
-            set figures [::rocsize::p1db::figures $folder]
+            return [::rocsize::p1db::figures $folder]
         }
         ifbw {
-            set figures [::rocsize::ifbw::figures $folder]
+            return [::rocsize::ifbw::figures $folder]
         }
         default {
             error "bench: no post-processing for bench $name"
         }
     }
+}
+
+# The same as name = value lines, as sign-off reads them.
+proc ::rocsize::bench::post {name folder} {
     set lines {}
-    dict for {figure value} $figures {
+    dict for {figure value} [figures $name $folder] {
         lappend lines [format "%s = %.6g" $figure $value]
     }
     return [join $lines \n]
@@ -114,27 +118,15 @@ proc ::rocsize::bench::post {name folder} {
 
 # Run one deck at one condition into build/sim and print its figures.
 proc ::rocsize::bench::simulate {deck netlist corner temp vdd {res ""} {cap ""}} {
-    foreach {name value} [list temp $temp vdd $vdd] {
-        if {![string is double -strict $value]} {
-            error "bench: $name is not a number: $value"
-        }
-    }
-    set models [::rocsize::ngspice::library $corner $res $cap]
+    set condition [dict create process $corner temp $temp vdd $vdd res $res cap $cap]
     set bench [file rootname [file tail $deck]]
     set kind [lindex [split $bench _] 0]
     set cell [file rootname [file tail $netlist]]
-    set condition [list $bench $cell $corner]
-    if {$res ne ""} {
-        lappend condition res$res
-    }
-    if {$cap ne ""} {
-        lappend condition cap$cap
-    }
-    set folder [file join $::rocsize::root build sim [join [list {*}$condition $temp $vdd] _]]
-    file delete -force $folder
+    set folder [file join $::rocsize::root build sim \
+        [join [list $bench $cell [::rocsize::deck::label $condition]] _]]
 
     set start [clock milliseconds]
-    ::rocsize::ngspice::run $deck $netlist $folder $models [list ".temp $temp" ".param vdd=$vdd"]
+    set place [lindex [::rocsize::deck::run $deck $netlist $condition $folder] 0]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return "[post $kind $folder]\nwall_s = $seconds"
+    return "[post $kind $place]\nwall_s = $seconds"
 }

@@ -1,5 +1,5 @@
 namespace eval ::rocsize::netlist {
-    namespace export ports strips write text
+    namespace export ports strips write text core
 
     variable ports {VDD VSS LO_P LO_N IF_P IF_N RF}
     variable nfet sky130_fd_pr__nfet_01v8
@@ -7,6 +7,9 @@ namespace eval ::rocsize::netlist {
     variable xhigh sky130_fd_pr__res_xhigh_po_0p35
     variable load_res sky130_fd_pr__res_high_po_1p41
     variable term_res sky130_fd_pr__res_high_po_5p73
+
+    # devices of the switch core, as the mixer netlist names them
+    variable core_devices {^X(M1|M2|MD1|MD2|RB1|RB2|RBSW|MBSW|CC1|CC2|CSP\d+|CSN\d+)$}
 }
 
 proc ::rocsize::netlist::ports {} {
@@ -89,6 +92,28 @@ proc ::rocsize::netlist::text {sizing {command ""}} {
     lappend lines "XRREF VDD VBBUF VSS $xhigh L=$rref_l"
 
     lappend lines ".ends mixer"
+    return [join $lines \n]\n
+}
+
+# The switch core alone, for benches that drive it without the buffer. Its
+# lines are picked out of the mixer netlist so that the two cannot drift, and
+# the LO ports become the buffer outputs that Cc hangs on.
+proc ::rocsize::netlist::core {sizing {command ""}} {
+    variable ports
+    variable core_devices
+
+    set lines {}
+    if {$command ne ""} {
+        lappend lines "* switch core of mixer, written by $command; do not edit"
+    }
+    set outer [string map {LO_P BUF_P LO_N BUF_N} $ports]
+    lappend lines ".subckt switch_core [join $outer]"
+    foreach line [split [text $sizing] \n] {
+        if {[regexp $core_devices [lindex [split $line " "] 0]]} {
+            lappend lines $line
+        }
+    }
+    lappend lines ".ends switch_core"
     return [join $lines \n]\n
 }
 

@@ -1,6 +1,10 @@
 namespace eval ::rocsize::ngspice {
-    namespace export run library
+    namespace export run batch library
     variable limit 600
+    variable workers 2
+    variable progress stderr
+    variable quiet_for 5
+    variable report_every 30
     variable settings {
         "set num_threads=1"
         "set ngbehavior=hsa"
@@ -36,75 +40,181 @@ proc ::rocsize::ngspice::library {process {res ""} {cap ""} {kit sky130A}} {
     return $lines
 }
 
+# One deck with model lines and trailing circuit lines given whole, run in
+# its folder. The bench's files land in the folder.
 proc ::rocsize::ngspice::run {deck netlist folder {models {}} {trailer {}}} {
-    variable limit
-    variable settings
     foreach path [list $deck $netlist] {
         if {![file readable $path]} {
             error "ngspice: cannot read $path"
         }
     }
-    set channel [open $deck r]
-    set bench [split [string trim [read $channel]] \n]
-    close $channel
+    ::rocsize::deck::write $deck $netlist $folder $models {{}} $trailer
+    batch [list [list $folder $deck]] 1
+    return [file join [file normalize $folder] run.log]
+}
 
-    file mkdir $folder
+# Run folder/run.sp of each job, a list of {folder label} pairs, with at most
+# the given number of ngspice processes at once. Every job runs to its end;
+# then the first failure, in job order, is raised naming its label and log.
+proc ::rocsize::ngspice::batch {jobs {count ""}} {
+    variable workers
+    variable limit
+    variable progress
+    variable report_every
+    if {$count eq ""} {
+        set count $workers
+    }
+    if {![string is integer -strict $count] || $count < 1} {
+        error "ngspice: the worker count must be a whole number from 1: $count"
+    }
+    foreach job $jobs {
+        if {[llength $job] != 2} {
+            error "ngspice: a job is a folder and a label: $job"
+        }
+        set deck [file join [lindex $job 0] run.sp]
+        if {![file readable $deck]} {
+            error "ngspice: [lindex $job 1]: no deck $deck"
+        }
+    }
+
+    variable state
+    array unset state
+    set state(waiting) {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend state(waiting) $index
+    }
+    set state(running) 0
+    set state(left) [llength $jobs]
+    set state(start) [clock milliseconds]
+    set state(done) 0
+    set state(total) [llength $jobs]
+    set state(jobs) $jobs
+    if {$state(left) == 0} {
+        return {}
+    }
+
+    while {$state(running) < $count && [llength $state(waiting)]} {
+        launch
+    }
+    set ticker [after [expr {$report_every * 1000}] ::rocsize::ngspice::tick]
+    while {$state(left) > 0} {
+        vwait ::rocsize::ngspice::state(left)
+        while {$state(running) < $count && [llength $state(waiting)]} {
+            launch
+        }
+    }
+    after cancel $ticker
+    after cancel ::rocsize::ngspice::tick
+
+    set logs {}
+    set problems {}
+    set index -1
+    foreach job $jobs {
+        incr index
+        lassign $job folder label
+        set log [file join [file normalize $folder] run.log]
+        lappend logs $log
+        set problem [judge $log $state(status,$index) $state(code,$index)]
+        if {$problem ne ""} {
+            lappend problems "$label $problem, see $log"
+        }
+    }
+    array unset state
+    if {[llength $problems]} {
+        set message "ngspice: [lindex $problems 0]"
+        if {[llength $problems] > 1} {
+            append message " (and [expr {[llength $problems] - 1}] more failed runs)"
+        }
+        error $message
+    }
+    return $logs
+}
+
+proc ::rocsize::ngspice::launch {} {
+    variable state
+    variable limit
+    set index [lindex $state(waiting) 0]
+    set state(waiting) [lrange $state(waiting) 1 end]
+    lassign [lindex $state(jobs) $index] folder label
     set folder [file normalize $folder]
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel [join $settings \n]
-    close $channel
 
-    # deck
-    set lines [list [lindex $bench 0] {*}$models]
-    lappend lines ".include [file normalize $netlist]"
-
-    # the deck moves to the run folder, so its own includes get whole paths
-    set home [file dirname [file normalize $deck]]
-    foreach line [lrange $bench 1 end] {
-        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> path]
-                && [file pathtype $path] eq "relative"} {
-            set line ".include [file join $home $path]"
-        }
-        if {[string tolower [string trim $line]] eq ".end"} continue
-        lappend lines $line
+    # ngspice reads .spiceinit and writes the bench's files in its working folder
+    set script {cd "$1" && exec timeout "$2" ngspice -b run.sp >run.log 2>&1}
+    if {[catch {open |[list /bin/sh -c $script sh $folder $limit] r} channel]} {
+        set state(status,$index) 1
+        set state(code,$index) [list LAUNCH $channel]
+        incr state(left) -1
+        return
     }
-    lappend lines {*}$trailer .end
-    set channel [open [file join $folder run.sp] w]
-    puts -nonewline $channel [join $lines \n]
-    close $channel
+    fconfigure $channel -blocking 0
+    set state(channel,$index) $channel
+    set state(begin,$index) [clock milliseconds]
+    incr state(running)
+    fileevent $channel readable [list ::rocsize::ngspice::finish $index]
+}
 
-    # ngspice reads .spiceinit and writes the bench's output files in its
-    # working folder, so the run changes into the folder and back
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
-    try {
-        set status [catch {exec timeout $limit ngspice -b run.sp >& $log} message options]
-    } finally {
-        cd $here
+proc ::rocsize::ngspice::finish {index} {
+    variable state
+    variable progress
+    variable quiet_for
+    set channel $state(channel,$index)
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set state(status,$index) [catch {close $channel} message options]
+    set state(code,$index) [expr {$state(status,$index)
+        ? [list [dict get $options -errorcode] $message] : {}}]
+    incr state(running) -1
+    incr state(done)
+    set seconds [expr {([clock milliseconds] - $state(begin,$index)) / 1000.0}]
+    if {$seconds > $quiet_for && $progress ne ""} {
+        puts $progress [format "ngspice: %s done in %.0f s (%d of %d)"             [lindex $state(jobs) $index 1] $seconds $state(done) $state(total)]
+        flush $progress
     }
+    incr state(left) -1
+}
 
-    set problem ""
+proc ::rocsize::ngspice::tick {} {
+    variable state
+    variable progress
+    variable report_every
+    if {![info exists state(start)]} return
+    if {$progress ne ""} {
+        set seconds [expr {([clock milliseconds] - $state(start)) / 1000}]
+        puts $progress "ngspice: $state(done) of $state(total) runs done, $state(running) running, ${seconds} s"
+        flush $progress
+    }
+    after [expr {$report_every * 1000}] ::rocsize::ngspice::tick
+}
+
+# Why a finished run failed, or nothing. ngspice -b exits 0 after a failed
+# control command, so the log is read whatever the exit status.
+proc ::rocsize::ngspice::judge {log status code} {
+    variable limit
     if {$status} {
-        set errorcode [dict get $options -errorcode]
+        lassign $code errorcode message
         if {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode end] == 124} {
-            error "ngspice: $deck timed out after $limit s, see $log"
+            return "timed out after $limit s"
         }
-        set problem $message
+        if {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode end] == 127} {
+            return "failed: couldn't execute timeout or ngspice"
+        }
+        if {[lindex $errorcode 0] eq "LAUNCH"} {
+            return "failed: [lindex $errorcode 1]"
+        }
     }
-
-    # ngspice -b exits 0 after a failed control command, so the log is read either way
-    set channel [open $log r]
+    if {[catch {open $log r} channel]} {
+        return "failed: no log"
+    }
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
         if {[regexp -nocase {\merror\M|timestep too small|simulation(\(s\))? aborted} $line]} {
-            set problem [string trim $line]
-            break
+            return "failed: [string trim $line]"
         }
     }
-    if {$problem ne ""} {
-        error "ngspice: $deck failed: $problem, see $log"
+    if {$status} {
+        return "failed: ngspice exited with status [lindex $code 0 end]"
     }
-    return $log
+    return ""
 }

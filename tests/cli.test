@@ -1,0 +1,39 @@
+source [file join [file dirname [file normalize [info script]]] support.tcl]
+
+set rocsize [file join $root bin rocsize]
+
+# exit status and the lines on stderr of a command line
+proc command_line {args} {
+    set status [catch {exec tclsh $::rocsize {*}$args} message options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] 2] : 0}]
+    return [list $code [split $message \n]]
+}
+
+test cli-1.1 {no command gives one usage line and exit 2} -body {
+    lassign [command_line] code lines
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check *" [lindex $lines 0]]
+} -result {2 1 1}
+
+test cli-1.2 {an unknown command gives the same line} -body {
+    lassign [command_line size] code lines
+    list $code [llength $lines] [string match "usage: rocsize netlist|*" [lindex $lines 0]]
+} -result {2 1 1}
+
+test cli-1.3 {each command with too few words names its own form} -body {
+    set result {}
+    foreach command {netlist post tones sim firstcut} {
+        lassign [command_line $command] code lines
+        lappend result $code [llength $lines] [lindex [split [lindex $lines 0]] 2]
+    }
+    set result
+} -result {2 1 netlist 2 1 post 2 1 tones 2 1 sim 2 1 firstcut}
+
+test cli-1.4 {firstcut-check with two folders gives its usage} -body {
+    command_line firstcut-check one two
+} -result {2 {{usage: rocsize firstcut-check [FOLDER]}}}
+
+test cli-1.5 {a failure deep in the package prints one line and exits 1} -body {
+    command_line sim [file join $root benches conv.sp] [file join $cases no_such.spice]
+} -match glob -result {1 {{rocsize: deck: cannot read */no_such.spice}}}
+
+cleanupTests

@@ -10,13 +10,16 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 |---|---|
 | main job: netlist, layout and sign-off | `make signoff` |
 | tests | `make test` |
+| first cut against ngspice | `make firstcut-check` |
 | continuous integration | `bash .ci/run` |
 
 `make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic and runs Magic's full DRC. Nothing under `build/` is committed.
 
-The testbenches in `benches/` are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
+The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut) and p1db_drive (compression with ideal LO drive on the switch core). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
-`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
+`bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
+
+`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. Bad input to any command gives one line on stderr and a non-zero exit. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
 ## Tools
 
