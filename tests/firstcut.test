@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
-set fixed [contents [file join $cases firstcut_parameters.tcl]]
+set fixed [regsub -all -line {^#.*$} [contents [file join $cases firstcut_parameters.tcl]] ""]
 set typical [dict get $fixed tt]
 set first [::rocsize::firstcut::size $fixed]
 

@@ -1,3 +1,4 @@
+# written by ::rocsize::firstcut::measure_all on benches/device.sp, working tree of commit 601a4d5
 tt {
     vdd           1.8
     vth_model     0.70802
