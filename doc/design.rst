@@ -845,8 +845,14 @@ Every ngspice process runs on one thread.
 Several stimulus points of one bench at one condition run in one ngspice
 process, which loads the model library once. Each point has a control block
 of its own that changes into the point's folder, sets the point's parameters
-with ``alterparam`` and ``reset``, and repeats the bench's control section.
-A bench that changes its own parameters (p1db) runs one point per process.
+with ``alterparam``, sets the random seed and runs ``reset``, repeats the
+bench's control section, and writes a mark at its end. ngspice seeds its
+random numbers from the process id before it reads any setting, so even a
+single point sets the seed and parses the circuit again, and every run
+draws the same. A bench that changes its own parameters (p1db) runs one
+point per process, and a point may not set vdd or temp, which belong to the
+condition. The run folder is emptied before the deck is written, so that no
+earlier output is read as new, and a bench or netlist inside it is refused.
 Two points of conv on the schematic at tt, 27 C, 1.8 V with lif = 0 and
 100 nH took 22 s in one process and read the same five figures to six digits
 as conv and conv_choke run apart, which took 32 s (working tree after commit
@@ -855,18 +861,24 @@ as conv and conv_choke run apart, which took 32 s (working tree after commit
 Different benches at one condition run in processes of their own. Loading a
 second circuit into the same process with ``source`` took 25.8 s against
 6.4 s for the first, in a hand-written deck of one mixer operating point at
-tt that is not kept, so one process per bench is the faster choice.
+tt that is not kept, so one process per bench is the faster choice. The
+statement of work asks for one load of the model library per corner, so
+this departure stands in the pending list until it is accepted or a faster
+way is found.
 
 A batch of run folders is run with a fixed number of workers (two by
 default), each an ngspice process. Every run finishes before the first
 failure in job order is raised, naming the bench, the condition and the log.
 A non-zero exit, a line with "error", "timestep too small" or "simulation
-aborted" in the log, or a missing run deck fails the run, and a figure that
-a post-processor or ``lib/rocsize/meas.tcl`` cannot find or read as a finite
-number is an error. Runs longer than 5 s print a line when they finish, and a
+aborted" in the log, a point without its mark, or a missing run deck fails
+the run, and a figure that a post-processor or ``lib/rocsize/meas.tcl``
+cannot find or read as a finite number is an error that names the bench and
+the condition. Runs longer than 5 s print a line when they finish, and a
 batch prints its count of finished runs every 30 s. A run that hangs is
-stopped after 600 s, a limit in seconds that stays until ngspice offers a
-count of steps to stop on.
+stopped after 600 s for each point of its deck, a limit in seconds that
+stays until ngspice offers a count of steps to stop on. The runner was
+reviewed by a fresh reviewer, whose findings are in the design review under
+"Simulation runner review".
 
 Simulation time
 ---------------

@@ -297,3 +297,87 @@ gain. Rows S1 to S6 are the first review's, rows S7 to S9 the second's.
      - It fails such a waveform.
      - ``tests/dft.test`` (dft-3.10).
 
+
+Simulation runner review
+------------------------
+
+The plan has the runner load sky130.lib.spice once per corner, in one
+ngspice process for all decks of a condition. The runner instead runs one
+process per bench and condition, with the stimulus points of one bench in
+that process (see "Simulation runner" in the design notes). A review given
+only the statement of work and the change (deck writer, batch runner and
+that section, at commit 496e843) hunted faults with a failing case for each.
+Rows R1 to R8 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Jobs of 6, 1, 1 and 1 s on two workers: the third and fourth started
+       after the 6 s job ended. The shell's ``exec`` handed the pipe to a
+       redirected ngspice, so the end of the pipe came at once and the
+       closing of it waited for the run.
+     - medium
+     - The shell keeps the pipe and prints ngspice's exit status when it
+       ends.
+     - ``ngspice-3.7a``: jobs of 4, 1, 1 and 1 s on two workers, the third
+       and fourth start before the first ends.
+   * - R2
+     - A progress line written to a closed channel or a broken pipe raised
+       an error before the run was counted, so the batch waited forever.
+     - medium
+     - The run is counted first, and a failed progress line fails the batch
+       after every run has ended.
+     - ``ngspice-3.7c``.
+   * - R3
+     - Writing a deck emptied the run folder, including a netlist kept there,
+       and the run then included the deleted netlist.
+     - medium
+     - A bench or netlist inside the run folder is refused. The folder is
+       still emptied, so that no earlier output is read as new.
+     - ``deck-3.4a`` and ``deck-3.4b``.
+   * - R4
+     - A resistor drawn with agauss took a new value at every point and in
+       every process, because ngspice seeds from the process id before it
+       reads ``set rndseed``.
+     - medium
+     - Every point runs ``setseed 1`` and ``reset`` before the bench's
+       control section, single points too.
+     - ``deck-4.6``: three points and two runs of their own draw the same.
+   * - R5
+     - The plan loads the model library once per corner. Sourcing conv and
+       ifbw into one process took 41.0 s against 19.2 s for two processes,
+       and ifbw's ``.csparam`` values did not carry over.
+     - medium
+     - One process per bench and condition is kept and recorded here and in
+       the design notes. Points of one bench share the load.
+     - The measurement above, by a script under ``build/`` that is not kept.
+   * - R6
+     - A failure at the second point named neither the point nor its place
+       in the log.
+     - low
+     - Each point writes a mark at its end, and a run whose point lacks it
+       fails naming the point. The error line itself is still not tied to a
+       point, and ngspice's buffered output can place it before the point's
+       change of folder.
+     - ``ngspice-3.7b``. The tie of an error line to its point is not
+       covered.
+   * - R7
+     - The 600 s limit covered the whole process, so two points of a bench
+       could time out where one passed.
+     - low
+     - The limit is 600 s for each point of the deck.
+     - ``ngspice-3.7d`` counts the points of a deck. The scaled limit is not
+       run in a test.
+   * - R8
+     - A point with vdd = 0.9 ran at 0.9 V under the label of its 1.8 V
+       condition.
+     - low
+     - Points may not set vdd or temp.
+     - ``deck-2.5a``.

@@ -60,14 +60,15 @@ test deck-1.6 {labels name the process, corners set apart, temperature and suppl
 
 # points
 
-test deck-2.1 {one point without overrides runs in the folder with the bench's own control} -body {
+test deck-2.1 {one point without overrides runs in the folder, after a seed and a reset} -body {
     set folder [scratch deck one]
     set places [::rocsize::deck::fill $conv $ideal $typical $folder]
     set lines [deck_lines $folder]
+    set open [lsearch -exact $lines .control]
     list [expr {$places eq [list [file normalize $folder]]}] \
         [llength [lsearch -all -exact $lines .control]] \
-        [lsearch -all -regexp $lines {^(cd|alterparam|reset)\M}]
-} -result {1 1 {}}
+        [lsearch -all -regexp $lines {^(cd|alterparam)\M}] [lrange $lines $open [expr {$open + 2}]]
+} -result {1 1 {} {.control {setseed 1} reset}}
 
 test deck-2.2 {points run in numbered folders, each set by alterparam and reset} -body {
     set folder [scratch deck two]
@@ -76,11 +77,11 @@ test deck-2.2 {points run in numbered folders, each set by alterparam and reset}
     set first [lsearch -exact $lines .control]
     set second [lsearch -start [expr {$first + 1}] -exact $lines .control]
     list [lmap place $places {file tail $place}] \
-        [lrange $lines $first [expr {$first + 3}]] \
-        [lrange $lines $second [expr {$second + 4}]]
+        [lrange $lines $first [expr {$first + 4}]] \
+        [lrange $lines $second [expr {$second + 5}]]
 } -result [list {1 2} \
-    [list .control "cd [file normalize [file join $root build tests deck two 1]]" "alterparam pif_dbm = -20" reset] \
-    [list .control "destroy all" "cd [file normalize [file join $root build tests deck two 2]]" "alterparam pif_dbm = -10" reset]]
+    [list .control "cd [file normalize [file join $root build tests deck two 1]]" "alterparam pif_dbm = -20" "setseed 1" reset] \
+    [list .control "destroy all" "cd [file normalize [file join $root build tests deck two 2]]" "alterparam pif_dbm = -10" "setseed 1" reset]]
 
 test deck-2.3 {points that set different parameters fail} -body {
     ::rocsize::deck::fill $conv $ideal $typical [scratch deck mixed] {{pif_dbm -20} {lif 1e-9}}
@@ -93,6 +94,20 @@ test deck-2.4 {a point value that is not a number fails} -body {
 test deck-2.5 {a bench that alters its own parameters takes no points} -body {
     ::rocsize::deck::fill $p1db $ideal $typical [scratch deck p1db] {{pif_dbm -20} {pif_dbm -10}}
 } -returnCodes error -match glob -result {deck: *p1db.sp alters its own parameters, so it runs one point without overrides}
+
+test deck-2.5a {a point may not set the condition's supply or temperature} -body {
+    list [catch {::rocsize::deck::fill $conv $ideal $typical [scratch deck vdd] {{vdd 0.9}}} first] $first \
+        [catch {::rocsize::deck::fill $conv $ideal $typical [scratch deck temp] {{temp 85}}} second] $second
+} -result {1 {deck: vdd belongs to the condition, not to a point} 1 {deck: temp belongs to the condition, not to a point}}
+
+test deck-2.5b {every point restarts the random numbers and marks its end} -body {
+    set folder [scratch deck seeds]
+    ::rocsize::deck::fill $conv $ideal $typical $folder {{pif_dbm -20} {pif_dbm -10}}
+    set lines [deck_lines $folder]
+    list [llength [lsearch -all -exact $lines "setseed 1"]] \
+        [llength [lsearch -all -exact $lines "echo done > rocsize.done"]] \
+        [expr {[lsearch -exact $lines "setseed 1"] + 1 == [lsearch -exact $lines reset]}]
+} -result {2 2 1}
 
 test deck-2.6 {an empty point list fails} -body {
     ::rocsize::deck::fill $conv $ideal $typical [scratch deck none] {}
@@ -127,6 +142,22 @@ test deck-3.4 {an include that includes itself stops} -body {
     ::rocsize::deck::fill [file join $folder bench.sp] "" $typical [file join $folder run]
 } -returnCodes error -match glob -result {deck: includes nest deeper than 4 at *bench.sp}
 
+test deck-3.4a {a netlist inside the run folder is refused and kept} -body {
+    set folder [scratch deck inside]
+    set netlist [file join $folder mixer.spice]
+    file copy -force $ideal $netlist
+    set status [catch {::rocsize::deck::fill $conv $netlist $typical $folder} message]
+    list $status [string match "deck: *mixer.spice lies in the run folder *, which the run empties" $message] \
+        [file exists $netlist]
+} -result {1 1 1}
+
+test deck-3.4b {a run folder's earlier output is cleared} -body {
+    set folder [scratch deck stale]
+    write_file [file join $folder conv.dat] "old\n"
+    ::rocsize::deck::fill $conv $ideal $typical $folder
+    file exists [file join $folder conv.dat]
+} -result 0
+
 test deck-3.5 {a missing bench or netlist fails} -body {
     list [catch {::rocsize::deck::fill [file join $cases no_such.sp] "" $typical [scratch deck nobench]} first] \
         $first [catch {::rocsize::deck::fill $conv [file join $cases no_such.spice] $typical [scratch deck nonet]} second] \
@@ -152,6 +183,67 @@ test deck-4.1a {the condition's supply is the one simulated} -body {
     set place [lindex [::rocsize::deck::run $conv $ideal {process tt temp 27 vdd 0.9} [scratch deck supply]] 0]
     format %.3f [dict get [::rocsize::bench::figures conv $place] idd_ma]
 } -result 0.500
+
+test deck-4.3 {figures of a point without a waveform name the bench and condition} -body {
+    ::rocsize::deck::figures conv [scratch deck empty_point] $slow
+} -returnCodes error -match glob -result {deck: conv at ss_reslow_caplow_125_1.62: dft: no waveform file *}
+
+test deck-4.4 {a figure that is not finite fails, naming it} -setup {
+    rename ::rocsize::bench::figures ::rocsize::bench::figures_kept
+    proc ::rocsize::bench::figures {name folder} {
+        return {gain_db -7.8 iso_db Inf}
+    }
+} -body {
+    ::rocsize::deck::figures conv [scratch deck infinite] $typical
+} -cleanup {
+    rename ::rocsize::bench::figures {}
+    rename ::rocsize::bench::figures_kept ::rocsize::bench::figures
+} -returnCodes error -result {deck: conv at tt_27_1.8: iso_db is not a finite number: Inf}
+
+test deck-4.4a {a silent output fails, naming the bench and condition} -body {
+    set folder [scratch deck silent]
+    write_file [file join $folder conv.dat] " time v(rf) i(vdd)\n"
+    for {set index 0} {$index <= 100} {incr index} {
+        set time [expr {100e-9 + 2e-9 * $index}]
+        append text " $time 0 -1e-3\n"
+    }
+    write_file [file join $folder conv.dat] " time v(rf) i(vdd)\n$text"
+    write_file [file join $folder conv.stim] "pif_dbm -20\nplo_dbm 0\nfif 1E+07\nflo 9.15E+08\n"
+    ::rocsize::deck::figures conv $folder $typical
+} -returnCodes error -result {deck: conv at tt_27_1.8: dft: no power in a tone of amplitude 0.0}
+
+test deck-4.5 {a sizing's schematic is written into the run folder} -body {
+    set folder [scratch deck schematic]
+    set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+    set path [::rocsize::deck::schematic $sizing $folder]
+    list [file tail $path] [expr {[contents $path] eq [::rocsize::netlist::text $sizing]}]
+} -result {mixer.spice 1}
+
+test deck-4.6 {random draws repeat from point to point and from run to run} -body {
+    set folder [scratch deck random]
+    write_file [file join $folder bench.sp] "* random: one resistor drawn from a Gaussian
+.param rdraw=agauss(1k, 100, 1) level=1
+V1 a 0 {level}
+R1 a 0 {rdraw}
+.control
+op
+echo \"current = \$&i(v1)\" > random.out
+.endc
+.end
+"
+    set bench [file join $folder bench.sp]
+    set places [::rocsize::deck::run $bench "" $typical [file join $folder points] {{level 1} {level 1} {level 1}}]
+    set alone {}
+    foreach run {first second} {
+        set place [lindex [::rocsize::deck::run $bench "" $typical [file join $folder $run]] 0]
+        lappend alone [dict get [::rocsize::meas::file [file join $place random.out] current] current]
+    }
+    set drawn [lmap place $places {
+        dict get [::rocsize::meas::file [file join $place random.out] current] current
+    }]
+    list [llength [lsort -unique $drawn]] [llength [lsort -unique $alone]] \
+        [expr {[lindex $drawn 0] == [lindex $alone 0]}] [expr {[lindex $drawn 0] != -0.001}]
+} -result {1 1 1 1}
 
 test deck-4.2 {a failed run names the bench and the condition} -body {
     ::rocsize::deck::run $conv [file join $cases unknown_cell.spice] $typical [scratch deck failed]

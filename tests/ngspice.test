@@ -32,7 +32,8 @@ test ngspice-1.2 {the deck is the title, the netlist, the circuit, the control s
     set close [lsearch -exact $bench .endc]
     list [expr {[lindex $lines 0] eq [lindex $bench 0]}] [lindex $lines 1] \
         [expr {[lrange $lines 2 end] eq [list {*}[lrange $bench 1 [expr {$open - 1}]] \
-            {*}[lrange $bench $open $close] .end]}]
+            .control "setseed 1" reset {*}[lrange $bench [expr {$open + 1}] [expr {$close - 1}]] \
+            "echo done > rocsize.done" .endc .end]}]
 } -result [list 1 ".include $leak" 1]
 
 test ngspice-1.2a {a relative include of the bench is read in place, and the trailer follows the circuit} -body {
@@ -149,15 +150,24 @@ test ngspice-2.9 {a run past its time limit fails} -setup {
 
 # several runs
 
-# folders with a stand-in deck each, the named ones failing
-proc decks {name count {failing {}}} {
+# folders with a stand-in deck each, the named ones failing, and each
+# sleeping for its entry in sleeps or a second
+proc decks {name count {failing {}} {sleeps {}}} {
     set jobs {}
     for {set index 1} {$index <= $count} {incr index} {
         set folder [scratch ngspice $name $index]
-        write_file [file join $folder run.sp] [expr {$index in $failing ? "FAIL\n" : "* run $index\n"}]
+        set text [expr {$index in $failing ? "FAIL\n" : "* run $index\n"}]
+        if {[llength $sleeps] >= $index} {
+            append text "* sleep [lindex $sleeps [expr {$index - 1}]]\n"
+        }
+        write_file [file join $folder run.sp] $text
         lappend jobs [list $folder "deck $index"]
     }
     return $jobs
+}
+
+proc stamp {job name} {
+    string trim [contents [file join [lindex $job 0] $name]]
 }
 
 proc batch {jobs args} {
@@ -236,6 +246,52 @@ test ngspice-3.7 {a job without a deck fails before any run starts} -body {
     list [catch {batch $jobs 2} message] [string match "ngspice: deck 2: no deck *run.sp" $message] \
         [file exists [file join [lindex $jobs 0 0] start]]
 } -result {1 1 0}
+
+test ngspice-3.7a {a long run does not hold back the other worker} -body {
+    set jobs [decks long 4 {} {4 1 1 1}]
+    batch $jobs 2
+    list [expr {[stamp [lindex $jobs 2] start] < [stamp [lindex $jobs 0] end]}] \
+        [expr {[stamp [lindex $jobs 3] start] < [stamp [lindex $jobs 0] end]}]
+} -result {1 1}
+
+test ngspice-3.7b {a run that does not mark its end fails} -body {
+    set jobs [decks unmarked 1]
+    set ::env(PATH) [file join $::cases fake]:$::path
+    set ::env(ROCSIZE_FAKE) crash_silent
+    try {
+        set status [catch {::rocsize::ngspice::batch $jobs 1} message]
+    } finally {
+        set ::env(PATH) $::path
+        unset ::env(ROCSIZE_FAKE)
+    }
+    list $status [string match "ngspice: deck 1 failed: the run did not reach the end of 1, see *" $message]
+} -result {1 1}
+
+test ngspice-3.7c {a progress channel that fails does not stall the batch, and fails it} -setup {
+    set capture [file join [scratch ngspice closed_out] progress]
+    set channel [open $capture w]
+    close $channel
+    set ::rocsize::ngspice::progress $channel
+    set ::rocsize::ngspice::quiet_for 0
+} -body {
+    set jobs [decks closed 2]
+    set status [catch {batch $jobs 2} message]
+    list $status [string match "ngspice: progress output failed: *" $message] \
+        [file exists [file join [lindex $jobs 1 0] rocsize.done]]
+} -cleanup {
+    set ::rocsize::ngspice::progress ""
+    set ::rocsize::ngspice::quiet_for 5
+} -result {1 1 1}
+
+test ngspice-3.7d {the time limit counts every point of a deck} -body {
+    set folder [scratch ngspice points]
+    write_file [file join $folder one.sp] "* one\n.control\nop\n.endc\n.end\n"
+    write_file [file join $folder three.sp] "* three\n.control\nop\n.endc\n.control\nop\n.endc\n.CONTROL\nop\n.endc\n.end\n"
+    write_file [file join $folder none.sp] "* none\n.end\n"
+    list [::rocsize::ngspice::points [file join $folder one.sp]] \
+        [::rocsize::ngspice::points [file join $folder three.sp]] \
+        [::rocsize::ngspice::points [file join $folder none.sp]]
+} -result {1 3 1}
 
 test ngspice-3.8 {an empty batch runs nothing} -body {
     batch {} 2

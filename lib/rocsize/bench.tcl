@@ -109,8 +109,12 @@ proc ::rocsize::bench::figures {name folder} {
 
 # The same as name = value lines, as sign-off reads them.
 proc ::rocsize::bench::post {name folder} {
+    return [lines [figures $name $folder]]
+}
+
+proc ::rocsize::bench::lines {figures} {
     set lines {}
-    dict for {figure value} [figures $name $folder] {
+    dict for {figure value} $figures {
         lappend lines [format "%s = %.6g" $figure $value]
     }
     return [join $lines \n]
@@ -128,5 +132,5 @@ proc ::rocsize::bench::simulate {deck netlist corner temp vdd {res ""} {cap ""}}
     set start [clock milliseconds]
     set place [lindex [::rocsize::deck::run $deck $netlist $condition $folder] 0]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return "[post $kind $place]\nwall_s = $seconds"
+    return "[lines [::rocsize::deck::figures $kind $place $condition]]\nwall_s = $seconds"
 }

@@ -1,6 +1,12 @@
 namespace eval ::rocsize::deck {
-    namespace export fill write run label
+    namespace export fill write run label schematic figures places
     variable depth 4
+
+    # written by each point's control block at its end
+    variable mark rocsize.done
+
+    # each point restarts the random numbers, so every run draws the same
+    variable seed 1
 }
 
 # Lines of a bench with its relative includes read in place, split into
@@ -122,6 +128,11 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
     }
 
     set names [lsort [dict keys [lindex $points 0]]]
+    foreach name {vdd temp} {
+        if {$name in $names} {
+            error "deck: $name belongs to the condition, not to a point"
+        }
+    }
     foreach point $points {
         if {[lsort [dict keys $point]] ne $names} {
             error "deck: the points of $bench set different parameters"
@@ -140,12 +151,18 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
         error "deck: $bench alters its own parameters, so it runs one point without overrides"
     }
 
-    file delete -force $folder
-    file mkdir $folder
+    # the folder is emptied so that no output of an earlier run is read as new
     set folder [file normalize $folder]
+    foreach path [list $bench $netlist] {
+        if {$path ne "" && [string first $folder/ [file normalize $path]] == 0} {
+            error "deck: $path lies in the run folder $folder, which the run empties"
+        }
+    }
     if {[regexp {\s} $folder]} {
         error "deck: the run folder may not hold blanks: $folder"
     }
+    file delete -force $folder
+    file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     puts $channel [join $::rocsize::ngspice::settings \n]
     close $channel
@@ -156,27 +173,30 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
     }
     lappend lines {*}$circuit {*}$extra
 
+    variable mark
+    variable seed
+    # ngspice seeds its random numbers from the process id before it reads
+    # any setting, so every point sets the seed and parses the circuit again
     set places {}
-    if {!$several} {
-        lappend lines .control {*}$control .endc
-        lappend places $folder
-    } else {
-        set index 0
-        foreach point $points {
-            incr index
+    set index 0
+    foreach point $points {
+        incr index
+        lappend lines .control
+        if {$several} {
             set place [file join $folder $index]
             file mkdir $place
-            lappend places $place
-            lappend lines .control
             if {$index > 1} {
                 lappend lines "destroy all"
             }
             lappend lines "cd $place"
-            dict for {name value} $point {
-                lappend lines "alterparam $name = $value"
-            }
-            lappend lines reset {*}$control .endc
+        } else {
+            set place $folder
         }
+        lappend places $place
+        dict for {name value} $point {
+            lappend lines "alterparam $name = $value"
+        }
+        lappend lines "setseed $seed" reset {*}$control "echo done > $mark" .endc
     }
     lappend lines .end
 
@@ -197,4 +217,43 @@ proc ::rocsize::deck::run {bench netlist condition folder {points {{}}}} {
     set name [file rootname [file tail $bench]]
     ::rocsize::ngspice::batch [list [list $folder "$name at [label $condition]"]] 1
     return $places
+}
+
+# Point folders of a written deck, in order.
+proc ::rocsize::deck::places {folder} {
+    set folder [file normalize $folder]
+    set channel [open [file join $folder run.sp] r]
+    set text [read $channel]
+    close $channel
+    set places [regexp -all -inline -line {^cd (\S+)$} $text]
+    if {[llength $places] == 0} {
+        return [list $folder]
+    }
+    return [lmap {line place} $places {set place}]
+}
+
+# Schematic of a sizing in a folder, which must not be a run folder.
+proc ::rocsize::deck::schematic {sizing folder} {
+    file mkdir $folder
+    set path [file join [file normalize $folder] mixer.spice]
+    ::rocsize::netlist::write [::rocsize::sizing::check $sizing] $path
+    return $path
+}
+
+# Figures of a finished point, every one a finite number. A failure names
+# the bench and the condition.
+proc ::rocsize::deck::figures {name place condition} {
+    set where "$name at [label $condition]"
+    if {[catch {::rocsize::bench::figures $name $place} figures]} {
+        error "deck: $where: $figures"
+    }
+    if {[dict size $figures] == 0} {
+        error "deck: $where: no figures"
+    }
+    dict for {figure value} $figures {
+        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+            error "deck: $where: $figure is not a finite number: $value"
+        }
+    }
+    return $figures
 }

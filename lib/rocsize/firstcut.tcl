@@ -869,8 +869,7 @@ proc ::rocsize::firstcut::check {folder pending {workers ""}} {
     set result [run $folder]
     set sizing [dict get $result sizing]
     set figures [dict get $result figures]
-    set netlist [file join $folder mixer.spice]
-    ::rocsize::netlist::write $sizing $netlist "bin/rocsize firstcut-check"
+    set netlist [::rocsize::deck::schematic $sizing $folder]
 
     # simulations
     set conv [file join $::rocsize::root benches conv.sp]
@@ -899,8 +898,8 @@ proc ::rocsize::firstcut::check {folder pending {workers ""}} {
         error "firstcut: the Ron run drove the gate at [dict get $ron_figures vg_high] V, not $peak V"
     }
     set ron [expr {[dict get $ron_figures vds] / [dict get $ron_figures id_high]}]
-    set gain [dict get [::rocsize::bench::figures conv $gain_place] gain_db]
-    set idd [dict get [::rocsize::bench::figures conv $current_place] idd_ma]
+    set gain [dict get [::rocsize::deck::figures conv $gain_place $typical] gain_db]
+    set idd [dict get [::rocsize::deck::figures conv $current_place $current] idd_ma]
     set swing [::rocsize::drive::collect $drive_places $compression]
 
     set ratios [list \

@@ -58,8 +58,6 @@ proc ::rocsize::ngspice::run {deck netlist folder {models {}} {trailer {}}} {
 # then the first failure, in job order, is raised naming its label and log.
 proc ::rocsize::ngspice::batch {jobs {count ""}} {
     variable workers
-    variable limit
-    variable progress
     variable report_every
     if {$count eq ""} {
         set count $workers
@@ -76,6 +74,9 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
             error "ngspice: [lindex $job 1]: no deck $deck"
         }
     }
+    if {[llength $jobs] == 0} {
+        return {}
+    }
 
     variable state
     array unset state
@@ -89,22 +90,22 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
     set state(done) 0
     set state(total) [llength $jobs]
     set state(jobs) $jobs
-    if {$state(left) == 0} {
-        return {}
-    }
+    set state(trouble) {}
 
-    while {$state(running) < $count && [llength $state(waiting)]} {
-        launch
-    }
-    set ticker [after [expr {$report_every * 1000}] ::rocsize::ngspice::tick]
-    while {$state(left) > 0} {
-        vwait ::rocsize::ngspice::state(left)
+    try {
         while {$state(running) < $count && [llength $state(waiting)]} {
             launch
         }
+        after [expr {$report_every * 1000}] ::rocsize::ngspice::tick
+        while {$state(left) > 0} {
+            vwait ::rocsize::ngspice::state(left)
+            while {$state(running) < $count && [llength $state(waiting)]} {
+                launch
+            }
+        }
+    } finally {
+        after cancel ::rocsize::ngspice::tick
     }
-    after cancel $ticker
-    after cancel ::rocsize::ngspice::tick
 
     set logs {}
     set problems {}
@@ -114,11 +115,12 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
         lassign $job folder label
         set log [file join [file normalize $folder] run.log]
         lappend logs $log
-        set problem [judge $log $state(status,$index) $state(code,$index)]
+        set problem [judge $folder $state(status,$index)]
         if {$problem ne ""} {
             lappend problems "$label $problem, see $log"
         }
     }
+    set trouble $state(trouble)
     array unset state
     if {[llength $problems]} {
         set message "ngspice: [lindex $problems 0]"
@@ -127,7 +129,18 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
         }
         error $message
     }
+    if {[llength $trouble]} {
+        error "ngspice: [lindex $trouble 0]"
+    }
     return $logs
+}
+
+# Points of a written deck, one control block each.
+proc ::rocsize::ngspice::points {deck} {
+    set channel [open $deck r]
+    set count [regexp -all -line -nocase {^\s*\.control\s*$} [read $channel]]
+    close $channel
+    return [expr {max($count, 1)}]
 }
 
 proc ::rocsize::ngspice::launch {} {
@@ -137,18 +150,22 @@ proc ::rocsize::ngspice::launch {} {
     set state(waiting) [lrange $state(waiting) 1 end]
     lassign [lindex $state(jobs) $index] folder label
     set folder [file normalize $folder]
+    set seconds [expr {$limit * [points [file join $folder run.sp]]}]
 
-    # ngspice reads .spiceinit and writes the bench's files in its working folder
-    set script {cd "$1" && exec timeout "$2" ngspice -b run.sp >run.log 2>&1}
-    if {[catch {open |[list /bin/sh -c $script sh $folder $limit] r} channel]} {
-        set state(status,$index) 1
-        set state(code,$index) [list LAUNCH $channel]
+    # ngspice reads .spiceinit and writes the bench's files in its working
+    # folder. The shell keeps the pipe open until ngspice ends and then
+    # prints its exit status, so the end of the pipe is the end of the run.
+    set script {cd "$1" || exit 97; timeout "$2" ngspice -b run.sp >run.log 2>&1; echo "status $?"}
+    if {[catch {open |[list /bin/sh -c $script sh $folder $seconds] r} channel]} {
+        set state(status,$index) [list launch $channel]
         incr state(left) -1
         return
     }
     fconfigure $channel -blocking 0
     set state(channel,$index) $channel
+    set state(output,$index) ""
     set state(begin,$index) [clock milliseconds]
+    set state(seconds,$index) $seconds
     incr state(running)
     fileevent $channel readable [list ::rocsize::ngspice::finish $index]
 }
@@ -158,20 +175,34 @@ proc ::rocsize::ngspice::finish {index} {
     variable progress
     variable quiet_for
     set channel $state(channel,$index)
-    read $channel
+    append state(output,$index) [read $channel]
     if {![eof $channel]} return
-    fconfigure $channel -blocking 1
-    set state(status,$index) [catch {close $channel} message options]
-    set state(code,$index) [expr {$state(status,$index)
-        ? [list [dict get $options -errorcode] $message] : {}}]
-    incr state(running) -1
-    incr state(done)
-    set seconds [expr {([clock milliseconds] - $state(begin,$index)) / 1000.0}]
-    if {$seconds > $quiet_for && $progress ne ""} {
-        puts $progress [format "ngspice: %s done in %.0f s (%d of %d)"             [lindex $state(jobs) $index 1] $seconds $state(done) $state(total)]
-        flush $progress
+
+    # bookkeeping first, so that a failed progress line cannot stall the batch
+    try {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            set state(status,$index) [list shell $message]
+        } elseif {[regexp {status (\d+)} $state(output,$index) -> code]} {
+            set state(status,$index) [list exit $code $state(seconds,$index)]
+        } else {
+            set state(status,$index) [list shell "no exit status"]
+        }
+        incr state(running) -1
+        incr state(done)
+        set seconds [expr {([clock milliseconds] - $state(begin,$index)) / 1000.0}]
+        if {$seconds > $quiet_for && $progress ne ""} {
+            if {[catch {
+                puts $progress [format "ngspice: %s done in %.0f s (%d of %d)" \
+                    [lindex $state(jobs) $index 1] $seconds $state(done) $state(total)]
+                flush $progress
+            } message]} {
+                lappend state(trouble) "progress output failed: $message"
+            }
+        }
+    } finally {
+        incr state(left) -1
     }
-    incr state(left) -1
 }
 
 proc ::rocsize::ngspice::tick {} {
@@ -181,27 +212,36 @@ proc ::rocsize::ngspice::tick {} {
     if {![info exists state(start)]} return
     if {$progress ne ""} {
         set seconds [expr {([clock milliseconds] - $state(start)) / 1000}]
-        puts $progress "ngspice: $state(done) of $state(total) runs done, $state(running) running, ${seconds} s"
-        flush $progress
+        if {[catch {
+            puts $progress "ngspice: $state(done) of $state(total) runs done, $state(running) running, ${seconds} s"
+            flush $progress
+        } message]} {
+            lappend state(trouble) "progress output failed: $message"
+            return
+        }
     }
     after [expr {$report_every * 1000}] ::rocsize::ngspice::tick
 }
 
 # Why a finished run failed, or nothing. ngspice -b exits 0 after a failed
-# control command, so the log is read whatever the exit status.
-proc ::rocsize::ngspice::judge {log status code} {
-    variable limit
-    if {$status} {
-        lassign $code errorcode message
-        if {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode end] == 124} {
-            return "timed out after $limit s"
+# control command, so the log is read whatever the exit status, and every
+# point folder must hold the mark that its control block reached its end.
+proc ::rocsize::ngspice::judge {folder status} {
+    set log [file join $folder run.log]
+    switch -- [lindex $status 0] {
+        launch {
+            return "failed: [lindex $status 1]"
         }
-        if {[lindex $errorcode 0] eq "CHILDSTATUS" && [lindex $errorcode end] == 127} {
-            return "failed: couldn't execute timeout or ngspice"
+        shell {
+            return "failed: the run could not start in its folder ([lindex $status 1])"
         }
-        if {[lindex $errorcode 0] eq "LAUNCH"} {
-            return "failed: [lindex $errorcode 1]"
-        }
+    }
+    set code [lindex $status 1]
+    if {$code == 124} {
+        return "timed out after [lindex $status 2] s"
+    }
+    if {$code == 127} {
+        return "failed: couldn't execute timeout or ngspice"
     }
     if {[catch {open $log r} channel]} {
         return "failed: no log"
@@ -213,8 +253,13 @@ proc ::rocsize::ngspice::judge {log status code} {
             return "failed: [string trim $line]"
         }
     }
-    if {$status} {
-        return "failed: ngspice exited with status [lindex $code 0 end]"
+    if {$code != 0} {
+        return "failed: ngspice exited with status $code"
+    }
+    foreach place [::rocsize::deck::places $folder] {
+        if {![file exists [file join $place $::rocsize::deck::mark]]} {
+            return "failed: the run did not reach the end of [file tail $place]"
+        }
     }
     return ""
 }
