@@ -9,8 +9,17 @@ proc fail {message} {
 if {[catch {
     package require rocsize
     source [file join $root lib rocsize layout.tcl]
-    set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+
+    # the area search draws its candidates into folders of their own
+    set sizing_path [file join $root design mixer.sizing.tcl]
+    set schematic [file join $root cells mixer.spice]
     set build [file join $root build]
+    foreach {variable name} {ROCSIZE_SIZING sizing_path ROCSIZE_SCHEMATIC schematic ROCSIZE_BUILD build} {
+        if {[info exists ::env($variable)]} {
+            set $name [file normalize $::env($variable)]
+        }
+    }
+    set sizing [::rocsize::sizing::load $sizing_path]
     file mkdir [file join $build gds]
 
     ::rocsize::layout::draw $sizing mixer
@@ -37,7 +46,7 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice -o mixer.spice
-    if {[catch {::rocsize::resistors::check [file join $root cells mixer.spice] \
+    if {[catch {::rocsize::resistors::check $schematic \
             [file join $extract mixer.spice]} report]} {
         file delete $partial
         error $report

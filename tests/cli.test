@@ -11,11 +11,11 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
-    lassign [command_line size] code lines
+    lassign [command_line resize] code lines
     list $code [llength $lines] [string match "usage: rocsize netlist|*" [lindex $lines 0]]
 } -result {2 1 1}
 
@@ -31,6 +31,11 @@ test cli-1.3 {each command with too few words names its own form} -body {
 test cli-1.4 {firstcut-check with two folders gives its usage} -body {
     command_line firstcut-check one two
 } -result {2 {{usage: rocsize firstcut-check [FOLDER]}}}
+
+test cli-1.4a {size with a bad option or a count under 1 stops before any run} -body {
+    list [command_line size -limit] [command_line size -budget 3] [command_line size -limit 0] \
+        [command_line size -workers two]
+} -result {{2 {{usage: rocsize size [-limit N] [-workers N] [-start SIZING] [-report PATH] [-winner PATH]}}} {2 {{usage: rocsize size [-limit N] [-workers N] [-start SIZING] [-report PATH] [-winner PATH]}}} {1 {{rocsize: size: -limit must be a whole number from 1: 0}}} {1 {{rocsize: size: -workers must be a whole number from 1: two}}}}
 
 test cli-1.5 {a failure deep in the package prints one line and exits 1} -body {
     command_line sim [file join $root benches conv.sp] [file join $cases no_such.spice]

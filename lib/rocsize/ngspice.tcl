@@ -57,6 +57,20 @@ proc ::rocsize::ngspice::run {deck netlist folder {models {}} {trailer {}}} {
 # the given number of ngspice processes at once. Every job runs to its end;
 # then the first failure, in job order, is raised naming its label and log.
 proc ::rocsize::ngspice::batch {jobs {count ""}} {
+    set problems [lsearch -all -inline -not -exact [outcomes $jobs $count] ""]
+    if {[llength $problems]} {
+        set message "ngspice: [lindex $problems 0]"
+        if {[llength $problems] > 1} {
+            append message " (and [expr {[llength $problems] - 1}] more failed runs)"
+        }
+        error $message
+    }
+    return [lmap job $jobs {file join [file normalize [lindex $job 0]] run.log}]
+}
+
+# The same, returning for each job its failure with label and log, or an
+# empty string, so that a caller can set one failed job apart.
+proc ::rocsize::ngspice::outcomes {jobs {count ""}} {
     variable workers
     variable report_every
     if {$count eq ""} {
@@ -107,32 +121,21 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
         after cancel ::rocsize::ngspice::tick
     }
 
-    set logs {}
     set problems {}
     set index -1
     foreach job $jobs {
         incr index
         lassign $job folder label
         set log [file join [file normalize $folder] run.log]
-        lappend logs $log
         set problem [judge $folder $state(status,$index)]
-        if {$problem ne ""} {
-            lappend problems "$label $problem, see $log"
-        }
+        lappend problems [expr {$problem eq "" ? "" : "$label $problem, see $log"}]
     }
     set trouble $state(trouble)
     array unset state
-    if {[llength $problems]} {
-        set message "ngspice: [lindex $problems 0]"
-        if {[llength $problems] > 1} {
-            append message " (and [expr {[llength $problems] - 1}] more failed runs)"
-        }
-        error $message
-    }
     if {[llength $trouble]} {
         error "ngspice: [lindex $trouble 0]"
     }
-    return $logs
+    return $problems
 }
 
 # Points of a written deck, one control block each.

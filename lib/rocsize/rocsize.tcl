@@ -3,7 +3,7 @@ namespace eval ::rocsize {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach module {spec meas sizing netlist dft sweep tones bench p1db ifbw deck ngspice drive firstcut resistors} {
+foreach module {spec meas sizing netlist dft sweep tones bench p1db ifbw deck ngspice drive firstcut search evaluate resistors} {
     source [file join $::rocsize::home $module.tcl]
 }
 
