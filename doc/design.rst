@@ -431,6 +431,80 @@ first cut (2.07 against 1.98 mA), while conv on the hand cut's schematic
 with nominal resistors and capacitors (commit 7b983ab) rose there from
 1.69 to 1.76 mA with the LO applied.
 
+Area search
+-----------
+
+``bin/rocsize size`` refines the first cut for the least drawn area with a
+bounded Nelder-Mead search written in Tcl (``lib/rocsize/search.tcl``).
+tcllib's ``nelderMead`` evaluates one point at a time, so the simplex is
+written here to hand the candidates of a step to the evaluation together.
+Every step sends its reflection, expansion and both contractions in one
+call, and a shrink's points in a second call when the step needs them. The
+path is the same as evaluating one candidate at a time, and every candidate
+counts against the evaluation limit, a count. The initial simplex is the
+start and one vertex per variable at a fixed step of 0.15 in log units, so
+a rerun gives the same sizing.
+
+.. table:: Searched variables
+
+   ===========  ==============  ==========================================
+   variable     bounds          drawn as
+   ===========  ==============  ==========================================
+   sw_w         0.42 to 10 um   5 nm grid
+   sw_nf        2 to 40         2 round(x/2)
+   sw_l         0.15 to 0.5 um  5 nm grid
+   cc_w         2 to 30 um      5 nm grid, square
+   cs_w         2 to 30 um      5 nm grid, square, raised to the RF short
+   cs_n         1 to 4          rounded
+   buf_w        0.42 to 10 um   5 nm grid
+   buf_nf       2 to 20         2 round(x/2)
+   rl_l         1 to 12 um      5 nm grid
+   ===========  ==============  ==========================================
+
+The search works on the logarithm of each variable and clips every proposed
+point into its bounds. Each point is made drawable before it is evaluated:
+finger counts become pairs, lengths and sides snap to the 5 nm grid, and the
+Cs side rises until Cs is under 50 ohm at 925 MHz. The simplex keeps the
+drawable values, so the sizing holds exactly what was drawn. Rb, Rbb, Cin,
+Rt and the bias references stay at the first cut's values.
+
+Each candidate is written as a schematic, drawn by the layout module in
+Magic with its own DRC and resistor check, and extracted by
+``signoff extract`` into its own folder, which is the netlist that sign-off
+characterises. Its area is the drawn bounding box. The runner then runs
+p1db at ss and ff, 125 C, 1.62 V, and conv at ff, -40 C, 1.98 V, all with
+resistors and capacitors low. p1db's reference transient is the conv
+transient, so it gives the gain there, and its step at Pin = -7 - G places
+the compression point exactly where sign-off reads it.
+
+.. table:: Margins of a candidate
+
+   ===========  =========================================  ===============
+   row          margin                                     condition
+   ===========  =========================================  ===============
+   gain         least gain + 10, in dB                     all three
+   op1db        least op1db + 8, in dB                     both at 125 C
+   idd          1 - idd / 4 mA                             ff, -40 C
+   tau          1 - Rb (Cc + Cg) / 20 ns, first cut's Cg   tt, ss, ff
+   area         1 - area / 12000 um^2                      drawn
+   ===========  =========================================  ===============
+
+A candidate whose margins are all zero or more scores its area. A failing
+one scores 12000 um^2 times one plus its summed shortfall, so it always
+ranks behind every pass, and a candidate that fails to draw, extract or
+simulate scores worst, with its reason kept. The search returns the
+least-area candidate that meets every margin and never a failing one, and
+ends with an error naming the least shortfall when none passed.
+
+The runner and sign-off read the same figures from the same candidate. The
+first cut as extracted in the first real run below (its first candidate)
+was run through the runner and through ``signoff sim signoff/mixer.toml
+conv --corner ff --at temp=-40 --at vdd=1.98 --samples 0`` with the
+candidate's folders set by ``-D``. The gain read -7.925194 and -7.92519 dB,
+the current 2.100691 and 2.1007 mA, and the isolation 72.2792 and 72.2807 dB,
+all within 0.01 dB or its equivalent (commit f417b0a).
+
+
 Layout
 ------
 

@@ -350,22 +350,3 @@ proc ::rocsize::evaluate::report {result command seconds} {
     }
     return [join $lines \n]\n
 }
-
-# Write through a temporary file so that a failed run leaves the old text.
-proc ::rocsize::evaluate::write_text {text path} {
-    if {[file isdirectory $path]} {
-        error "evaluate: $path is a folder"
-    }
-    set temporary $path.tmp[pid]
-    try {
-        set channel [open $temporary w]
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        catch {file delete $temporary}
-        return -options $options $message
-    }
-    return $path
-}

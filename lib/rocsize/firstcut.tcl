@@ -748,22 +748,7 @@ proc ::rocsize::firstcut::write {sizing path command} {
         }
     }
 
-    # file rename onto a folder moves the file into it, so a folder is refused
-    if {[file isdirectory $path]} {
-        error "firstcut: $path is a folder"
-    }
-    set temporary $path.tmp[pid]
-    try {
-        set channel [open $temporary w]
-        puts $channel [join $lines \n]
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        catch {file delete $temporary}
-        return -options $options $message
-    }
-    return $path
+    return [::rocsize::replace $path [join $lines \n]\n firstcut]
 }
 
 proc ::rocsize::firstcut::report {result} {

@@ -119,21 +119,5 @@ proc ::rocsize::netlist::core {sizing {command ""}} {
 
 # Write through a temporary file so that a failed run leaves the old netlist.
 proc ::rocsize::netlist::write {sizing path {command ""}} {
-    set body [text $sizing $command]
-
-    # file rename onto a folder moves the file into it, so a folder is refused
-    if {[file isdirectory $path]} {
-        error "netlist: $path is a folder"
-    }
-    set temporary $path.tmp[pid]
-    try {
-        set channel [open $temporary w]
-        puts -nonewline $channel $body
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        catch {file delete $temporary}
-        return -options $options $message
-    }
+    ::rocsize::replace $path [text $sizing $command] netlist
 }
