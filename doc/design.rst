@@ -447,24 +447,29 @@ a rerun gives the same sizing.
 
 .. table:: Searched variables
 
-   ===========  ==============  ==========================================
+   ===========  ==============  ===========================================
    variable     bounds          drawn as
-   ===========  ==============  ==========================================
-   sw_w         0.42 to 10 um   5 nm grid
+   ===========  ==============  ===========================================
+   sw_w         0.42 to 10 um   10 nm grid
    sw_nf        2 to 40         2 round(x/2)
-   sw_l         0.15 to 0.5 um  5 nm grid
-   cc_w         2 to 30 um      5 nm grid, square
-   cs_w         2 to 30 um      5 nm grid, square, raised to the RF short
+   sw_l         0.15 to 0.5 um  10 nm grid
+   cc_w         2 to 30 um      10 nm grid, square
+   cs_w         2 to 30 um      10 nm grid, square, raised to the RF short
    cs_n         1 to 4          rounded
-   buf_w        0.42 to 10 um   5 nm grid
+   buf_w        0.42 to 10 um   10 nm grid
    buf_nf       2 to 20         2 round(x/2)
-   rl_l         1 to 12 um      5 nm grid
-   ===========  ==============  ==========================================
+   rl_l         1 to 12 um      10 nm grid
+   ===========  ==============  ===========================================
 
 The search works on the logarithm of each variable and clips every proposed
 point into its bounds. Each point is made drawable before it is evaluated:
-finger counts become pairs, lengths and sides snap to the 5 nm grid, and the
-Cs side rises until Cs is under 50 ohm at 925 MHz. The simplex keeps the
+finger counts become pairs, lengths and sides snap to a 10 nm grid, and the
+Cs side rises until Cs is under 50 ohm at 925 MHz. Magic's generators centre
+each device, so a size of an odd count of 5 nm steps puts its edges off the
+5 nm manufacturing grid. In a first attempt on the 5 nm grid, four of 22
+candidates (fingers of 5.065 to 5.255 um) failed the layout build's DRC with
+168 to 331 errors each (li.5, licon.8, met1.4), and the same sizing drawn
+on the 10 nm grid was clean. The simplex keeps the
 drawable values, so the sizing holds exactly what was drawn. Rb, Rbb, Cin,
 Rt and the bias references stay at the first cut's values.
 

@@ -236,24 +236,24 @@ test search-3.2 {finger counts become pairs, two at least} -body {
     }
 } -result {{14 8} {12 6} {2 2} {14 2}}
 
-test search-3.3 {lengths and widths snap to 5 nm and stay in their bounds} -body {
-    set legal [::rocsize::search::legal [dict merge $firstcut {sw_l 0.1537 buf_l 0.1512 sw_w 5.0024 buf_w 0.3 rb_l 2.5026}]]
+test search-3.3 {lengths and widths snap to 10 nm and stay in their bounds} -body {
+    set legal [::rocsize::search::legal [dict merge $firstcut {sw_l 0.1563 buf_l 0.1512 sw_w 5.0024 buf_w 0.3 rb_l 2.5074}]]
     set clipped [::rocsize::search::legal [dict merge $firstcut {sw_l 0.6 cc_w 31.2 cc_l 1.5 cin_w 14.5024}]]
     list [dict get $legal sw_l] [dict get $legal buf_l] [dict get $legal sw_w] [dict get $legal buf_w] \
         [dict get $legal rb_l] [dict get $clipped sw_l] [dict get $clipped cc_w] [dict get $clipped cc_l] \
         [dict get $clipped cin_w]
-} -result {0.155 0.15 5.0 0.42 2.505 0.5 30.0 2.0 14.5}
+} -result {0.16 0.15 5.0 0.42 2.51 0.5 30.0 2.0 14.5}
 
 # Two units need 1 / (2 pi 925 MHz 50 ohm) / 2 = 1.72 pF each, a square of
-# 2 fF/um^2 (s + 0.15)^2, so s = 29.18 um.
+# 2 fF/um^2 (s + 0.15)^2, so s = 29.18 um, and 29.19 by 29.18 on the 10 nm grid.
 test search-3.4 {a Cs side under the rule rises to the least side that meets it} -body {
     set legal [::rocsize::search::legal [dict merge $firstcut {cs_w 20 cs_l 20}]]
     set rule $::rocsize::sizing::short_reactance
     list [dict get $legal cs_n] [dict get $legal cs_w] [dict get $legal cs_l] \
         [expr {[::rocsize::sizing::short_reactance $legal] < $rule}] \
         [expr {[::rocsize::sizing::short_reactance [dict replace $legal cs_w 29.18]] < $rule}] \
-        [expr {[::rocsize::sizing::short_reactance [dict replace $legal cs_l 29.175]] < $rule}]
-} -result {2 29.185 29.18 1 0 0}
+        [expr {[::rocsize::sizing::short_reactance [dict replace $legal cs_l 29.17]] < $rule}]
+} -result {2 29.19 29.18 1 0 0}
 
 test search-3.5 {a Cs side of unequal sides raises the shorter one, whichever it is} -body {
     set wide [::rocsize::search::legal [dict merge $firstcut {cs_w 30 cs_l 25}]]
@@ -261,7 +261,7 @@ test search-3.5 {a Cs side of unequal sides raises the shorter one, whichever it
     list [dict get $wide cs_w] [dict get $wide cs_l] [dict get $long cs_w] [dict get $long cs_l] \
         [expr {[::rocsize::sizing::short_reactance [dict replace $wide cs_l 28.38]] \
             >= $::rocsize::sizing::short_reactance}]
-} -result {30.0 28.385 28.385 30.0 1}
+} -result {30.0 28.39 28.39 30.0 1}
 
 test search-3.6 {cs_n rises only when 30 um sides are not enough} -body {
     set one [::rocsize::search::legal [dict merge $firstcut {cs_n 1 cs_w 30 cs_l 30}]]
@@ -271,7 +271,7 @@ test search-3.6 {cs_n rises only when 30 um sides are not enough} -body {
     set three [::rocsize::search::legal [dict merge $firstcut {cs_n 3 cs_w 10 cs_l 10}]]
     list [dict get $one cs_n] [dict get $one cs_w] [dict get $small cs_n] [dict get $small cs_w] \
         [dict get $kept cs_n] [dict get $three cs_n] [dict get $three cs_w] [dict get $three cs_l]
-} -result {2 30.0 2 29.185 2 3 23.8 23.8}
+} -result {2 30.0 2 29.19 2 3 23.8 23.8}
 
 test search-3.7 {a legal sizing passes the sizing check and is legal again unchanged} -body {
     set step [dict merge $firstcut {sw_nf 13 buf_nf 7 sw_l 0.1537 cs_w 24.3 cs_l 26.1 cc_w 17.3331 sw_w 3.14159}]

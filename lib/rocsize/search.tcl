@@ -11,8 +11,10 @@ namespace eval ::rocsize::search {
     variable required {variables start step evaluate limit area_limit}
     variable optional {legalize tolerance progress}
 
-    # drawing grid of the mixer
-    variable grid 0.005
+    # Magic's generators centre each device, so a size of an odd count of
+    # 5 nm steps puts its edges off the 5 nm manufacturing grid (5.125 um
+    # fingers drew 184 li.5 errors), and sizes keep to 10 nm
+    variable grid 0.01
     variable pairs {sw_nf buf_nf}
 }
 
@@ -505,7 +507,7 @@ proc ::rocsize::search::minimize {problem} {
 
 # mixer
 
-# The nearest sizing that can be drawn: finger pairs, the 5 nm grid, MIM
+# The nearest sizing that can be drawn: finger pairs, the 10 nm grid, MIM
 # sides inside their bounds, and the RF short raised until it meets its rule.
 # Lengths and sides are rebuilt from whole grid steps so that one drawn
 # value always reads the same, 30.0 and never 30 or 29.999999999999996.
