@@ -501,8 +501,60 @@ simulate scores worst, with its reason kept. The search returns the
 least-area candidate that meets every margin and never a failing one, and
 ends with an error naming the least shortfall when none passed.
 
+First run
+^^^^^^^^^
+
+The first run, ``bin/rocsize size -limit 40 -workers 7`` at commit
+88c2bee, started from the first cut and stopped at its limit of 40
+evaluations after 2443 s on this 8-core machine. Its report, with every
+evaluation, is ``reports/size_first_run.txt``. An evaluation costs nine
+transients (two p1db runs of four and one conv run) and about 4.5 minutes of
+one core, of which drawing and extraction take about 8 s. Of the wall time,
+drawing and extraction took 314 s, run one candidate after another, and the
+117 ngspice runs took 2029 s in nine batches on seven workers.
+
+Of the 40 evaluations, five met every searched row, 33 missed the
+compression row, one missed the time constant (evaluation 20, with a
+29.36 um Cc) and one failed the layout build's DRC (evaluation 32, whose
+3.93 um switch fingers drew 24 met3.2 and 16 met4.2 spacing errors in the
+layout module's wiring, which is not mended yet).
+The first cut itself misses compression by 0.57 dB at ff, 125 C, 1.62 V.
+The first pass came at evaluation 8, with wider buffer fingers (5.81 um).
+The best, evaluation 16, is below.
+
+.. table:: Best candidate of the first run (evaluation 16, extracted)
+
+   ============  ===================  ======================
+   element       first cut            evaluation 16
+   ============  ===================  ======================
+   M1, M2        14 x 5 um / 0.15 um  14 x 5.32 um / 0.16 um
+   Cc            MIM 22 x 22 um       MIM 20.93 x 20.93 um
+   Cs            2 x MIM 30 x 30 um   2 x MIM 30 x 30 um
+   M3, M4        6 x 5 um / 0.15 um   6 x 5.32 um / 0.15 um
+   RL            high_po 1.41 x 3.5   high_po 1.41 x 3.72
+   drawn area    6748 um^2            6482 um^2
+   ============  ===================  ======================
+
+.. table:: Figures of evaluation 16
+
+   =========================  ==========  ==========  ===========
+   condition                  gain_db     op1db_dbm   idd_ma
+   =========================  ==========  ==========  ===========
+   ss, 125 C, 1.62 V, low     -9.25       -7.96
+   ff, 125 C, 1.62 V, low     -8.80       -7.91
+   ff, -40 C, 1.98 V, low     -7.86                   2.11
+   =========================  ==========  ==========  ===========
+
+Its margins are 0.75 dB of gain, 0.04 dB of compression, 47 percent of the
+current limit and 11 percent of the time constant's. The hand cut draws
+6338 um^2 but misses the compression row by 0.65 dB at ff, 125 C, 1.62 V,
+so the least area found that meets every searched row is 144 um^2 above it.
+The Cs banks hold 3640 um^2 of MIM in both, and the search did not leave the
+two 30 um units. The last evaluation, at 6309 um^2, missed compression by
+0.05 dB, so the search had not converged at its limit.
+
 The runner and sign-off read the same figures from the same candidate. The
-first cut as extracted in the first real run below (its first candidate)
+first cut as extracted in the first run (its first candidate)
 was run through the runner and through ``signoff sim signoff/mixer.toml
 conv --corner ff --at temp=-40 --at vdd=1.98 --samples 0`` with the
 candidate's folders set by ``-D``. The gain read -7.925194 and -7.92519 dB,

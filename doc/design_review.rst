@@ -72,15 +72,20 @@ Plan findings
      - medium
      - One conv and one p1db point per search condition, ifbw from the first
        cut, about eight variables, 300 evaluations and 2 hours on 8 cores.
-     - Not built yet. The search module stands in ``signoff/pending``.
+     - The search runs p1db at two conditions and conv at one, nine
+       transients a candidate, with nine variables. Its first run of 40
+       evaluations is timed in the design notes under "Area search". The
+       full run is not made yet.
    * - DR6
      - A search that stops just above a limit on the schematic lands below it
        after extraction.
      - medium
      - The search extracts each candidate and runs its benches on that
        netlist.
-     - Not built yet, with the search. The hand sizing is judged on the
-       extracted netlist by ``signoff run``.
+     - ``lib/rocsize/evaluate.tcl`` extracts every candidate with
+       ``signoff extract`` and runs the benches on that netlist. The runner
+       and ``signoff sim`` agree on one candidate within 0.01 dB (design
+       notes, "Area search").
    * - DR7
      - The ideal-switch calibration reads the same at 905 and 925 MHz, so a
        swapped sideband or a wrong sense of iso_db and lo2_dbc passes.
@@ -155,7 +160,8 @@ A second reading of the plan and the specification gave three more cases.
      - medium
      - The search applies Pin = -7 - G and requires less than 1 dB of
        compression there, so a pass means an output of at least -8 dBm.
-     - Not built yet. The rule is in the search row of ``signoff/pending``.
+     - The search reads op1db from the p1db bench, whose middle step is at
+       Pin = -7 - G, at ss and ff, 125 C, 1.62 V.
 
 Search plan review
 ------------------
@@ -184,7 +190,7 @@ A review of the search plan after the first block found five more cases.
      - The agreement table in the design notes (-9.42755 dB through both on
        the netlist of commit 3a891ed), and ``tests/ngspice.test`` and
        ``tests/bench.test`` on the corner lines. The candidate extraction
-       comes with the search module, which stands in ``signoff/pending``.
+       is in ``lib/rocsize/evaluate.tcl``.
    * - DR12
      - A search point at exactly 1 dB of compression is read about 0.1 dB
        low by a bench that interpolates between 2 dB steps.
@@ -195,27 +201,36 @@ A review of the search plan after the first block found five more cases.
        the figure's cubic reading, so the step sits on the safe side.
        ``tests/p1db.test`` covers a limiter compressed by exactly 1 dB at the
        step and ones whose 1 dB point lies 0.02 dB above and below it, and
-       the cubic limiter calibration. The search side comes with the search.
+       the cubic limiter calibration. The search runs the p1db bench itself,
+       so it reads op1db from that step as sign-off does.
    * - DR13
      - A penalty of area x (1 + shortfall) can rank a failing candidate
        first, and a plain Nelder-Mead returns its lowest vertex.
      - high
      - The search returns the least-area candidate with every margin zero or
        more, and a failing candidate scores above the area limit.
-     - Not built yet. It comes with the search module.
+     - ``tests/search.test``: the least-area point seen fails its row and is
+       not returned, failing scores lie above the limit and rise with the
+       shortfall, and an infeasible problem ends in an error.
    * - DR14
      - One candidate at a time keeps three of eight cores busy, and 300
        evaluations take about 5 hours.
      - high
      - The simplex proposes the candidates of a step side by side.
-     - Not built yet. It comes with the search module.
+     - ``tests/search.test``: reflection, expansion and both contractions
+       arrive in one call, and the evaluation runs their benches in one
+       batch of workers.
    * - DR15
      - Rounding a step can give an odd finger count or a Cs side under the
        RF-short rule, which cannot be drawn.
      - medium
      - Finger counts vary in pairs, the Cs side rises to the rule after
-       rounding, and lengths snap to the 5 nm grid.
-     - Not built yet. It comes with the search module.
+       rounding, and lengths snap to a 10 nm grid, since centred devices of
+       an odd count of 5 nm steps failed DRC.
+     - ``tests/search.test`` on real sizings. In the first search run no
+       candidate on the 10 nm grid failed the device rules, but one with
+       3.93 um switch fingers failed met3.2 and met4.2 spacing in the
+       layout module's wiring, which the search counted as infeasible.
 
 Bench step and resample review
 ------------------------------
