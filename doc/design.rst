@@ -553,6 +553,32 @@ The Cs banks hold 3640 um^2 of MIM in both, and the search did not leave the
 two 30 um units. The last evaluation, at 6309 um^2, missed compression by
 0.05 dB, so the search had not converged at its limit.
 
+Evaluation 16 was then taken through ``signoff run`` whole, in a clone of
+commit d690714 with its sizing in place of the committed one and the
+netlist and layout rebuilt from it. Every binding row was met at all
+twelve conditions and over the 40 samples, with the figures below. The
+verdict was SIGNOFF FAIL only because the pending row of the compression
+row no longer had anything to hold, and the lengthen_one_switch fault was
+not caught, as with the hand cut (worst sample 65.96 dB clean). The
+committed sizing stays the hand cut until the searched sizing is signed
+off in CI.
+
+.. table:: Evaluation 16 in signoff run (extracted)
+
+   ============  ==========  ==============================
+   row           worst       condition
+   ============  ==========  ==============================
+   gain          -9.25 dB    ss, 125 C, 1.62 V
+   op1db         -7.96 dBm   ss, 125 C, 1.62 V
+   ifbw          1070 MHz    all twelve, lower bound
+   isolation     69.7 dB     ss, 125 C, 1.98 V
+   isolation_mc  65.96 dB    tt, sample 3
+   idd           2.11 mA     ff, -40 C, 1.98 V
+   area          6481.5 um2  drawn
+   gain_choke    -8.79 dB    ss
+   lo2           -7.5 dBc    ff, -40 C, 1.98 V (stretch, missed)
+   ============  ==========  ==============================
+
 The runner and sign-off read the same figures from the same candidate. The
 first cut as extracted in the first run (its first candidate)
 was run through the runner and through ``signoff sim signoff/mixer.toml
