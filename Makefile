@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout test firstcut-check signoff clean
+.PHONY: all netlist layout views test firstcut-check signoff clean
 
 all: netlist layout
 
@@ -14,6 +14,11 @@ layout: build/gds/mixer.gds
 
 build/gds/mixer.gds: $(SIZING) cells/mixer.spice lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/resistors.tcl bin/draw-layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
+
+# the committed LEF, copied from the one that the layout build writes
+views: layout
+	mkdir -p views
+	cp build/lef/mixer.lef views/mixer.lef
 
 test:
 	tclsh tests/all.tcl

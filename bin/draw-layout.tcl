@@ -72,6 +72,23 @@ if {[catch {
     set height [expr {($y1 - $y0) / 200.0}]
     puts [format "mixer: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 
+    # abstract view, every port a pin and the rest obstruction
+    set lef [file join $build lef]
+    file mkdir $lef
+    file delete [file join $lef mixer.lef]
+    set path [file join $lef mixer.lef]
+    lef write $path
+    if {![file exists $path]} {
+        file delete $partial
+        error "Magic wrote no LEF"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel "# written by Magic's lef write in bin/draw-layout.tcl from the drawn mixer; do not edit\n$text"
+    close $channel
+
     file rename -force $partial $gds
 } message]} {
     fail $message

@@ -666,6 +666,23 @@ of the six. The same tests check that every inner label sits on its
 schematic net, by comparing the devices on each labelled net with the
 schematic's, and that swapping twin labels is seen.
 
+Views
+-----
+
+Magic writes the LEF abstract of the drawn cell with every layout build,
+each port a pin on its own metal and the rest of the metal as obstruction.
+The committed copy ``views/mixer.lef`` is taken from the build by
+``make views``, and sign-off's rebuilt check compares the two on every run,
+while its lef check holds the abstract against the layout.
+
+The xschem symbol ``views/mixer.sym`` has the seven ports in the order of
+the subcircuit (VDD, VSS, LO_P, LO_N, IF_P, IF_N, RF), fixed by their pin
+numbers, and is netlisted as a call of the subcircuit without a schematic of
+its own. ``tests/views.test`` netlists the testbench ``views/mixer_tb.sch``
+with ``xschem -n -q`` and compares the instance line with the subcircuit's
+port list, and a copy with LO_P and LO_N swapped must differ.
+
+
 Testbenches
 -----------
 

@@ -13,7 +13,9 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 | first cut against ngspice | `make firstcut-check` |
 | continuous integration | `bash .ci/run` |
 
-`make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic and runs Magic's full DRC. Nothing under `build/` is committed.
+`make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, checks every drawn resistor against the schematic, runs Magic's full DRC and writes the LEF to `build/lef/mixer.lef`. Nothing under `build/` is committed.
+
+The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build, and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
 
 The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut) and p1db_drive (compression with ideal LO drive on the switch core). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
