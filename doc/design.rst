@@ -108,7 +108,6 @@ the sizing that the rules below choose.
    run FOLDER                  ``measure_all`` and ``size``, with the parameters
    check FOLDER PENDING        the agreement run below, as printable lines and a
                                verdict
-   write SIZING PATH COMMAND   PATH, a sizing file whose first line names COMMAND
    report RESULT               ``name = value`` lines of the figures
    ==========================  =====================================================
 
@@ -116,8 +115,9 @@ A condition is a dict of process, temp, vdd, res and cap. ``size`` takes
 parameters by condition name and needs tt (27 C, 1.8 V), ss_125c_1v62
 (125 C, 1.62 V) and ff_m40c_1v98 (-40 C, 1.98 V), the last two with
 resistors and capacitors at their low corner. Any further condition counts
-for the worst gain and the bias time constants. ``write`` goes through a
-temporary file, so a failed write leaves the old file, and it refuses a
+for the worst gain and the bias time constants. The sizing file is written
+by ``::rocsize::sizing::write``, whose first line names the command, through
+a temporary file, so a failed write leaves the old file, and it refuses a
 folder.
 
 Device testbench

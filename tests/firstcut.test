@@ -259,7 +259,7 @@ test firstcut-9.5 {a missing required condition fails} -body {
 test firstcut-10.1 {a written sizing loads back unchanged, under its command line} -body {
     set sizing [dict get $first sizing]
     set path [file join [scratch firstcut write] mixer.sizing.tcl]
-    ::rocsize::firstcut::write $sizing $path "bin/rocsize firstcut"
+    ::rocsize::sizing::write $sizing $path "bin/rocsize firstcut"
     set loaded [::rocsize::sizing::load $path]
     set same 1
     dict for {name value} $sizing {
@@ -275,7 +275,7 @@ test firstcut-10.2 {a sizing that fails the check leaves the old file} -body {
     write_file $path "old\n"
     set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
     dict set sizing sw_nf 13
-    catch {::rocsize::firstcut::write $sizing $path "bin/rocsize firstcut"} message
+    catch {::rocsize::sizing::write $sizing $path "bin/rocsize firstcut"} message
     list $message [contents $path] [glob -nocomplain -directory [file dirname $path] *.tmp*]
 } -result {{sizing: sw_nf must be even for the common-centroid order} {old
 } {}}
@@ -287,15 +287,15 @@ test firstcut-10.3 {a failed write leaves the old file and no temporary} -body {
     file mkdir $path.tmp[pid]
     write_file [file join $path.tmp[pid] inside] ""
     set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
-    set status [catch {::rocsize::firstcut::write $sizing $path "bin/rocsize firstcut"}]
+    set status [catch {::rocsize::sizing::write $sizing $path "bin/rocsize firstcut"}]
     list $status [string trim [contents $path]]
 } -result {1 old}
 
 test firstcut-10.4 {a folder path is refused} -body {
     set folder [scratch firstcut folder]
     set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
-    ::rocsize::firstcut::write $sizing $folder "bin/rocsize firstcut"
-} -returnCodes error -match glob -result {firstcut: * is a folder}
+    ::rocsize::sizing::write $sizing $folder "bin/rocsize firstcut"
+} -returnCodes error -match glob -result {sizing: * is a folder}
 
 test firstcut-11.1 {the report reads back as figures} -body {
     set figures [dict get $first figures]

@@ -3,12 +3,7 @@ namespace eval ::rocsize::drive {
 
     variable bench [file join $::rocsize::root benches p1db_drive.sp]
     variable amplitudes {0.7 0.8 0.9}
-    variable workers 2
     variable level -8.0
-}
-
-proc ::rocsize::drive::finite {value} {
-    return [expr {[string is double -strict $value] && $value > -Inf && $value < Inf}]
 }
 
 proc ::rocsize::drive::run_folder {folder amplitude} {
@@ -61,7 +56,7 @@ proc ::rocsize::drive::crossing {points {level ""}} {
     if {$level eq ""} {
         set level $::rocsize::drive::level
     }
-    if {![finite $level]} {
+    if {![::rocsize::finite $level]} {
         error "drive: the level is not a finite number: $level"
     }
     if {[llength $points] < 2} {
@@ -78,7 +73,7 @@ proc ::rocsize::drive::crossing {points {level ""}} {
             if {![dict exists $point $name]} {
                 error "drive: a point lacks $name: $point"
             }
-            if {![finite [dict get $point $name]]} {
+            if {![::rocsize::finite [dict get $point $name]]} {
                 error "drive: $name is not a finite number: $point"
             }
         }
@@ -137,9 +132,6 @@ proc ::rocsize::drive::crossing {points {level ""}} {
 # dict of process, temp, vdd, res and cap. The switch core is written into
 # the folder and the bench runs there once per amplitude.
 proc ::rocsize::drive::swing {sizing condition folder {amplitudes ""} {workers ""}} {
-    if {$workers eq ""} {
-        set workers $::rocsize::drive::workers
-    }
     lassign [prepare $sizing $condition $folder $amplitudes] jobs places
     ::rocsize::ngspice::batch $jobs $workers
     return [collect $places $condition $amplitudes]
@@ -152,7 +144,7 @@ proc ::rocsize::drive::prepare {sizing condition folder {amplitudes ""}} {
         set amplitudes $::rocsize::drive::amplitudes
     }
     foreach amplitude $amplitudes {
-        if {![finite $amplitude] || $amplitude <= 0} {
+        if {![::rocsize::finite $amplitude] || $amplitude <= 0} {
             error "drive: a drive amplitude must be a positive number: $amplitude"
         }
     }

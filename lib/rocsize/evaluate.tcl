@@ -12,7 +12,6 @@ namespace eval ::rocsize::evaluate {
     variable limits {gain -10.0 op1db -8.0 idd 4.0 tau 20.0 area 12000.0}
 
     variable magicrc ""
-    variable workers 2
 }
 
 proc ::rocsize::evaluate::magicrc {} {
@@ -77,7 +76,7 @@ proc ::rocsize::evaluate::build {sizing folder} {
     set folder [file normalize $folder]
 
     set sizing_path [file join $folder mixer.sizing.tcl]
-    ::rocsize::firstcut::write $sizing $sizing_path "::rocsize::evaluate::build"
+    ::rocsize::sizing::write $sizing $sizing_path "::rocsize::evaluate::build"
     set schematic [file join $folder cells mixer.spice]
     ::rocsize::netlist::write $sizing $schematic
 
@@ -121,9 +120,6 @@ proc ::rocsize::evaluate::build {sizing folder} {
 # error with its reason. A failed candidate never passes.
 proc ::rocsize::evaluate::candidates {sizings folder parameters {workers ""}} {
     variable conditions
-    if {$workers eq ""} {
-        set workers $::rocsize::evaluate::workers
-    }
     variable seconds
     file mkdir $folder
     set results {}

@@ -63,14 +63,6 @@ namespace eval ::rocsize::firstcut {
 
     # mirror reference, lengthened only for the current limit
     variable rref_lengths {10.0 60.0 5.0}
-
-    # groups of the sizing file
-    variable groups {
-        "switch pair M1 M2" {sw_w sw_l sw_nf}
-        "switch gate bias" {rb_l bsw_w rbsw_l}
-        "MIM capacitors, side in um" {cc_w cc_l cs_w cs_l cs_n}
-        "LO buffer M3 M4 and mirror M6" {buf_w buf_l buf_nf rl_l ref_w ref_nf rref_l rbb_l cin_w cin_l rt_l}
-    }
 }
 
 # device parameters
@@ -682,7 +674,7 @@ proc ::rocsize::firstcut::size {parameters} {
         }
         lassign [worst $gains least] worst_name worst_gain
         if {$worst_gain >= $gain_target_db} {
-            return [dict create sizing [::rocsize::sizing::check [order $sizing]] \
+            return [dict create sizing [::rocsize::sizing::check [::rocsize::sizing::order $sizing]] \
                 figures [summary $predicted $worst_name]]
         }
     }
@@ -723,33 +715,6 @@ proc ::rocsize::firstcut::summary {predicted worst_name} {
 }
 
 # output
-
-proc ::rocsize::firstcut::order {sizing} {
-    variable groups
-    set ordered [dict create]
-    foreach {label keys} $groups {
-        foreach key $keys {
-            if {[dict exists $sizing $key]} {
-                dict set ordered $key [dict get $sizing $key]
-            }
-        }
-    }
-    return [dict merge $ordered $sizing]
-}
-
-proc ::rocsize::firstcut::write {sizing path command} {
-    variable groups
-    ::rocsize::sizing::check $sizing
-    set lines [list "# written by $command; do not edit" "# lengths and widths in um, finger counts per device"]
-    foreach {label keys} $groups {
-        lappend lines "" "# $label"
-        foreach key $keys {
-            lappend lines [format "%-9s %s" $key [dict get $sizing $key]]
-        }
-    }
-
-    return [::rocsize::replace $path [join $lines \n]\n firstcut]
-}
 
 proc ::rocsize::firstcut::report {result} {
     set lines {}

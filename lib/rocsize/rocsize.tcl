@@ -3,6 +3,10 @@ namespace eval ::rocsize {
     variable root [file dirname [file dirname $home]]
 }
 
+proc ::rocsize::finite {value} {
+    return [expr {[string is double -strict $value] && $value > -Inf && $value < Inf}]
+}
+
 # Replace a file through a temporary one, so that a failed write leaves the
 # old file. A folder is refused, because a rename onto it moves the file in.
 proc ::rocsize::replace {path text module} {

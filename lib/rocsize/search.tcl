@@ -18,10 +18,6 @@ namespace eval ::rocsize::search {
     variable pairs {sw_nf buf_nf}
 }
 
-proc ::rocsize::search::finite {value} {
-    return [expr {[string is double -strict $value] && $value > -Inf && $value < Inf}]
-}
-
 # problem
 
 proc ::rocsize::search::problem {problem} {
@@ -58,7 +54,7 @@ proc ::rocsize::search::problem {problem} {
             error "search: variable $name is given twice"
         }
         lappend names $name
-        if {![finite $lower] || ![finite $upper]} {
+        if {![::rocsize::finite $lower] || ![::rocsize::finite $upper]} {
             error "search: the bounds of $name are not numbers: $lower $upper"
         }
         if {$lower <= 0} {
@@ -84,7 +80,7 @@ proc ::rocsize::search::problem {problem} {
             error "search: the start has no $name"
         }
         set value [dict get $start $name]
-        if {![finite $value]} {
+        if {![::rocsize::finite $value]} {
             error "search: the start of $name is not a number: $value"
         }
         if {$value < $lower || $value > $upper} {
@@ -94,7 +90,7 @@ proc ::rocsize::search::problem {problem} {
 
     foreach key {step tolerance area_limit} {
         set value [dict get $result $key]
-        if {![finite $value] || $value <= 0} {
+        if {![::rocsize::finite $value] || $value <= 0} {
             error "search: $key must be a positive number: $value"
         }
     }
@@ -145,7 +141,7 @@ proc ::rocsize::search::legalize {holder raw} {
             error "search: legalize dropped $name"
         }
         set value [dict get $point $name]
-        if {![finite $value] || $value < $lower || $value > $upper} {
+        if {![::rocsize::finite $value] || $value < $lower || $value > $upper} {
             error "search: legalize put $name at $value, outside its bounds $lower to $upper"
         }
     }
@@ -178,7 +174,7 @@ proc ::rocsize::search::judge {answer area_limit} {
         return [dict create error "evaluate gave no area or no margins: $answer" score Inf]
     }
     set area [dict get $answer area]
-    if {![finite $area] || $area <= 0} {
+    if {![::rocsize::finite $area] || $area <= 0} {
         return [dict create error "evaluate gave an area that is not a positive number: $area" score Inf]
     }
     set margins [dict get $answer margins]
@@ -189,7 +185,7 @@ proc ::rocsize::search::judge {answer area_limit} {
         return [dict create error "evaluate gave its own area row, which the search keeps" score Inf]
     }
     dict for {row margin} $margins {
-        if {![finite $margin]} {
+        if {![::rocsize::finite $margin]} {
             return [dict create error "evaluate gave row $row a margin that is not a number: $margin" score Inf]
         }
     }
@@ -526,7 +522,7 @@ proc ::rocsize::search::legal {sizing} {
         if {![dict exists $bounds $name]} {
             error "sizing: unknown key $name"
         }
-        if {![finite $value]} {
+        if {![::rocsize::finite $value]} {
             error "search: $name is not a number: $value"
         }
         set least [dict get $bounds $name]

@@ -1,5 +1,5 @@
 namespace eval ::rocsize::sizing {
-    namespace export load check
+    namespace export load check order write
 
     # Every key a sizing must hold, with its lower bound. Resistors stop at
     # 1 um because the kit's generator draws a 0.5 um xhigh_po body that
@@ -18,6 +18,14 @@ namespace eval ::rocsize::sizing {
     # the RF short must return the RF current by itself
     variable short_frequency 925e6
     variable short_reactance 50.0
+
+    # groups of the sizing file
+    variable groups {
+        "switch pair M1 M2" {sw_w sw_l sw_nf}
+        "switch gate bias" {rb_l bsw_w rbsw_l}
+        "MIM capacitors, side in um" {cc_w cc_l cs_w cs_l cs_n}
+        "LO buffer M3 M4 and mirror M6" {buf_w buf_l buf_nf rl_l ref_w ref_nf rref_l rbb_l cin_w cin_l rt_l}
+    }
 }
 
 # cap_mim_m3_1 at its nominal corner: 2 fF/um^2 over the drawn sides plus 0.15 um
@@ -102,4 +110,32 @@ proc ::rocsize::sizing::check {sizing} {
             $reactance $short_reactance]
     }
     return $sizing
+}
+
+proc ::rocsize::sizing::order {sizing} {
+    variable groups
+    set ordered [dict create]
+    foreach {label keys} $groups {
+        foreach key $keys {
+            if {[dict exists $sizing $key]} {
+                dict set ordered $key [dict get $sizing $key]
+            }
+        }
+    }
+    return [dict merge $ordered $sizing]
+}
+
+# A sizing file whose first line names the command that wrote it.
+proc ::rocsize::sizing::write {sizing path command} {
+    variable groups
+    ::rocsize::sizing::check $sizing
+    set lines [list "# written by $command; do not edit" "# lengths and widths in um, finger counts per device"]
+    foreach {label keys} $groups {
+        lappend lines "" "# $label"
+        foreach key $keys {
+            lappend lines [format "%-9s %s" $key [dict get $sizing $key]]
+        }
+    }
+
+    return [::rocsize::replace $path [join $lines \n]\n sizing]
 }
