@@ -309,7 +309,8 @@ From the 0.7, 0.8 and 0.9 V points, op1db reaches -8 dBm at 0.776 V of
 drive and 0.700 V at the gate at ss, 125 C, 1.62 V, and at 0.726 V and
 0.663 V at tt. The 0.05 V steps give a crossing 2 mV lower. The real buffer
 gives 0.81 V at its output and 0.734 V at G1 at ss, 125 C, 1.62 V (a copy of
-conv that also writes BUF_P, BUF_N and G1, not kept), which is -7.6 dBm on
+conv that also writes BUF_P, BUF_N and G1, not kept, on the working tree of
+commit 601a4d5), which is -7.6 dBm on
 the ideal-drive line against -7.82 dBm of p1db on the extracted cell. The
 equation with k = 7.63 needs 0.778 V at tt, 0.11 V more than the bench,
 because it leaves out the on-resistance, which is lower at tt. The gate
@@ -466,7 +467,8 @@ point into its bounds. Each point is made drawable before it is evaluated:
 finger counts become pairs, lengths and sides snap to a 10 nm grid, and the
 Cs side rises until Cs is under 50 ohm at 925 MHz. Magic's generators centre
 each device, so a size of an odd count of 5 nm steps puts its edges off the
-5 nm manufacturing grid. In a first attempt on the 5 nm grid, four of 22
+5 nm manufacturing grid. In a first attempt on the 5 nm grid (commit
+f417b0a, stopped by hand after 22 evaluations), four of 22
 candidates (fingers of 5.065 to 5.255 um) failed the layout build's DRC with
 168 to 331 errors each (li.5, licon.8, met1.4), and the same sizing drawn
 on the 10 nm grid was clean. The simplex keeps the
@@ -1035,7 +1037,7 @@ as conv and conv_choke run apart, which took 32 s (working tree after commit
 Different benches at one condition run in processes of their own. Loading a
 second circuit into the same process with ``source`` took 25.8 s against
 6.4 s for the first, in a hand-written deck of one mixer operating point at
-tt that is not kept, so one process per bench is the faster choice. The
+tt that is not kept (working tree after commit 601a4d5), so one process per bench is the faster choice. The
 statement of work asks for one load of the model library per corner, so
 this departure stands in the pending list until it is accepted or a faster
 way is found.
