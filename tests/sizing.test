@@ -140,4 +140,65 @@ test sizing-7.2 {a resistor of exactly 1 um loads} -body {
     dict get [variant unit_resistor rt_l 1.0] rt_l
 } -result 1.0
 
+# The floorplan's row: the coupling and LO input caps of one side, 1.6 um
+# apart and 0.8 um from x = 0, made as tall as each other and as wide as
+# the bank's plate, worked by hand for the first search run's best caps:
+# height (21.08^2 + 14.65^2) / (30 + 0.42 - 2.4 + 0.3) - 0.15 = 23.119,
+# widths 444.37 / 23.27 - 0.15 = 18.946 and 214.62 / 23.27 - 0.15 = 9.073.
+proc row_caps {args} {
+    return [dict merge {cc_w 20.93 cc_l 20.93 cin_w 14.5 cin_l 14.5 cs_w 30.0} $args]
+}
+
+proc plate {sizing width length} {
+    return [expr {([dict get $sizing $width] + 0.15) * ([dict get $sizing $length] + 0.15)}]
+}
+
+test sizing-8.1 {the row takes the hand-worked shapes} -body {
+    dict filter [::rocsize::sizing::fill_row [row_caps]] key cc_* cin_*
+} -result {cc_w 18.95 cc_l 23.12 cin_w 9.08 cin_l 23.12}
+
+test sizing-8.2 {neither capacitance falls and the row ends within 20 nm of the bank} -body {
+    set given [row_caps]
+    set shaped [::rocsize::sizing::fill_row $given]
+    set end [expr {0.8 + [dict get $shaped cc_w] + 1.6 + [dict get $shaped cin_w]}]
+    list [expr {[plate $shaped cc_w cc_l] >= [plate $given cc_w cc_l]}] \
+        [expr {[plate $shaped cin_w cin_l] >= [plate $given cin_w cin_l]}] \
+        [expr {$end >= 30.42 && $end <= 30.44}]
+} -result {1 1 1}
+
+test sizing-8.3 {a row that would stand just over 30 um stops at 30 um and grows wider} -body {
+    # 659.0 um2 over a row of 23.53 - 1.98 um and 0.3 um of rims stands 30.01 um
+    set shaped [::rocsize::sizing::fill_row [row_caps cs_w 23.53]]
+    list [dict get $shaped cc_l] [dict get $shaped cin_l] \
+        [expr {[plate $shaped cc_w cc_l] >= 444.36}] \
+        [expr {0.8 + [dict get $shaped cc_w] + 1.6 + [dict get $shaped cin_w] > 23.53 + 0.42}]
+} -result {30.0 30.0 1 1}
+
+test sizing-8.4 {a row just under 30 um keeps its height} -body {
+    # 29.982 um, rounded up to 10 nm
+    dict get [::rocsize::sizing::fill_row [row_caps cs_w 23.55]] cc_l
+} -result 29.99
+
+test sizing-8.5 {the caps are swapped in size, and the larger stays the wider} -body {
+    set shaped [::rocsize::sizing::fill_row [row_caps cc_w 14.5 cc_l 14.5 cin_w 20.93 cin_l 20.93]]
+    list [dict get $shaped cc_w] [dict get $shaped cin_w]
+} -result {9.08 18.95}
+
+test sizing-8.6 {a missing cap side fails} -body {
+    ::rocsize::sizing::fill_row [dict remove [row_caps] cin_l]
+} -returnCodes error -result {sizing: fill_row needs a positive cin_l}
+
+test sizing-8.7 {a garbled cap side fails} -body {
+    ::rocsize::sizing::fill_row [row_caps cc_w 20.9x]
+} -returnCodes error -result {sizing: fill_row needs a positive cc_w}
+
+test sizing-8.8 {a zero bank side fails} -body {
+    ::rocsize::sizing::fill_row [row_caps cs_w 0]
+} -returnCodes error -result {sizing: fill_row needs a positive cs_w}
+
+test sizing-8.9 {the side of the square of the same capacitance} -body {
+    # sqrt(19.10 x 23.27) - 0.15
+    format %.4f [::rocsize::sizing::square_side 18.95 23.12]
+} -result 20.9321
+
 cleanupTests

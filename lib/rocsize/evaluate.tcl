@@ -203,7 +203,8 @@ proc ::rocsize::evaluate::candidates {sizings folder parameters {workers ""}} {
 # area search
 
 namespace eval ::rocsize::evaluate {
-    # searched variables with their bounds; the MIM squares keep l = w
+    # searched variables with their bounds; the search keeps the MIM caps
+    # square, and each step draws them to the floorplan's row
     variable variables {
         {sw_w 0.42 10.0}
         {sw_nf 2 40}
@@ -240,6 +241,9 @@ proc ::rocsize::evaluate::step {folder parameters workers log candidates} {
     variable seconds
     variable steps
     variable evaluated
+
+    # the search keeps the caps square; each is drawn to the floorplan's row
+    set candidates [lmap sizing $candidates {::rocsize::sizing::fill_row $sizing}]
     set results [candidates $candidates $place $parameters $workers]
     foreach sizing $candidates result $results {
         lappend evaluated [list $counter $sizing $result]
@@ -266,6 +270,13 @@ proc ::rocsize::evaluate::size {start folder limit {workers ""} {log ""}} {
     file mkdir $folder
     set parameters [::rocsize::firstcut::measure_all [file join $folder device] $workers]
 
+    # a cap drawn to the floorplan's row starts as the square of its capacitance
+    foreach {width length} {cc_w cc_l cs_w cs_l cin_w cin_l} {
+        set side [::rocsize::sizing::square_side [dict get $start $width] [dict get $start $length]]
+        set side [expr {round($side * 100) / 100.0}]
+        dict set start $width $side
+        dict set start $length $side
+    }
     set point [dict create]
     foreach variable $variables {
         dict set point [lindex $variable 0] [dict get $start [lindex $variable 0]]
@@ -279,6 +290,8 @@ proc ::rocsize::evaluate::size {start folder limit {workers ""} {log ""}} {
     }
     if {[catch {::rocsize::search::minimize $problem} result]} {
         set result [dict create error $result]
+    } elseif {[dict exists $result best point]} {
+        dict set result best point [::rocsize::sizing::fill_row [dict get $result best point]]
     }
     dict set result steps $steps
     dict set result evaluated $evaluated

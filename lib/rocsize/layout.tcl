@@ -454,9 +454,16 @@ proc ::rocsize::layout::switch_pair {sizing at} {
     set sw [pair_block $nets $gates $sw_w $sw_l G1 {IF_P RF IF_N} -1.2 switch_ring]
     set half [expr {$sw_w / 2.0}]
     lassign [dict get $sw bus IF_P] a - b -
-    return [dict replace $at sw $sw half $half x_g1 [expr {-$half - 0.475}] \
-        x_trunk [expr {-$half - 1.055}] x_rb [expr {-$half - 2.2}] \
-        x_if [expr {($a + $b) / 2.0}] if_width 1.2]
+    set x_if [expr {($a + $b) / 2.0}]
+    # the two IF stacks keep their third metal 0.3 um apart about x = 0
+    set if_width [expr {min(1.2, floor(200 * (-$x_if - 0.15)) / 100.0)}]
+
+    # The gate stack keeps its third metal 0.3 um from the IF stack's, so
+    # that narrow fingers move it out beside the ring.
+    set x_g1 [expr {min(-$half - 0.475, $x_if - $if_width / 2.0 - 0.9)}]
+    return [dict replace $at sw $sw half $half x_g1 $x_g1 \
+        x_trunk [expr {-$half - 1.055}] x_rb [expr {min(-$half - 2.2, $x_g1 - 1.725)}] \
+        x_if $x_if if_width $if_width]
 }
 
 proc ::rocsize::layout::buffer_pair {sizing at} {
@@ -506,6 +513,7 @@ proc ::rocsize::layout::switch_wiring {at} {
     foreach s {1 -1} key {a b} bus {IF_P IF_N} {
         lassign [dict get $sw $key] x0 y0 x1 y1
         rect m1 $x0 $y0 $x1 $island
+        wire m1 [expr {($x0 + $x1) / 2.0}] $island [expr {$s * $x_g1}] $island 0.4
         lassign [dict get $sw bus $bus] x0 y0 x1 y1
         rect m2 $x0 $y1 $x1 [expr {$island + 0.2}]
         stack [expr {$s * $x_trunk}] -1.7 li m2

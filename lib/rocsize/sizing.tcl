@@ -1,5 +1,5 @@
 namespace eval ::rocsize::sizing {
-    namespace export load check order write
+    namespace export load check order write fill_row square_side
 
     # Every key a sizing must hold, with its lower bound. Resistors stop at
     # 1 um because the kit's generator draws a 0.5 um xhigh_po body that
@@ -31,6 +31,42 @@ namespace eval ::rocsize::sizing {
 # cap_mim_m3_1 at its nominal corner: 2 fF/um^2 over the drawn sides plus 0.15 um
 proc ::rocsize::sizing::mim_capacitance {width length} {
     return [expr {2e-15 * ($width + 0.15) * ($length + 0.15)}]
+}
+
+# Side of the square MIM plate of the same capacitance as width x length.
+proc ::rocsize::sizing::square_side {width length} {
+    return [expr {sqrt(($width + 0.15) * ($length + 0.15)) - 0.15}]
+}
+
+# The layout draws each side's coupling cap and LO input cap in one row
+# above the RF-short bank, with a 0.8 um half gap at x = 0 and 1.6 um between
+# them. This floorplan rule gives both caps of a side the same height and
+# shapes them so that the row ends where the bank's plates end, keeping
+# each capacitance at least that of the caps given. Where the row would
+# stand taller than the bound of one plate, it stops at that bound and
+# grows wider instead. Sides are rounded up to 10 nm.
+proc ::rocsize::sizing::fill_row {sizing} {
+    variable upper
+    foreach name {cc_w cc_l cin_w cin_l cs_w} {
+        if {![dict exists $sizing $name] || ![::rocsize::finite [dict get $sizing $name]]
+                || [dict get $sizing $name] <= 0} {
+            error "sizing: fill_row needs a positive $name"
+        }
+    }
+    dict with sizing {}
+    set coupling [expr {($cc_w + 0.15) * ($cc_l + 0.15)}]
+    set input [expr {($cin_w + 0.15) * ($cin_l + 0.15)}]
+    set row [expr {$cs_w + 0.42 - 0.8 - 1.6}]
+    set tallest [dict get $upper cc_l]
+    set height [expr {min($tallest, max(2.0, ($coupling + $input) / ($row + 0.3) - 0.15))}]
+    set height [expr {ceil(round($height * 1000) / 10.0) / 100.0}]
+    dict set sizing cc_l $height
+    dict set sizing cin_l $height
+    foreach {name plate} [list cc_w $coupling cin_w $input] {
+        set width [expr {max(2.0, $plate / ($height + 0.15) - 0.15)}]
+        dict set sizing $name [expr {ceil(round($width * 1000) / 10.0) / 100.0}]
+    }
+    return $sizing
 }
 
 proc ::rocsize::sizing::short_reactance {sizing} {
