@@ -1,9 +1,9 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout views test firstcut-check signoff clean
+.PHONY: all netlist layout resistors views test firstcut-check signoff clean
 
-all: netlist layout
+all: netlist layout resistors
 
 netlist: cells/mixer.spice
 
@@ -12,13 +12,19 @@ cells/mixer.spice: $(SIZING) lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl
 
 layout: build/gds/mixer.gds
 
-build/gds/mixer.gds: $(SIZING) cells/mixer.spice lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/resistors.tcl bin/draw-layout.tcl
+build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl bin/draw-layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
 
-# the committed LEF, copied from the one that the layout build writes
+# Resistor sizes against the schematic, which signoff's LVS leaves out. It
+# runs apart from the layout build so that a short in the layout reaches LVS.
+resistors: netlist layout
+	tclsh bin/rocsize resistors cells/mixer.spice build/extract/mixer.spice
+
+# the committed LEF and floorplan report, copied from those that the layout build writes
 views: layout
 	mkdir -p views
 	cp build/lef/mixer.lef views/mixer.lef
+	cp build/floorplan.txt reports/floorplan.txt
 
 test:
 	tclsh tests/all.tcl
@@ -26,7 +32,7 @@ test:
 firstcut-check:
 	tclsh bin/rocsize firstcut-check build/firstcut-check
 
-signoff: netlist layout
+signoff: netlist layout resistors
 	signoff run signoff/mixer.toml
 
 clean:

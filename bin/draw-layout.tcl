@@ -12,9 +12,8 @@ if {[catch {
 
     # the area search draws its candidates into folders of their own
     set sizing_path [file join $root design mixer.sizing.tcl]
-    set schematic [file join $root cells mixer.spice]
     set build [file join $root build]
-    foreach {variable name} {ROCSIZE_SIZING sizing_path ROCSIZE_SCHEMATIC schematic ROCSIZE_BUILD build} {
+    foreach {variable name} {ROCSIZE_SIZING sizing_path ROCSIZE_BUILD build} {
         if {[info exists ::env($variable)]} {
             set $name [file normalize $::env($variable)]
         }
@@ -22,7 +21,7 @@ if {[catch {
     set sizing [::rocsize::sizing::load $sizing_path]
     file mkdir [file join $build gds]
 
-    ::rocsize::layout::draw $sizing mixer
+    set drawn [::rocsize::layout::draw $sizing mixer]
 
     # Write before the DRC run: after a full-rule check Magic writes the
     # generated resistor cells without their implant markers.
@@ -31,7 +30,7 @@ if {[catch {
     set partial [file join $build gds mixer.partial.gds]
     gds write $partial
 
-    # resistor sizes against the schematic
+    # netlist for the resistor check, which runs apart from the build
     set extract [file join $build extract]
     file delete -force $extract
     file mkdir $extract
@@ -46,12 +45,6 @@ if {[catch {
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice -o mixer.spice
-    if {[catch {::rocsize::resistors::check $schematic \
-            [file join $extract mixer.spice]} report]} {
-        file delete $partial
-        error $report
-    }
-    puts [join $report \n]
 
     select top cell
     drc euclidean on
@@ -71,6 +64,12 @@ if {[catch {
     set width [expr {($x1 - $x0) / 200.0}]
     set height [expr {($y1 - $y0) / 200.0}]
     puts [format "mixer: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+
+    # where the area goes
+    set floorplan [::rocsize::floorplan::report [dict get $drawn parts] $width $height]
+    puts $floorplan
+    ::rocsize::replace [file join $build floorplan.txt] \
+        "# written by bin/draw-layout.tcl from the drawn mixer; do not edit\n$floorplan\n" draw-layout
 
     # abstract view, every port a pin and the rest obstruction
     set lef [file join $build lef]

@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
@@ -40,5 +40,20 @@ test cli-1.4a {size with a bad option or a count under 1 stops before any run} -
 test cli-1.5 {a failure deep in the package prints one line and exits 1} -body {
     command_line sim [file join $root benches conv.sp] [file join $cases no_such.spice]
 } -match glob -result {1 {{rocsize: deck: cannot read */no_such.spice}}}
+
+test cli-1.6 {resistors prints one row per matched resistor} -body {
+    lassign [command_line resistors [file join $cases res_schematic.spice] [file join $cases res_exact.spice]] code lines
+    list $code [llength [lsearch -all -glob $lines XR*]]
+} -result {0 5}
+
+test cli-1.7 {resistors on a drawn chain past its length fails with the check's reason} -body {
+    lassign [command_line resistors [file join $cases res_schematic.spice] [file join $cases res_over.spice]] code lines
+    list $code [string match "rocsize: resistors: *" [lindex $lines 0]]
+} -result {1 1}
+
+test cli-1.8 {resistors with a missing netlist or one word too few fails} -body {
+    list [lindex [command_line resistors [file join $cases res_schematic.spice] [file join $cases no_such.spice]] 0] \
+        [command_line resistors [file join $cases res_schematic.spice]]
+} -result {1 {2 {{usage: rocsize resistors SCHEMATIC EXTRACTED}}}}
 
 cleanupTests

@@ -92,4 +92,41 @@ test layout-missing-key "a sizing without a key fails the draw by name" -body {
     list $status [string match "*sizing: sw_w is missing*" $output]
 } -result {1 1}
 
+# Narrow fingers once put the gate stack's third metal on the IF stack's.
+foreach width {2.0 2.66 3.93} {
+    test layout-narrow-$width "switch fingers of $width um draw without a DRC error" -body {
+        lassign [in_magic narrow [string map [list @SIZING@ [list [dict replace $sizing sw_w $width]]] {
+            ::rocsize::layout::draw @SIZING@ narrow
+            select top cell
+            drc euclidean on
+            drc style drc(full)
+            drc check
+            drc catchup
+            puts "errors [drc list count total]"
+        }]] status output
+        if {$status != 0} {
+            error "magic exited with $status: $output"
+        }
+        regexp -line {^errors (\d+)} $output - count
+        set count
+    } -result 0
+}
+
+test layout-parts "the drawing lists its plates, ringed devices and resistors" -body {
+    lassign [in_magic parts [string map [list @SIZING@ [list $sizing]] {
+        set drawn [::rocsize::layout::draw @SIZING@ parts]
+        foreach kind {mim device resistor} {
+            puts "$kind [llength [lsearch -all -index 0 [dict get $drawn parts] $kind]]"
+        }
+    }]] status output
+    # the bias field splits each long resistor into an odd count of pieces
+    set pieces 8
+    foreach length [list [dict get $sizing rbsw_l] [dict get $sizing rref_l]] {
+        set count [expr {int(ceil($length / 12.0))}]
+        incr pieces [expr {$count % 2 ? $count : $count + 1}]
+    }
+    set wanted [list "mim [expr {2 * [dict get $sizing cs_n] + 4}]" "device 4" "resistor $pieces"]
+    expr {[regexp -inline -all -line {^(?:mim|device|resistor) \d+$} $output] eq $wanted ? "ok" : $output}
+} -result ok
+
 cleanupTests

@@ -83,7 +83,7 @@ proc ::rocsize::evaluate::build {sizing folder} {
     # layout
     set log [file join $folder draw.log]
     set status [catch {
-        exec env ROCSIZE_SIZING=$sizing_path ROCSIZE_SCHEMATIC=$schematic ROCSIZE_BUILD=$folder \
+        exec env ROCSIZE_SIZING=$sizing_path ROCSIZE_BUILD=$folder \
             magic -dnull -noconsole -rcfile [magicrc] [file join $root bin draw-layout.tcl] \
             < /dev/null >& $log
     }]
@@ -98,6 +98,7 @@ proc ::rocsize::evaluate::build {sizing folder} {
         error "the layout failed: $reason, see $log"
     }
     set area [expr {$width * $height}]
+    ::rocsize::resistors::check $schematic [file join $folder extract mixer.spice]
 
     # extraction, as sign-off extracts
     set log [file join $folder extract.log]

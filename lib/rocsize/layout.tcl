@@ -15,6 +15,17 @@ namespace eval ::rocsize::layout {
     variable bar_height 0.27
     variable ring_width 0.29
     variable ring_gap 0.3
+
+    # drawn parts for the floorplan report: kind and global box in um
+    variable parts {}
+}
+
+proc ::rocsize::layout::part {kind x0 y0 x1 y1} {
+    variable parts
+    lassign [place $x0 $y0] ax ay
+    lassign [place $x1 $y1] bx by
+    lappend parts [list $kind [expr {min($ax, $bx)}] [expr {min($ay, $by)}] \
+        [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
 }
 
 proc ::rocsize::layout::unit {value} {
@@ -214,6 +225,7 @@ proc ::rocsize::layout::row_ring {row width {ends {left right}}} {
     set y0 [expr {[dict get $row bottom] - $ring_gap}]
     set y1 [expr {[dict get $row top] + $ring_gap}]
     set outer [tap_ring $x0 $y0 $x1 $y1]
+    part device {*}$outer
     set end [expr {[dict get $row count] * [dict get $row pitch]}]
     if {"left" in $ends} {
         rect li $x0 -0.02 0.085 [expr {$width + 0.02}]
@@ -262,6 +274,9 @@ proc ::rocsize::layout::resistor {kind length x y} {
     set gy [unit $gy]
     box values $gx $gy $gx $gy
     getcell $name child 0 0 parent $gx $gy
+    variable scale
+    variable parts
+    lappend parts [list resistor {*}[lmap value [box values] {expr {$value / double($scale)}}]]
     set reach [expr {$length / 2.0 + 1.0}]
     return [list [expr {$y - $reach}] [expr {$y + $reach}]]
 }
@@ -276,6 +291,7 @@ proc ::rocsize::layout::piece {length count} {
 proc ::rocsize::layout::mim {x0 y0 x1 y1} {
     rect m3 [expr {$x0 - 0.14}] [expr {$y0 - 0.14}] [expr {$x1 + 0.14}] [expr {$y1 + 0.14}]
     rect mimcap $x0 $y0 $x1 $y1
+    part mim $x0 $y0 $x1 $y1
     rect mimcc [expr {$x0 + 0.2}] [expr {$y0 + 0.2}] [expr {$x1 - 0.2}] [expr {$y1 - 0.2}]
     rect m4 [expr {$x0 + 0.195}] [expr {$y0 + 0.195}] [expr {$x1 - 0.195}] [expr {$y1 - 0.195}]
 }
@@ -379,6 +395,7 @@ proc ::rocsize::layout::mirror {x0 y0 x1 y1} {
 # The blocks below pass their shared positions along in the dict at.
 proc ::rocsize::layout::draw {sizing {cell mixer}} {
     ::rocsize::sizing::check $sizing
+    variable parts {}
     load $cell
     cellname delete $cell
     load $cell
@@ -412,7 +429,7 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
 
     ports $sizing $at
     labels $at
-    return [dict create sw [dict get $at sw] buf [dict get $at buf]]
+    return [dict create sw [dict get $at sw] buf [dict get $at buf] parts $parts]
 }
 
 # coupling caps and LO input caps
