@@ -12,8 +12,9 @@ cells/mixer.spice: $(SIZING) lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl
 
 layout: build/gds/mixer.gds
 
-build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl bin/draw-layout.tcl
+build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl lib/rocsize/guard.tcl bin/draw-layout.tcl bin/check-guard.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) bin/check-guard.tcl $@ </dev/null || { rm -f $@; exit 1; }
 
 # Resistor sizes against the schematic, which signoff's LVS leaves out. It
 # runs apart from the layout build so that a short in the layout reaches LVS.
