@@ -12,7 +12,7 @@ cells/mixer.spice: $(SIZING) lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl
 
 layout: build/gds/mixer.gds
 
-build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl lib/rocsize/guard.tcl bin/draw-layout.tcl bin/check-guard.tcl
+build/gds/mixer.gds: $(SIZING) lib/rocsize/layout.tcl lib/rocsize/netlist.tcl lib/rocsize/sizing.tcl lib/rocsize/floorplan.tcl lib/rocsize/guard.tcl bin/draw-layout.tcl bin/check-guard.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/draw-layout.tcl </dev/null
 	magic -dnull -noconsole -rcfile $(MAGICRC) bin/check-guard.tcl $@ </dev/null || { rm -f $@; exit 1; }
 

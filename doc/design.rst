@@ -596,10 +596,12 @@ Layout
 ``make layout`` runs ``bin/draw-layout.tcl`` in Magic with the kit's
 ``sky130A.magicrc``. It draws ``mixer`` from the committed sizing with
 ``lib/rocsize/layout.tcl``, writes ``build/gds/mixer.gds``, extracts the cell
-to compare every drawn resistor with the schematic, and runs Magic's full DRC.
-Any DRC error or resistor difference fails the build. Transistors and MIM
-capacitors are drawn as plain paint, and resistors come from the kit's Magic
-device generators. Nothing is taken from the kit's cell libraries.
+into ``build/extract/mixer.spice``, runs Magic's full DRC, and then runs the
+guard check on the GDS. A DRC error or a failed guard check fails the build.
+``make resistors`` compares every drawn resistor in the extracted netlist
+with the schematic. Transistors and MIM capacitors are drawn as plain paint,
+and resistors come from the kit's Magic device generators. Nothing is taken
+from the kit's cell libraries.
 
 The cell is mirrored about its vertical centre line. M1 and M2 share one
 diffusion, with the fingers in units of ABBA and a dummy finger at each end
@@ -615,6 +617,36 @@ sit in a row above that block, over the buffer pair. A narrow channel
 between the two capacitor rows carries the vias that bring the plates down
 to the devices. The long bias resistors (Rbsw, Rref) are split into an odd
 number of straight pieces in series.
+
+The searched sizing draws Cc and Cin of one side at one common height, with
+widths that make their row end where the bank's plates end
+(``::rocsize::sizing::fill_row``). Each keeps at least the capacitance of
+the square that the search chose for it. Where the row would stand taller
+than the 30 um bound of a plate, it stops at 30 um and grows wider instead.
+
+Narrow switch fingers bring the IF stack at the centre of the pair close to
+the gate stack beside it. The gate stack therefore moves out to keep 0.3 um
+of third-metal space, and the IF stacks narrow to keep 0.3 um between the
+two sides. Fingers from 2 um up draw clean (``tests/layout.test``).
+
+The guard check (``lib/rocsize/guard.tcl``, run by ``bin/check-guard.tcl``)
+finds each matched pair by its gate nets in Magic's extraction of a scratch
+copy of the cell, takes all diffusion joined to those devices, dummies
+included, and requires a p+ tap ring that closes around it, is at least the
+drawn 0.29 um wide at its narrowest crossing and reaches the VSS port. It
+prints one line per pair and fails with ``guard: PAIR: REASON``. On the
+hand cut it printed::
+
+   M1/M2 (G1 G2): ring -3.7 -14.11 3.7 -1.2 um, 0.29 um wide, net VSS
+   M3/M4 (GB_P GB_N): ring -3.7 3.89 3.7 11.52 um, 0.29 um wide, net VSS
+
+``tests/guard.test`` removes the switch ring, cuts one side, moves the ring
+to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), and
+gives a missing file and bad arguments. Each faulted copy fails. The check
+judges closure on the p+ tap alone, so a cut in the local-interconnect
+strap over an intact tap passes. In a GDS, which carries no ports, a ring
+cut off from VSS but carrying a VSS label of its own would pass; that case
+is not tested.
 
 .. table:: Port labels
 
@@ -655,12 +687,14 @@ GB_P and BUF_N, and the right half their twins.
 signoff's LVS passes with these labels (``signoff run signoff/mixer.toml``
 in ``.ci/run`` at commit 3a891ed and later).
 
-LVS in the sign-off command does not compare resistor bodies, so the layout
-build does. ``lib/rocsize/resistors.tcl`` reads the schematic and Magic's
+LVS in the sign-off command does not compare resistor bodies, so
+``make resistors`` does, apart from the layout build. Inside the build it
+stopped a layout with LO_P shorted to LO_N before LVS could see it, because
+one of the two Rt then ends on the other's net. ``lib/rocsize/resistors.tcl`` reads the schematic and Magic's
 extracted netlist, joins resistor pieces in series through unlabelled nets,
 and requires each schematic resistor to have exactly one drawn chain of the
 same type between the same named nets, with a length within 1 percent. A
-chain that ends on a net the schematic does not name fails the build with
+chain that ends on a net the schematic does not name fails the check with
 that net's name, because the label is then missing. A wrong length on one
 resistor of a mirror-image pair (G1 and G2, GB_P and GB_N, BUF_P and BUF_N)
 is reported under its own nets, which ``tests/resistors.test`` shows for each

@@ -396,3 +396,97 @@ Rows R1 to R8 are its findings.
      - low
      - Points may not set vdd or temp.
      - ``deck-2.5a``.
+
+Floorplan and fault review
+--------------------------
+
+The searched sizing draws Cc and Cin to fill the row above the RF-short
+bank, the gate stack of the switch pair moves for narrow fingers, the
+resistor check runs apart from the layout build, a floorplan report is
+written, and halve_switch_width and short_lo are planted (commits 59928d2
+and aa114f4). A review given only the statement of work and that change
+hunted faults with a failing case for each, in
+``tests/review_floorplan.test``. The review came after the second search
+run had started on 59928d2, so that run used the rule before the mends
+below; its winner is drawn by the mended code for sign-off. Rows F1 to F10
+are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Switch fingers of 1.4 um to 2.03 um drew the IF stack's second metal
+       onto the VSS wire at x = 0, so IF_P, IF_N and VSS extracted as one
+       net with DRC clean. Most other widths up to 2.44 um failed met2.2.
+     - high
+     - The IF stack width keeps its second metal 0.14 um from that wire.
+       A first-metal space in the bias references still fails at 2.2 um to
+       2.4 um, as it did before the change.
+     - ``review-layout-4.*``, ``review-layout-3.narrow_1_5``,
+       ``layout-narrow-*``. ``review-layout-3.narrow_2_2`` is a listed miss.
+   * - F2
+     - The gate stack moved out for every width under 6.6 um, which put the
+       switch bias resistor onto the buffer's under a 2.4 um coupling cap.
+     - medium
+     - The gate stack moves only as far as the third-metal space needs,
+       which leaves fingers from about 4.5 um where they were.
+     - ``review-layout-5.1``
+   * - F3
+     - A cap held at its least width left the other as wide as before, so the
+       row ran about 1 um past the bank, and the search's small Cc became a
+       flat region.
+     - medium
+     - A held cap leaves the rest of the row to the other, whose height then
+       sets both.
+     - ``review-fill-1.3``, ``sizing-8.10``
+   * - F4
+     - Cin drawn 2.55 um wide put the LO drop, 3.3 um in from its outer
+       edge, beside the plate, and a 2 um Cc put the two bias resistors on
+       each other.
+     - medium
+     - Neither cap is drawn under 5 um wide.
+     - ``review-layout-5.2``, ``review-layout-5.3``
+   * - F5
+     - The rule moved its own output by 10 nm, and a search started from a
+       filled winner started 10 nm off it.
+     - low
+     - A row already filled is returned as it is.
+     - ``review-fill-1.1``, ``review-start-2.*``, ``sizing-8.11``
+   * - F6
+     - Rounding to 1 nm before the ceiling lost up to 0.5 nm of a side, so
+       about one square in nine lost capacitance.
+     - low
+     - Sides are raised to the 10 nm grid directly, and the rule fails if a
+       plate still comes out smaller.
+     - ``review-fill-1.2``, ``sizing-8.12``
+   * - F7
+     - The row could end up to 60 nm short of the bank.
+     - low
+     - The height is the least on the 10 nm grid whose widths end the row
+       no more than 20 nm past the bank. The row can still end 10 nm short,
+       which costs no area.
+     - ``review-fill-1.4`` is a listed miss.
+   * - F8
+     - Four 20.6 um units a side meet the RF-short rule with 3394.9 um^2 of
+       plate, under the reported bound of 3441.2 um^2.
+     - low
+     - Kept. The bound is the rule's capacitance over 2 fF/um^2, as the
+       area study defines it, and leaves out the plates' edge term.
+     - ``review-floorplan-6.1`` is a listed miss.
+   * - F9
+     - The layout rule did not list the floorplan module, so ``make views``
+       could copy a stale report.
+     - low
+     - The rule lists it.
+     - ``review-floorplan-6.2``
+   * - F10
+     - The pending list still called both planted faults not planted.
+     - low
+     - The rows are gone.
+     - ``review-floorplan-6.3``

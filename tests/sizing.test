@@ -143,8 +143,10 @@ test sizing-7.2 {a resistor of exactly 1 um loads} -body {
 # The floorplan's row: the coupling and LO input caps of one side, 1.6 um
 # apart and 0.8 um from x = 0, made as tall as each other and as wide as
 # the bank's plate, worked by hand for the first search run's best caps:
-# height (21.08^2 + 14.65^2) / (30 + 0.42 - 2.4 + 0.3) - 0.15 = 23.119,
-# widths 444.37 / 23.27 - 0.15 = 18.946 and 214.62 / 23.27 - 0.15 = 9.073.
+# height (21.08^2 + 14.65^2) / (30 + 0.42 - 2.4 + 0.3) - 0.15 = 23.119, and
+# at the 10 nm height below it, 23.11 um, the widths 444.37 / 23.26 - 0.15
+# = 18.954 and 214.62 / 23.26 - 0.15 = 9.077 round up to 18.96 and 9.08,
+# which end the row 20 nm past the bank.
 proc row_caps {args} {
     return [dict merge {cc_w 20.93 cc_l 20.93 cin_w 14.5 cin_l 14.5 cs_w 30.0} $args]
 }
@@ -155,15 +157,15 @@ proc plate {sizing width length} {
 
 test sizing-8.1 {the row takes the hand-worked shapes} -body {
     dict filter [::rocsize::sizing::fill_row [row_caps]] key cc_* cin_*
-} -result {cc_w 18.95 cc_l 23.12 cin_w 9.08 cin_l 23.12}
+} -result {cc_w 18.96 cc_l 23.11 cin_w 9.08 cin_l 23.11}
 
-test sizing-8.2 {neither capacitance falls and the row ends within 20 nm of the bank} -body {
+test sizing-8.2 {neither capacitance falls and the row ends from 60 nm short of the bank to 20 nm past it} -body {
     set given [row_caps]
     set shaped [::rocsize::sizing::fill_row $given]
     set end [expr {0.8 + [dict get $shaped cc_w] + 1.6 + [dict get $shaped cin_w]}]
     list [expr {[plate $shaped cc_w cc_l] >= [plate $given cc_w cc_l]}] \
         [expr {[plate $shaped cin_w cin_l] >= [plate $given cin_w cin_l]}] \
-        [expr {$end >= 30.42 && $end <= 30.44}]
+        [expr {$end >= 30.36 && $end <= 30.44 + 1e-9}]
 } -result {1 1 1}
 
 test sizing-8.3 {a row that would stand just over 30 um stops at 30 um and grows wider} -body {
@@ -175,14 +177,14 @@ test sizing-8.3 {a row that would stand just over 30 um stops at 30 um and grows
 } -result {30.0 30.0 1 1}
 
 test sizing-8.4 {a row just under 30 um keeps its height} -body {
-    # 29.982 um, rounded up to 10 nm
+    # 29.982 um, at the 10 nm below it
     dict get [::rocsize::sizing::fill_row [row_caps cs_w 23.55]] cc_l
-} -result 29.99
+} -result 29.98
 
 test sizing-8.5 {the caps are swapped in size, and the larger stays the wider} -body {
     set shaped [::rocsize::sizing::fill_row [row_caps cc_w 14.5 cc_l 14.5 cin_w 20.93 cin_l 20.93]]
     list [dict get $shaped cc_w] [dict get $shaped cin_w]
-} -result {9.08 18.95}
+} -result {9.08 18.96}
 
 test sizing-8.6 {a missing cap side fails} -body {
     ::rocsize::sizing::fill_row [dict remove [row_caps] cin_l]
@@ -200,5 +202,33 @@ test sizing-8.9 {the side of the square of the same capacitance} -body {
     # sqrt(19.10 x 23.27) - 0.15
     format %.4f [::rocsize::sizing::square_side 18.95 23.12]
 } -result 20.9321
+
+test sizing-8.10 {a cap that would be drawn under 5 um wide stays 5 um and the other takes the rest of the row} -body {
+    set shaped [::rocsize::sizing::fill_row [row_caps cc_w 3.0 cc_l 3.0 cin_w 15.0 cin_l 15.0]]
+    set end [expr {0.8 + [dict get $shaped cc_w] + 1.6 + [dict get $shaped cin_w]}]
+    list [dict get $shaped cc_w] [expr {$end >= 30.36 && $end <= 30.44 + 1e-9}] \
+        [expr {[plate $shaped cin_w cin_l] >= 15.15 * 15.15}]
+} -result {5.0 1 1}
+
+test sizing-8.11 {a filled row is left as it is} -body {
+    set filled [::rocsize::sizing::fill_row [row_caps]]
+    expr {[::rocsize::sizing::fill_row $filled] eq $filled}
+} -result 1
+
+test sizing-8.12 {no capacitance falls over a sweep of squares and banks} -body {
+    set lost {}
+    foreach side {2.0 3.7 5.39 9.1 14.5 20.93 26.2 30.0} {
+        foreach bank {12.0 20.6 23.53 30.0} {
+            set given [row_caps cc_w $side cc_l $side cs_w $bank]
+            set shaped [::rocsize::sizing::fill_row $given]
+            foreach {width length} {cc_w cc_l cin_w cin_l} {
+                if {[plate $shaped $width $length] < [plate $given $width $length]} {
+                    lappend lost $side $bank $width
+                }
+            }
+        }
+    }
+    set lost
+} -result {}
 
 cleanupTests

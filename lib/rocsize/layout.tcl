@@ -472,12 +472,13 @@ proc ::rocsize::layout::switch_pair {sizing at} {
     set half [expr {$sw_w / 2.0}]
     lassign [dict get $sw bus IF_P] a - b -
     set x_if [expr {($a + $b) / 2.0}]
-    # the two IF stacks keep their third metal 0.3 um apart about x = 0
-    set if_width [expr {min(1.2, floor(200 * (-$x_if - 0.15)) / 100.0)}]
+    # The IF stacks keep their second metal 0.14 um from the VSS wire at
+    # x = 0, and so their third metal 0.3 um apart.
+    set if_width [expr {min(1.2, floor(200 * (-$x_if - 0.29)) / 100.0)}]
 
     # The gate stack keeps its third metal 0.3 um from the IF stack's, so
     # that narrow fingers move it out beside the ring.
-    set x_g1 [expr {min(-$half - 0.475, $x_if - $if_width / 2.0 - 0.9)}]
+    set x_g1 [expr {min(-$half - 0.475, $x_if - $if_width / 2.0 - 0.55)}]
     return [dict replace $at sw $sw half $half x_g1 $x_g1 \
         x_trunk [expr {-$half - 1.055}] x_rb [expr {min(-$half - 2.2, $x_g1 - 1.725)}] \
         x_if $x_if if_width $if_width]

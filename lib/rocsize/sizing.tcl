@@ -42,9 +42,12 @@ proc ::rocsize::sizing::square_side {width length} {
 # above the RF-short bank, with a 0.8 um half gap at x = 0 and 1.6 um between
 # them. This floorplan rule gives both caps of a side the same height and
 # shapes them so that the row ends where the bank's plates end, keeping
-# each capacitance at least that of the caps given. Where the row would
-# stand taller than the bound of one plate, it stops at that bound and
-# grows wider instead. Sides are rounded up to 10 nm.
+# each capacitance at least that of the caps given. A cap narrower than
+# 5 um would put the bias resistors under it on top of each other, so it
+# stays 5 um wide and leaves the rest of the row to the other. Where the row
+# would stand taller than the bound of one plate, it stops at that bound and
+# grows wider instead. Sides are on the 10 nm grid; a row already filled is
+# returned as it is.
 proc ::rocsize::sizing::fill_row {sizing} {
     variable upper
     foreach name {cc_w cc_l cin_w cin_l cs_w} {
@@ -54,17 +57,53 @@ proc ::rocsize::sizing::fill_row {sizing} {
         }
     }
     dict with sizing {}
-    set coupling [expr {($cc_w + 0.15) * ($cc_l + 0.15)}]
-    set input [expr {($cin_w + 0.15) * ($cin_l + 0.15)}]
-    set row [expr {$cs_w + 0.42 - 0.8 - 1.6}]
+    set least 5.0
     set tallest [dict get $upper cc_l]
-    set height [expr {min($tallest, max(2.0, ($coupling + $input) / ($row + 0.3) - 0.15))}]
-    set height [expr {ceil(round($height * 1000) / 10.0) / 100.0}]
+    set row [expr {$cs_w + 0.42 - 0.8 - 1.6}]
+    set end [expr {$cc_w + $cin_w}]
+    if {$cc_l == $cin_l && $end >= $row - 0.06 && $end <= $row + 0.02 + 1e-9
+            && $cc_w >= $least && $cin_w >= $least} {
+        return $sizing
+    }
+
+    # common height, or the height that the wider cap sets when one is held
+    set plates [list [expr {($cc_w + 0.15) * ($cc_l + 0.15)}] [expr {($cin_w + 0.15) * ($cin_l + 0.15)}]]
+    lassign $plates coupling input
+    set high [expr {($coupling + $input) / ($row + 0.3)}]
+    if {$coupling / $high - 0.15 < $least} {
+        set high [expr {max($coupling / ($least + 0.15), $input / (max($least, $row - $least) + 0.15))}]
+    } elseif {$input / $high - 0.15 < $least} {
+        set high [expr {max($input / ($least + 0.15), $coupling / (max($least, $row - $least) + 0.15))}]
+    }
+    set height [expr {min($tallest, max(2.0, $high - 0.15))}]
+
+    # the least 10 nm height whose widths keep the row within 20 nm of the bank
+    set height [expr {floor($height * 100 + 1e-6) / 100.0}]
+    for {set step 0} {$step < 20} {incr step} {
+        set widths [lmap plate $plates {
+            expr {max($least, ceil(($plate / ($height + 0.15) - 0.15) * 100 - 1e-6) / 100.0)}
+        }]
+        set heights_held [expr {$height >= $tallest}]
+        if {[tcl::mathop::+ {*}$widths] <= $row + 0.02 + 1e-9 || $heights_held} {
+            set fits 1
+            foreach plate $plates width $widths {
+                if {($width + 0.15) * ($height + 0.15) < $plate} {
+                    set fits 0
+                }
+            }
+            if {$fits} break
+        }
+        set height [expr {min($tallest, round($height * 100 + 1) / 100.0)}]
+    }
+    lassign $widths cc_width cin_width
+    dict set sizing cc_w $cc_width
+    dict set sizing cin_w $cin_width
     dict set sizing cc_l $height
     dict set sizing cin_l $height
-    foreach {name plate} [list cc_w $coupling cin_w $input] {
-        set width [expr {max(2.0, $plate / ($height + 0.15) - 0.15)}]
-        dict set sizing $name [expr {ceil(round($width * 1000) / 10.0) / 100.0}]
+    foreach plate $plates width $widths {
+        if {($width + 0.15) * ($height + 0.15) < $plate} {
+            error "sizing: fill_row lost capacitance at height $height"
+        }
     }
     return $sizing
 }
