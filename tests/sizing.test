@@ -231,4 +231,29 @@ test sizing-8.12 {no capacitance falls over a sweep of squares and banks} -body 
     set lost
 } -result {}
 
+test sizing-9.1 {compare gives both values and their ratio for every key} -body {
+    set first [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]
+    set second [dict replace $first sw_w [expr {2 * [dict get $first sw_w]}] rl_l [expr {[dict get $first rl_l] / 2.0}]]
+    set lines [split [::rocsize::sizing::compare $first $second] \n]
+    list [llength $lines] [lindex [lsearch -inline $lines "sw_w *"] end] [lindex [lsearch -inline $lines "rl_l *"] end] \
+        [lindex [lsearch -inline $lines "cs_n *"] end]
+} -result {23 2.000 0.500 1.000}
+
+test sizing-9.2 {compare in the other order gives the reciprocals} -body {
+    set first [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]
+    set second [dict replace $first sw_w [expr {2 * [dict get $first sw_w]}]]
+    lindex [lsearch -inline [split [::rocsize::sizing::compare $second $first] \n] "sw_w *"] end
+} -result 0.500
+
+test sizing-9.3 {compare with a key missing from either fails} -body {
+    set first [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]
+    list [catch {::rocsize::sizing::compare $first [dict remove $first cin_l]}] \
+        [catch {::rocsize::sizing::compare [dict remove $first cin_l] $first}]
+} -result {1 1}
+
+test sizing-9.4 {compare with a garbled value fails} -body {
+    set first [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]
+    ::rocsize::sizing::compare $first [dict replace $first rt_l 1O.0]
+} -returnCodes error -result {sizing: rt_l is not a number: 1O.0}
+
 cleanupTests

@@ -1,5 +1,5 @@
 namespace eval ::rocsize::sizing {
-    namespace export load check order write fill_row square_side
+    namespace export load check order write fill_row square_side compare
 
     # Every key a sizing must hold, with its lower bound. Resistors stop at
     # 1 um because the kit's generator draws a 0.5 um xhigh_po body that
@@ -213,4 +213,21 @@ proc ::rocsize::sizing::write {sizing path command} {
     }
 
     return [::rocsize::replace $path [join $lines \n]\n sizing]
+}
+
+# One line per key of two checked sizings in file order: both values and
+# the second over the first.
+proc ::rocsize::sizing::compare {first second} {
+    variable groups
+    check $first
+    check $second
+    set lines [list [format "%-9s %10s %10s %7s" key first second ratio]]
+    foreach {label keys} $groups {
+        foreach key $keys {
+            set a [dict get $first $key]
+            set b [dict get $second $key]
+            lappend lines [format "%-9s %10s %10s %7.3f" $key $a $b [expr {double($b) / $a}]]
+        }
+    }
+    return [join $lines \n]
 }
