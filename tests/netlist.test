@@ -3,6 +3,7 @@ source [file join [file dirname [file normalize [info script]]] support.tcl]
 set rocsize [file join $root bin rocsize]
 set committed [file join $root design mixer.sizing.tcl]
 set sizing [::rocsize::sizing::load $committed]
+set handcut [file join $cases handcut.sizing.tcl]
 
 # W and nf of one device line
 proc device {text name} {
@@ -84,16 +85,16 @@ test netlist-2.4 {a failed sizing leaves the old netlist and no temporary file} 
     set output [file join $folder mixer.spice]
     write_file $output "old netlist\n"
     set bad [file join $folder bad.sizing.tcl]
-    write_file $bad [string map {"sw_nf     12" "sw_nf     11"} [contents $committed]]
+    write_file $bad [string map {"sw_nf     12" "sw_nf     11"} [contents $handcut]]
     set status [catch {exec tclsh $rocsize netlist $bad $output}]
     list $status [leftovers $folder] [contents $output]
 } -result {1 {bad.sizing.tcl mixer.spice} {old netlist
 }}
 
-test netlist-3.1 {the switch core of the ideal-drive case is the committed netlist's} -body {
+test netlist-3.1 {the switch core of the ideal-drive case is the hand cut's netlist's} -body {
     set core [split [string trim [contents [file join $cases switch_core.spice]]] \n]
     set lines [lrange $core 2 end-1]
-    set netlist [split [contents [file join $root cells mixer.spice]] \n]
+    set netlist [split [::rocsize::netlist::text [::rocsize::sizing::load $handcut]] \n]
     set missing {}
     foreach line $lines {
         if {$line ni $netlist} {
@@ -110,10 +111,10 @@ proc core_lines {text} {
     return [lsearch -all -inline -not -regexp [split [string trimright $text \n] \n] {^\*}]
 }
 
-test netlist-4.1 {the switch core of the committed sizing is the ideal-drive case's, line for line} -body {
-    set core [core_lines [::rocsize::netlist::core $sizing]]
+test netlist-4.1 {the switch core of the hand cut is the ideal-drive case's, line for line} -body {
+    set core [core_lines [::rocsize::netlist::core [::rocsize::sizing::load $handcut]]]
     set case [core_lines [contents [file join $cases switch_core.spice]]]
-    set netlist [split [contents [file join $root cells mixer.spice]] \n]
+    set netlist [split [::rocsize::netlist::text [::rocsize::sizing::load $handcut]] \n]
     set missing {}
     foreach line [lrange $core 1 end-1] {
         if {$line ni $netlist} {

@@ -37,7 +37,7 @@ proc drawn_mixer {} {
             lappend auto_path [file join @ROOT@ lib]
             package require rocsize
             source [file join @ROOT@ lib rocsize layout.tcl]
-            ::rocsize::layout::draw [::rocsize::sizing::load [file join @ROOT@ design mixer.sizing.tcl]] mixer
+            ::rocsize::layout::draw [::rocsize::sizing::load [file join @ROOT@ tests cases handcut.sizing.tcl]] mixer
             cd @FOLDER@
             gds write mixer.gds
             extract do local
@@ -70,7 +70,7 @@ proc schematic {name sizing} {
     return $path
 }
 
-set sizing [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+set sizing [::rocsize::sizing::load [file join $root tests cases handcut.sizing.tcl]]
 
 # reading
 

@@ -1,6 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
-set design [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+set design [::rocsize::sizing::load [file join $root tests cases handcut.sizing.tcl]]
 set second [::rocsize::sizing::load [file join $root reports size_second_start.sizing.tcl]]
 
 proc review_caps {args} {

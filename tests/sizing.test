@@ -1,8 +1,8 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
-set committed [file join $root design mixer.sizing.tcl]
+set committed [file join $root tests cases handcut.sizing.tcl]
 
-# the committed sizing with lines replaced, dropped or added, loaded from build
+# the hand cut with lines replaced, dropped or added, loaded from build
 proc variant {name args} {
     set lines {}
     foreach line [split [contents $::committed] \n] {
@@ -23,7 +23,11 @@ proc variant {name args} {
     return [::rocsize::sizing::load $path]
 }
 
-test sizing-1.1 {the committed sizing loads} -body {
+test sizing-1.0 {the committed sizing loads with every key} -body {
+    dict size [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+} -result 22
+
+test sizing-1.1 {the hand cut loads} -body {
     set sizing [::rocsize::sizing::load $committed]
     list [dict size $sizing] [dict get $sizing sw_nf] [dict get $sizing sw_w]
 } -result {22 12 5.0}
@@ -116,7 +120,7 @@ test sizing-4.5 {two switch fingers, the least, pass} -body {
 
 
 # RF short bound: 3.441 pF per side is 50 ohm at 925 MHz
-test sizing-6.1 {the committed RF short is under 50 ohm} -body {
+test sizing-6.1 {the hand cut's RF short is under 50 ohm} -body {
     format %.1f [::rocsize::sizing::short_reactance [variant short_committed]]
 } -result 47.3
 
@@ -128,7 +132,7 @@ test sizing-6.3 {an RF short just under 50 ohm loads} -body {
     format %.2f [::rocsize::sizing::short_reactance [variant short_under cs_w 29.22 cs_l 29.22]]
 } -result 49.87
 
-test sizing-6.4 {one unit of the committed size is not enough} -body {
+test sizing-6.4 {one unit of the hand cut's size is not enough} -body {
     variant short_one cs_n 1
 } -returnCodes error -match glob -result {sizing: the RF short has 94.* ohm at 925 MHz, not under 50 ohm}
 
