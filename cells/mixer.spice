@@ -1,31 +1,31 @@
 * written by bin/rocsize netlist design/mixer.sizing.tcl cells/mixer.spice from the committed sizing; do not edit
 .subckt mixer VDD VSS LO_P LO_N IF_P IF_N RF
-XM1 RF G1 IF_P VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12
-XM2 RF G2 IF_N VSS sky130_fd_pr__nfet_01v8 L=0.15 W=60 nf=12
-XMD1 IF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5.0 nf=1
-XMD2 IF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5.0 nf=1
+XM1 RF G1 IF_P VSS sky130_fd_pr__nfet_01v8 L=0.16 W=72.66 nf=14
+XM2 RF G2 IF_N VSS sky130_fd_pr__nfet_01v8 L=0.16 W=72.66 nf=14
+XMD1 IF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.16 W=5.19 nf=1
+XMD2 IF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.16 W=5.19 nf=1
 XRB1 G1 VBSW VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5
 XRB2 G2 VBSW VSS sky130_fd_pr__res_xhigh_po_0p35 L=2.5
 XRBSW VDD VBSW VSS sky130_fd_pr__res_xhigh_po_0p35 L=30.0
-XMBSW VBSW VBSW VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1
-XCC1 G1 BUF_N sky130_fd_pr__cap_mim_m3_1 W=20.0 L=20.0
-XCC2 G2 BUF_P sky130_fd_pr__cap_mim_m3_1 W=20.0 L=20.0
-XCSP1 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=30.0 L=30.0
-XCSN1 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=30.0 L=30.0
-XCSP2 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=30.0 L=30.0
-XCSN2 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=30.0 L=30.0
+XMBSW VBSW VBSW VSS VSS sky130_fd_pr__nfet_01v8 L=0.16 W=0.42 nf=1
+XCC1 G1 BUF_N sky130_fd_pr__cap_mim_m3_1 W=17.8 L=22.23
+XCC2 G2 BUF_P sky130_fd_pr__cap_mim_m3_1 W=17.8 L=22.23
+XCSP1 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
+XCSN1 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
+XCSP2 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
+XCSN2 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
 XRT1 LO_P VSS VSS sky130_fd_pr__res_high_po_5p73 L=10.0
 XRT2 LO_N VSS VSS sky130_fd_pr__res_high_po_5p73 L=10.0
-XCI1 GB_P LO_P sky130_fd_pr__cap_mim_m3_1 W=15.0 L=15.0
-XCI2 GB_N LO_N sky130_fd_pr__cap_mim_m3_1 W=15.0 L=15.0
-XRBB1 GB_P VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=3.0
-XRBB2 GB_N VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=3.0
-XM3 BUF_P GB_P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6
-XM4 BUF_N GB_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=30 nf=6
-XMD3 BUF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5.0 nf=1
-XMD4 BUF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5.0 nf=1
-XRL1 VDD BUF_P VSS sky130_fd_pr__res_high_po_1p41 L=4.0
-XRL2 VDD BUF_N VSS sky130_fd_pr__res_high_po_1p41 L=4.0
+XCI1 GB_P LO_P sky130_fd_pr__cap_mim_m3_1 W=9.44 L=22.23
+XCI2 GB_N LO_N sky130_fd_pr__cap_mim_m3_1 W=9.44 L=22.23
+XRBB1 GB_P VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.5
+XRBB2 GB_N VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.5
+XM3 BUF_P GB_P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=36.6 nf=6
+XM4 BUF_N GB_N VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=36.6 nf=6
+XMD3 BUF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.1 nf=1
+XMD4 BUF_P VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.1 nf=1
+XRL1 VDD BUF_P VSS sky130_fd_pr__res_high_po_1p41 L=3.48
+XRL2 VDD BUF_N VSS sky130_fd_pr__res_high_po_1p41 L=3.48
 XM6 VBBUF VBBUF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2
 XRREF VDD VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=10.0
 .ends mixer

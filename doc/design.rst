@@ -454,7 +454,7 @@ a rerun gives the same sizing.
    sw_w         0.42 to 10 um   10 nm grid
    sw_nf        2 to 40         2 round(x/2)
    sw_l         0.15 to 0.5 um  10 nm grid
-   cc_w         2 to 30 um      10 nm grid, square
+   cc_w         2 to 30 um      10 nm grid, square, then to the row
    cs_w         2 to 30 um      10 nm grid, square, raised to the RF short
    cs_n         1 to 4          rounded
    buf_w        0.42 to 10 um   10 nm grid
@@ -473,7 +473,10 @@ candidates (fingers of 5.065 to 5.255 um) failed the layout build's DRC with
 168 to 331 errors each (li.5, licon.8, met1.4), and the same sizing drawn
 on the 10 nm grid was clean. The simplex keeps the
 drawable values, so the sizing holds exactly what was drawn. Rb, Rbb, Cin,
-Rt and the bias references stay at the first cut's values.
+Rt and the bias references stay at the first cut's values. From the second
+run on, each candidate's Cc and Cin are drawn to the row above the bank
+(see "Where the area goes"), and the search keeps the side of the square of
+the same capacitance as its coordinate.
 
 Each candidate is written as a schematic, drawn by the layout module in
 Magic with its own DRC and resistor check, and extracted by
@@ -588,6 +591,52 @@ conv --corner ff --at temp=-40 --at vdd=1.98 --samples 0`` with the
 candidate's folders set by ``-D``. The gain read -7.925194 and -7.92519 dB,
 the current 2.100691 and 2.1007 mA, and the isolation 72.2792 and 72.2807 dB,
 all within 0.01 dB or its equivalent (commit f417b0a).
+
+Where the area goes
+^^^^^^^^^^^^^^^^^^^
+
+The RF short sets a floor under the drawn area. Each IF side needs 3.44 pF
+to stay under 50 ohm at 925 MHz, which at 2 fF/um^2 is 3441 um^2 of MIM for
+both sides, without the plates' edge term. Every layout build writes a
+report of the drawn area against that bound (``build/floorplan.txt``, whose
+committed copy ``reports/floorplan.txt`` sign-off compares with each
+build). The layout module records each MIM plate, each ringed device block
+and each resistor instance as it draws them, and the report sums their
+areas and the part of each device and resistor box that lies outside every
+plate. The hand cut's plates were checked by hand: 2 x 20 x 20 um of Cc,
+4 x 30 x 30 um of Cs and 2 x 15 x 15 um of Cin are the reported 4850 um^2.
+
+Every device, resistor and wire already sat under the plates or in the
+channel between the two rows of plates, so nothing was left to move under
+them. The area beyond the plates was the floorplan's own. With square Cc and
+Cin, the row above the bank was 75.9 um wide against the bank's 61.1 um,
+which left two strips of about 7.4 x 61 um beside the bank empty, and Cin
+stood lower than Cc. The rule that now shapes Cc and Cin (see "Layout")
+makes the row as wide as the bank. On the first run's best sizing, drawn
+at commit ca25696, the change bought 1128 um^2, 17 percent:
+
+.. table:: First run's best sizing in both floorplans
+
+   ======================  ===============  ===============
+   figure                  square caps      row to the bank
+   ======================  ===============  ===============
+   drawn area              6481.5 um^2      5353.3 um^2
+   cell                    75.94 x 85.35    61.16 x 87.53
+   drawn area / bound      1.884            1.556
+   MIM plates              4896.6 um^2      4896.0 um^2
+   plates / drawn area     75.5 percent     91.5 percent
+   device blocks           187.9 um^2       187.9 um^2
+   outside the plates      24.8 um^2        24.8 um^2
+   resistors               215.7 um^2       215.7 um^2
+   outside the plates      9.7 um^2         9.7 um^2
+   open and routing        1584.8 um^2      457.3 um^2
+   ======================  ===============  ===============
+
+The 35 um^2 of devices and resistors outside the plates sit in the channel
+and in the 0.84 um gap between the two halves of the bank, where the plates
+come down to them. What remains above the bound is the plates themselves:
+Cs is rounded up to whole 30 um units, and Cc and Cin add about 1300 um^2
+that the bound leaves out.
 
 
 Layout

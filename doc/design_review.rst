@@ -115,7 +115,9 @@ Plan findings
      - medium
      - drop_guard_ring is a command fault whose command is the layout build
        and whose message is the guard's.
-     - Not built yet. It comes with the guard module.
+     - The [[fault]] entry ``drop_guard_ring`` with command ``make -B layout``
+       and the guard's message, caught in the faults check (see the
+       closing CI run in the design notes, "Faults").
 
 Second review
 -------------
