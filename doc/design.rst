@@ -56,7 +56,10 @@ Sizing
 The sizing is held in ``design/mixer.sizing.tcl`` and the schematic
 ``cells/mixer.spice`` is written from it by ``bin/rocsize netlist``. A finger
 width is what the layout draws. The netlist gives each device its total width,
-w = finger width x nf.
+w = finger width x nf. The committed sizing is the area search's (see
+"Searched sizing"). The hand first cut below came before it and is kept as
+the fixture ``tests/cases/handcut.sizing.tcl`` of the tests worked on its
+values.
 
 .. table:: Hand first cut
 
@@ -565,8 +568,8 @@ twelve conditions and over the 40 samples, with the figures below. The
 verdict was SIGNOFF FAIL only because the pending row of the compression
 row no longer had anything to hold, and the lengthen_one_switch fault was
 not caught, as with the hand cut (worst sample 65.96 dB clean). The
-committed sizing stays the hand cut until the searched sizing is signed
-off in CI.
+committed sizing stayed the hand cut until the second run's sizing was
+signed off in CI.
 
 .. table:: Evaluation 16 in signoff run (extracted)
 
@@ -592,6 +595,40 @@ candidate's folders set by ``-D``. The gain read -7.925194 and -7.92519 dB,
 the current 2.100691 and 2.1007 mA, and the isolation 72.2792 and 72.2807 dB,
 all within 0.01 dB or its equivalent (commit f417b0a).
 
+Second run
+^^^^^^^^^^
+
+The second run, ``bin/rocsize size -limit 200 -workers 7 -start
+reports/size_second_start.sizing.tcl`` at commit 59928d2, started from the
+first run's best sizing (evaluation 16) with Cc and Cin drawn to the row
+above the bank. It was stopped by hand after 119 evaluations and about
+8300 s, because the 200 evaluations would have run past the time left for
+sign-off in the session. It had not converged. Its step and search lines
+are ``reports/size_second_run.txt``. The 28 steps spent 802 s drawing and
+extracting and 7237 s in 357 ngspice runs on seven workers, about 70 s of
+wall time for each evaluation.
+
+Of the 119 evaluations, 84 met every searched row, 33 missed compression and
+two missed the time constant. The start drew 5352 um^2 and met every row.
+The least area that met every row fell to 5153 um^2 at evaluation 6, then
+stayed there until evaluation 77 (5148 um^2), and went on through 5105,
+5099, 5097 and 5095 um^2 to 5068 um^2 at evaluation 117, still falling when
+the run was stopped.
+Evaluation 117 is the committed sizing (``design/mixer.sizing.tcl``, whose
+first line names the run). Its margins in the search were 0.062 dB of
+compression at the worse of ss and ff, 125 C, 1.62 V, with every other row
+wider (see "Searched sizing").
+
+The running search had the package loaded from commit 59928d2, but each
+candidate's drawing reads ``bin/draw-layout.tcl`` and the layout module
+from the working tree, which changed twice during the run. From step 4 the
+drawing no longer ran the resistor check, which had moved out of the layout
+build, and the running search predates the search's own call of it. From
+step 9 the gate stack of the switch pair sat where the mended rule of the
+floorplan review puts it (F2 in ``doc/design_review.rst``). Neither change
+moves a plate or the drawn area. The committed sizing is drawn by the
+committed code, and CI runs its resistor check and guard check.
+
 Where the area goes
 ^^^^^^^^^^^^^^^^^^^
 
@@ -615,29 +652,116 @@ stood lower than Cc. The rule that now shapes Cc and Cin (see "Layout")
 makes the row as wide as the bank. On the first run's best sizing, drawn
 at commit ca25696, the change bought 1128 um^2, 17 percent:
 
-.. table:: First run's best sizing in both floorplans
+.. table:: First run's best sizing in both floorplans, and the committed sizing
 
-   ======================  ===============  ===============
-   figure                  square caps      row to the bank
-   ======================  ===============  ===============
-   drawn area              6481.5 um^2      5353.3 um^2
-   cell                    75.94 x 85.35    61.16 x 87.53
-   drawn area / bound      1.884            1.556
-   MIM plates              4896.6 um^2      4896.0 um^2
-   plates / drawn area     75.5 percent     91.5 percent
-   device blocks           187.9 um^2       187.9 um^2
-   outside the plates      24.8 um^2        24.8 um^2
-   resistors               215.7 um^2       215.7 um^2
-   outside the plates      9.7 um^2         9.7 um^2
-   open and routing        1584.8 um^2      457.3 um^2
-   ======================  ===============  ===============
+   ======================  ===============  ===============  ===============
+   figure                  square caps      row to the bank  committed
+   ======================  ===============  ===============  ===============
+   drawn area              6481.5 um^2      5353.3 um^2      5068.0 um^2
+   cell                    75.94 x 85.35    61.16 x 87.53    59.56 x 85.09
+   drawn area / bound      1.884            1.556            1.473
+   MIM plates              4896.6 um^2      4896.0 um^2      4626.3 um^2
+   plates / drawn area     75.5 percent     91.5 percent     91.3 percent
+   device blocks           187.9 um^2       187.9 um^2       191.9 um^2
+   outside the plates      24.8 um^2        24.8 um^2        24.8 um^2
+   resistors               215.7 um^2       215.7 um^2       215.1 um^2
+   outside the plates      9.7 um^2         9.7 um^2         9.7 um^2
+   open and routing        1584.8 um^2      457.3 um^2       441.6 um^2
+   ======================  ===============  ===============  ===============
+
+The committed column is ``reports/floorplan.txt``, which the layout build
+of commit ed6fa37 wrote.
 
 The 35 um^2 of devices and resistors outside the plates sit in the channel
 and in the 0.84 um gap between the two halves of the bank, where the plates
-come down to them. What remains above the bound is the plates themselves:
-Cs is rounded up to whole 30 um units, and Cc and Cin add about 1300 um^2
-that the bound leaves out.
+come down to them. What remains above the bound is the plates themselves.
+In the committed sizing Cs holds 3415 um^2 of plate (it meets the rule with
+the edge term), and Cc and Cin add 1211 um^2 that the bound leaves out, so
+the drawn area is 1.10 times its plates and 1.47 times the bound.
 
+
+Searched sizing
+---------------
+
+The committed sizing is evaluation 117 of the second search run. Every
+device and resistor is drawn as below, and a MIM capacitor of sides w and l
+is 2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
+
+.. table:: Searched sizing
+
+   ========================  ======================  ===========================
+   element                   drawn                   value
+   ========================  ======================  ===========================
+   M1, M2                    14 x 5.19 um / 0.16 um  72.66 um total width each
+   Rb (two)                  xhigh_po 0.35 x 2.5     as the first cut
+   Rbsw, MBSW                xhigh_po 0.35 x 30,     as the first cut
+                             0.42 / 0.15 um
+   Cc (two)                  MIM 17.8 x 22.23 um     0.80 pF
+   Cs                        2 x MIM 29.22 x 29.22   3.45 pF per IF side
+                             um per side
+   M3, M4                    6 x 6.1 um / 0.15 um    36.6 um total width each
+   RL (two)                  high_po 1.41 x 3.48     searched
+   M6, Rref                  2 x 1 um / 0.15 um,     as the first cut
+                             xhigh_po 0.35 x 10
+   Rbb (two)                 xhigh_po 0.35 x 5.5     as the first cut
+   Cin (two)                 MIM 9.44 x 22.23 um     0.43 pF
+   Rt (two)                  high_po 5.73 x 10       as the first cut
+   drawn area                59.56 x 85.09 um        5068 um^2
+   ========================  ======================  ===========================
+
+``bin/rocsize compare design/firstcut.sizing.tcl design/mixer.sizing.tcl``
+gives each key of the first cut and of the searched sizing with their
+ratio. The keys below changed, and the other twelve are equal.
+
+.. table:: First cut against the searched sizing
+
+   ======  =========  ========  =====
+   key     first cut  searched  ratio
+   ======  =========  ========  =====
+   sw_w    5.0        5.19      1.038
+   sw_l    0.15       0.16      1.067
+   cc_w    22.0       17.8      0.809
+   cc_l    22.0       22.23     1.010
+   cs_w    30.0       29.22     0.974
+   cs_l    30.0       29.22     0.974
+   buf_w   5.0        6.1       1.220
+   rl_l    3.5        3.48      0.994
+   cin_w   14.5       9.44      0.651
+   cin_l   14.5       22.23     1.533
+   ======  =========  ========  =====
+
+As capacitances, Cc fell to 0.82 of the first cut's, Cin kept its own
+(214.6 um^2 of plate with the edge term in both) and Cs fell to 0.95. The
+buffer fingers grew by 22 percent while Cc shrank. A smaller Cc passes less
+of the buffer's swing to the switch gates and a wider buffer gives more, and
+the gate swing sets compression, the row that binds.
+
+.. table:: Extracted netlist, worst of twelve conditions, CI run at commit ed6fa37
+
+   =============  ===============  ==========================  ===========  ==========
+   row            worst            condition                   limit        margin
+   =============  ===============  ==========================  ===========  ==========
+   gain           -9.19 dB         ss, 125 C, 1.62 V           -10 dB       0.81 dB
+   op1db          -7.94 dBm        ss, 125 C, 1.62 V           -8 dBm       0.06 dB
+   ifbw           1070 MHz or      every condition             50 MHz       lower bound
+                  more
+   isolation      67.2 dB          ss, -40 C, 1.98 V           25 dB        42.2 dB
+   isolation_mc   61.86 dB         tt, sample 1 of 40          25 dB        36.9 dB
+   idd            2.23 mA          ff, -40 C, 1.98 V           4 mA         44 percent
+   area           5068 um^2        bounding box                12000 um^2   58 percent
+   gain_choke     -8.73 dB         ss                          -10 dB       1.27 dB
+   lo2 (stretch)  -7.24 dBc        ff, 125 C, 1.98 V           -30 dBc      missed
+   =============  ===============  ==========================  ===========  ==========
+
+These are the figures of ``signoff run signoff/mixer.toml`` in ``.ci/run``
+on a clean clone of commit ed6fa37 (1307 s on this 8-core machine), on the
+netlist that ``signoff extract`` wrote from the layout, with ss and ff at
+resistors and capacitors low. Every binding row passed. Compression is the
+one active row: at ss, 125 C, 1.62 V it meets -8 dBm by 0.06 dB, where the
+search read 0.062 dB on its own extraction of the same candidate. The gain
+has 0.81 dB to spare at the same condition, and every other row much more.
+The 40 mismatch samples ranged from 61.86 dB over a median of 69.40 dB to
+79.26 dB of isolation.
 
 Layout
 ------
@@ -711,8 +835,9 @@ is not tested.
    RF      met2    centre bus of the switch pair
    ======  ======  ==================================
 
-The drawn bounding box is 75.08 um x 84.42 um, 6338 um^2, against the
-12000 um^2 limit.
+The committed sizing draws a bounding box of 59.56 um x 85.09 um,
+5068 um^2, against the 12000 um^2 limit. The hand cut drew 75.08 um x
+84.42 um, 6338 um^2.
 
 Every inner net of the schematic is labelled in the top cell, so Magic's
 extraction keeps the schematic's names and a bench can probe them on the
@@ -767,6 +892,49 @@ its own. ``tests/views.test`` netlists the testbench ``views/mixer_tb.sch``
 with ``xschem -n -q`` and compares the instance line with the subcircuit's
 port list, and a copy with LO_P and LO_N swapped must differ.
 
+
+Faults
+------
+
+Each fault is a patch in ``tests/faults/`` whose first lines say that it is
+a deliberate test bug. Sign-off's faults check plants each in a copy of the
+project, rebuilds what the patch touches and requires a check that passed to
+fail. A fault whose build fails is no catch, so drop_guard_ring runs the
+layout build as its command and names the guard's message.
+
+.. table:: Faults
+
+   ===================  ==============================  ==================
+   fault                patch                           must fail
+   ===================  ==============================  ==================
+   halve_switch_width   the sizing loader halves the    spec:gain
+                        switch finger width, for the
+                        netlist and the layout alike
+   lengthen_one_switch  M2 20 percent long in           spec:isolation_mc
+                        schematic and layout
+   short_lo             a third-metal strap above the   lvs
+                        caps joins the bottom plates
+                        of the two Cin
+   drop_guard_ring      the switch pair drawn without   the layout build
+                        its tap ring                    prints the guard's
+                                                        message
+   ===================  ==============================  ==================
+
+In the CI run at commit ed6fa37 the faults check caught three of the four.
+halve_switch_width read -10.63 dB of gain at ss, 125 C, 1.62 V, against
+-9.19 dB for the searched sizing, and four of the twelve conditions fell
+under -10 dB. short_lo failed LVS with the ports LO_P and LO_N shorted.
+drop_guard_ring stopped the layout build with
+``guard: M1/M2: no p+ tap ring around it``. lengthen_one_switch was not
+caught: its 40 samples read 53.39 dB (sample 32) to 54.85 dB of isolation,
+far above 25 dB, and it stays a listed miss in ``signoff/pending``.
+
+The resistor check runs apart from the layout build because short_lo would
+otherwise stop the build before LVS, since one Rt then ends on the other LO
+net and the check fails on it. Before the search ended, evaluation 6 of the
+second run (5153 um^2) went through ``signoff run`` in a clone of commit
+ca25696. Every binding row passed there too, the same three faults were
+caught, and halve_switch_width read -10.71 dB.
 
 Testbenches
 -----------
@@ -954,10 +1122,10 @@ tt.
 The second LO harmonic misses its stretch row. Its cause is described under
 "Second LO harmonic" below.
 
-Extracted results
------------------
+Extracted results of the hand cut
+----------------------------------
 
-The extreme corners of the locked limits take resistors and capacitors at
+The searched sizing's figures are under "Searched sizing". The extreme corners of the locked limits take resistors and capacitors at
 their low corner, which reads the lower gain and the higher buffer current
 of the two sides. Every binding row is evaluated at tt, ss and ff, each at
 -40 C and 125 C and at 1.62 V and 1.98 V, and ss and ff with ``res = "low"``
