@@ -209,4 +209,19 @@ test guard-4.6 {a .gds file of garbage fails} -body {
     check_guard $path
 } -result [list 1 [list "check-guard: [file join $work garbled mixer.gds] holds no cell mixer and no single top cell"]]
 
+# A window grown 5 nm at a time never holds the whole diffusion, which must
+# be refused rather than judged.
+test guard-5.1 {diffusion that still reaches past its window fails as undecided} -body {
+    lassign [in_magic undecided {
+        gds read real/mixer.gds
+        load mixer
+        set ::rocsize::guard::reach 0.005
+        set found [::rocsize::guard::survey mixer]
+        foreach entry $found {
+            puts "reason [dict get $entry pair] [dict get $entry reason]"
+        }
+    }] status output
+    list $status [regexp -line {^reason M1/M2 the diffusion under the gates still reaches past 0\.005 um of margin after 8 windows$} $output]
+} -result {0 1}
+
 cleanupTests

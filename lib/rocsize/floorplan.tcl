@@ -1,17 +1,13 @@
 namespace eval ::rocsize::floorplan {
     namespace export bound report
-
-    # cap_mim_m3_1 at its nominal corner, per um2 of plate
-    variable density 2e-15
 }
 
 # Least MIM area the RF-short rule allows: both banks at the capacitance
 # that gives the rule's reactance at its frequency.
 proc ::rocsize::floorplan::bound {} {
-    variable density
     set capacitance [expr {1.0 / (2.0 * acos(-1) * $::rocsize::sizing::short_frequency
         * $::rocsize::sizing::short_reactance)}]
-    return [expr {2.0 * $capacitance / $density}]
+    return [expr {2.0 * $capacitance / $::rocsize::sizing::mim_density}]
 }
 
 proc ::rocsize::floorplan::overlap {a b} {

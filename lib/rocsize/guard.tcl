@@ -317,11 +317,13 @@ proc ::rocsize::guard::diffusion {points folder} {
         lassign $extent x0 y0 x1 y1
         lassign $window wx0 wy0 wx1 wy1
         if {$x0 > $wx0 && $y0 > $wy0 && $x1 < $wx1 && $y1 < $wy1} {
-            break
+            return $extent
         }
         set window [grow $extent $margin]
     }
-    return $extent
+
+    # a diffusion still growing past the window is undecided, never a pass
+    refuse "the diffusion under the gates still reaches past [um [expr {$margin * [unit]}]] um of margin after $tries windows"
 }
 
 # cells between edges, flagged where covered

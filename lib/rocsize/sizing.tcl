@@ -19,6 +19,9 @@ namespace eval ::rocsize::sizing {
     variable short_frequency 925e6
     variable short_reactance 50.0
 
+    # cap_mim_m3_1 at its nominal corner, per um2 of plate
+    variable mim_density 2e-15
+
     # groups of the sizing file
     variable groups {
         "switch pair M1 M2" {sw_w sw_l sw_nf}
@@ -30,7 +33,8 @@ namespace eval ::rocsize::sizing {
 
 # cap_mim_m3_1 at its nominal corner: 2 fF/um^2 over the drawn sides plus 0.15 um
 proc ::rocsize::sizing::mim_capacitance {width length} {
-    return [expr {2e-15 * ($width + 0.15) * ($length + 0.15)}]
+    variable mim_density
+    return [expr {$mim_density * ($width + 0.15) * ($length + 0.15)}]
 }
 
 # Side of the square MIM plate of the same capacitance as width x length.
