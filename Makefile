@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout resistors views test firstcut-check signoff clean
+.PHONY: all netlist layout resistors views test runner-check firstcut-check signoff clean
 
 all: netlist layout resistors
 
@@ -29,6 +29,10 @@ views: layout
 
 test:
 	tclsh tests/all.tcl
+
+# the runner's points against processes of their own, on the extracted cell
+runner-check: netlist layout
+	tclsh tests/all.tcl -testdir tests/extracted
 
 firstcut-check:
 	tclsh bin/rocsize firstcut-check build/firstcut-check

@@ -26,7 +26,7 @@ XDUT vdd 0 lo_p lo_n if_p if_n rf mixer
 .option klu
 
 .control
-tran 50p 300n 99n 50p
+tran 50p 300n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata conv.dat v(rf) i(vdd)

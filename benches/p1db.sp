@@ -28,7 +28,7 @@ set wr_vecnames
 set wr_singlescale
 
 * reference
-tran 50p 300n 99n 50p
+tran 50p 300n 0 50p
 wrdata p1db_0.dat v(rf)
 echo "pif_dbm_0 $&pif_dbm" > p1db.stim
 echo "plo_dbm $&plo_dbm" >> p1db.stim
@@ -67,19 +67,19 @@ set level3 = $&level
 
 alterparam pif_dbm = $level1
 reset
-tran 50p 300n 99n 50p
+tran 50p 300n 0 50p
 wrdata p1db_1.dat v(rf)
 echo "pif_dbm_1 $&pif_dbm" >> p1db.stim
 
 alterparam pif_dbm = $level2
 reset
-tran 50p 300n 99n 50p
+tran 50p 300n 0 50p
 wrdata p1db_2.dat v(rf)
 echo "pif_dbm_2 $&pif_dbm" >> p1db.stim
 
 alterparam pif_dbm = $level3
 reset
-tran 50p 300n 99n 50p
+tran 50p 300n 0 50p
 wrdata p1db_3.dat v(rf)
 echo "pif_dbm_3 $&pif_dbm" >> p1db.stim
 .endc

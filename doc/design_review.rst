@@ -372,9 +372,14 @@ Rows R1 to R8 are its findings.
        ifbw into one process took 41.0 s against 19.2 s for two processes,
        and ifbw's ``.csparam`` values did not carry over.
      - medium
-     - One process per bench and condition is kept and recorded here and in
-       the design notes. Points of one bench share the load.
+     - One process per bench and condition was kept at first. Every point
+       of one bench at one process corner, temperatures and supplies
+       included, now runs in one process, with the temperature set through
+       a parameter of the circuit option so that it survives each
+       ``reset``. Different benches keep processes of their own.
      - The measurement above, by a script under ``build/`` that is not kept.
+       ``make runner-check`` (``runner-1.1`` to ``runner-1.9``) holds each
+       point to a process of its own on the extracted cell.
    * - R6
      - A failure at the second point named neither the point nor its place
        in the log.
@@ -389,15 +394,17 @@ Rows R1 to R8 are its findings.
      - The 600 s limit covered the whole process, so two points of a bench
        could time out where one passed.
      - low
-     - The limit is 600 s for each point of the deck.
-     - ``ngspice-3.7d`` counts the points of a deck. The scaled limit is not
-       run in a test.
+     - The limit was 600 s for each point of the deck. It is now a count
+       that ngspice enforces, ``stop after 60000`` after every reset, so it
+       applies to each analysis whatever the count of points.
+     - ``ngspice-2.9`` and ``ngspice-2.9a``.
    * - R8
      - A point with vdd = 0.9 ran at 0.9 V under the label of its 1.8 V
        condition.
      - low
-     - Points may not set vdd or temp.
-     - ``deck-2.5a``.
+     - Points could not set vdd or temp at first. Now a point sets both,
+       and its figures are read and labelled at the point's own condition.
+     - ``deck-2.5a``, ``bench-9.8`` and ``runner-1.1``.
 
 Floorplan and fault review
 --------------------------

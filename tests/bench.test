@@ -165,15 +165,15 @@ test bench-3.2 {rocsize post conv on a missing conv.dat exits non-zero and print
 } -result {1 CHILDSTATUS 0 1}
 
 test bench-9.1 {sim with a corner the kit lacks fails} -body {
-    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] nokit 27 1.8
+    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] nokit {27 1.8}
 } -returnCodes error -match glob -result {ngspice: conv at nokit_27_1.8 failed: *nokit not found*, see *run.log}
 
 test bench-9.2 {sim with a word for a temperature fails} -body {
-    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] tt hot 1.8
+    ::rocsize::bench::simulate [file join $root benches conv.sp] [file join $cases tone_leak.spice] tt {hot 1.8}
 } -returnCodes error -result {deck: temp is not a number: hot}
 
 test bench-9.3 {sim of conv_choke reads through the conv post} -body {
-    set text [::rocsize::bench::simulate [file join $root benches conv_choke.sp] [file join $cases tone_leak.spice] tt 27 1.8]
+    set text [::rocsize::bench::simulate [file join $root benches conv_choke.sp] [file join $cases tone_leak.spice] tt {27 1.8}]
     regexp -line {^iso_db = (\S+)$} $text -> iso
     format %.1f $iso
 } -result 25.0
@@ -188,8 +188,8 @@ test bench-9.4 {rocsize sim takes the corner's resistors and capacitors} -body {
     list [near $iso [expr {-10 * log10(0.0178 ** 2 / 100 / 1e-3)}] 0.01] \
         [string match "*/continuous/parameters_res_low.spice" [lindex $lines 2]] \
         [string match "*/continuous/parameters_cap_low.spice" [lindex $lines 3]] \
-        [lrange $lines [expr {[lsearch -exact $lines .control] - 2}] [expr {[lsearch -exact $lines .control] - 1}]]
-} -result {1 1 1 {{.temp 125} {.param vdd=1.62}}}
+        [lrange $lines [expr {[lsearch -exact $lines .control] - 3}] [expr {[lsearch -exact $lines .control] - 1}]]
+} -result {1 1 1 {{.param vdd=1.62} {.param temperature=125} {.options temp={temperature}}}}
 
 test bench-9.5 {rocsize sim with an option but no value exits 2} -body {
     set status [catch {exec tclsh $rocsize sim [file join $root benches conv.sp] \
@@ -208,5 +208,42 @@ test bench-9.7 {rocsize sim with an unknown option exits 2} -body {
         [file join $cases tone_leak.spice] -process ss} message options]
     list $status [lindex [dict get $options -errorcode] 2]
 } -result {1 2}
+
+test bench-9.8 {rocsize sim runs a list of conditions in one process and prints each} -body {
+    set progress [file join [scratch bench sim_list] stderr]
+    set text [exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases ideal_mixer.spice] ss 125 1.62 -40 1.98 -res low -cap low 2> $progress]
+    set folder [file join $root build sim conv_ideal_mixer_ss_reslow_caplow_125_1.62_and_1_more]
+    set currents [regexp -all -inline -line {^idd_ma = (\S+)$} $text]
+    list [regexp -all -line {^# ss_reslow_caplow_(125_1.62|-40_1.98)$} $text] \
+        [lmap {line value} $currents {format %.3f $value}] \
+        [regexp -all -line {^\.control$} [contents [file join $folder run.sp]]]
+} -result {2 {0.900 1.100} 2}
+
+test bench-9.9 {rocsize sim with a temperature but no supply in a list exits 2} -body {
+    set status [catch {exec tclsh $rocsize sim [file join $root benches conv.sp] \
+        [file join $cases ideal_mixer.spice] ss 125 1.62 -40} message options]
+    list $status [lindex [dict get $options -errorcode] 2] [string match "usage: *" $message]
+} -result {1 2 1}
+
+test bench-10.1 {figures differ past the sixth digit, and agree within it} -body {
+    list [::rocsize::bench::differences {gain -9.193180 idd 1.58195} {gain -9.193186 idd 1.58195}] \
+        [::rocsize::bench::differences {gain -9.193180 idd 1.58195} {gain -9.193184 idd 1.58195}] \
+        [::rocsize::bench::differences {gain -9.193184 idd 1.58195} {gain -9.193180 idd 1.58195}] \
+        [::rocsize::bench::differences {gain -9.193186 idd 1.58195} {gain -9.193180 idd 1.58195}]
+} -result {{{gain -9.193180 -9.193186}} {} {} {{gain -9.193186 -9.193180}}}
+
+test bench-10.2 {the digits count from the larger figure's first digit, and zeros agree} -body {
+    list [::rocsize::bench::differences {iso 99.99996} {iso 100.0004}] \
+        [::rocsize::bench::differences {iso 99.9999} {iso 100.0006}] \
+        [::rocsize::bench::differences {bound 0} {bound 0}] \
+        [::rocsize::bench::differences {bound 0} {bound 1}]
+} -result {{} {{iso 99.9999 100.0006}} {} {{bound 0 1}}}
+
+test bench-10.3 {a figure of one run alone differs, and a garbled one fails} -body {
+    list [::rocsize::bench::differences {gain -9.2 idd 1.5} {gain -9.2}] \
+        [catch {::rocsize::bench::differences {gain -9.2} {gain nan}} message] $message \
+        [catch {::rocsize::bench::differences {gain -9.2} {gain -9.2} six} message] $message
+} -result {{{idd 1.5 none}} 1 {bench: gain is not a finite number: nan} 1 {bench: digits must be a whole number from 1: six}}
 
 cleanupTests

@@ -24,14 +24,14 @@ test deck-1.1 {the condition's model lines follow the title} -body {
     ".include [file join $combined continuous parameters_cap_low.spice]" \
     ".include $ideal"]
 
-test deck-1.1a {temperature and supply follow the bench's own parameters, just before the control section} -body {
+test deck-1.1a {supply and temperature follow the bench's own parameters, just before the control section} -body {
     set folder [scratch deck settings]
     ::rocsize::deck::fill $conv $ideal $slow $folder
     set lines [deck_lines $folder]
     set open [lsearch -exact $lines .control]
-    list [lrange $lines [expr {$open - 2}] $open] \
-        [expr {[lsearch -exact $lines ".param vdd=1.8"] < $open - 2}]
-} -result {{{.temp 125} {.param vdd=1.62} .control} 1}
+    list [lrange $lines [expr {$open - 3}] $open] \
+        [expr {[lsearch -exact $lines ".param vdd=1.8"] < $open - 3}]
+} -result {{{.param vdd=1.62} {.param temperature=125} {.options temp={temperature}} .control} 1}
 
 test deck-1.2 {a typical condition has no resistor or capacitor lines} -body {
     set folder [scratch deck typical]
@@ -91,14 +91,38 @@ test deck-2.4 {a point value that is not a number fails} -body {
     ::rocsize::deck::fill $conv $ideal $typical [scratch deck word] {{pif_dbm low}}
 } -returnCodes error -result {deck: pif_dbm is not a number: low}
 
-test deck-2.5 {a bench that alters its own parameters takes no points} -body {
-    ::rocsize::deck::fill $p1db $ideal $typical [scratch deck p1db] {{pif_dbm -20} {pif_dbm -10}}
-} -returnCodes error -match glob -result {deck: *p1db.sp alters its own parameters, so it runs one point without overrides}
+test deck-2.5 {a bench that alters its own parameters takes points, each putting them back first} -body {
+    set folder [scratch deck p1db]
+    ::rocsize::deck::fill $p1db $ideal $typical $folder {{plo_dbm 0} {plo_dbm 3}}
+    set lines [deck_lines $folder]
+    set opens [lsearch -all -exact $lines .control]
+    lmap open $opens {lrange $lines [expr {$open + 1}] [expr {$open + 4}]}
+} -result [list \
+    [list "cd [file normalize [file join $root build tests deck p1db 1]]" "alterparam pif_dbm = -20" "alterparam plo_dbm = 0" "setseed 1"] \
+    [list "destroy all" "cd [file normalize [file join $root build tests deck p1db 2]]" "alterparam pif_dbm = -20" "alterparam plo_dbm = 3"]]
 
-test deck-2.5a {a point may not set the condition's supply or temperature} -body {
-    list [catch {::rocsize::deck::fill $conv $ideal $typical [scratch deck vdd] {{vdd 0.9}}} first] $first \
-        [catch {::rocsize::deck::fill $conv $ideal $typical [scratch deck temp] {{temp 85}}} second] $second
-} -result {1 {deck: vdd belongs to the condition, not to a point} 1 {deck: temp belongs to the condition, not to a point}}
+test deck-2.5a {a point sets its temperature and supply by alterparam} -body {
+    set folder [scratch deck condition]
+    ::rocsize::deck::fill $conv $ideal {process ss res low cap low} $folder {{temp -40 vdd 1.98} {temp 125 vdd 1.62}}
+    set lines [deck_lines $folder]
+    list [lsearch -all -inline -regexp $lines {^alterparam}] \
+        [lsearch -all -inline -regexp $lines {^\.(param (vdd|temperature)|options)}]
+} -result {{{alterparam temperature = -40} {alterparam vdd = 1.98} {alterparam temperature = 125} {alterparam vdd = 1.62}} {{.param vdd=1.8} {.param vdd=1.98} {.param temperature=-40} {.options temp={temperature}}}}
+
+test deck-2.5c {a bench that alters a parameter without a plain default takes no points} -body {
+    set folder [scratch deck nodefault]
+    set bench [file join $folder bench.sp]
+    write_file $bench "* altered\n.param level={2*3}\nR1 a 0 1k\n.control\nalterparam level = 4\nreset\nop\n.endc\n.end\n"
+    ::rocsize::deck::fill $bench "" $typical [file join $folder run] {{temp 27} {temp 85}}
+} -returnCodes error -match glob -result {deck: *bench.sp alters level, which has no plain number as its default}
+
+test deck-2.5d {every reset, the point's and the bench's own, is followed by the hang guard} -body {
+    set folder [scratch deck guard]
+    ::rocsize::deck::fill $p1db $ideal $typical $folder {{plo_dbm 0} {plo_dbm 3}}
+    set lines [deck_lines $folder]
+    set resets [lsearch -all -regexp $lines {^\s*reset$}]
+    list [llength $resets] [lsort -unique [lmap index $resets {string trim [lindex $lines [expr {$index + 1}]]}]]
+} -result {8 {{stop after 60000}}}
 
 test deck-2.5b {every point restarts the random numbers and marks its end} -body {
     set folder [scratch deck seeds]
@@ -120,8 +144,8 @@ test deck-3.1 {an included bench brings its control section} -body {
     ::rocsize::deck::fill $choke $ideal $typical $folder
     set lines [deck_lines $folder]
     list [lsearch -all -regexp $lines {^\.include}] [llength [lsearch -all -exact $lines .control]] \
-        [lindex $lines [expr {[lsearch -exact $lines .control] - 3}]] \
-        [expr {[lsearch -exact $lines "tran 50p 300n 99n 50p"] > 0}]
+        [lindex $lines [expr {[lsearch -exact $lines .control] - 4}]] \
+        [expr {[lsearch -exact $lines "tran 50p 300n 0 50p"] > 0}]
 } -result {2 1 {.param lif=100n} 1}
 
 test deck-3.2 {a bench without a control section fails} -body {

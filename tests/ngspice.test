@@ -32,7 +32,7 @@ test ngspice-1.2 {the deck is the title, the netlist, the circuit, the control s
     set close [lsearch -exact $bench .endc]
     list [expr {[lindex $lines 0] eq [lindex $bench 0]}] [lindex $lines 1] \
         [expr {[lrange $lines 2 end] eq [list {*}[lrange $bench 1 [expr {$open - 1}]] \
-            .control "setseed 1" reset {*}[lrange $bench [expr {$open + 1}] [expr {$close - 1}]] \
+            .control "setseed 1" reset "stop after 60000" {*}[lrange $bench [expr {$open + 1}] [expr {$close - 1}]] \
             "echo done > rocsize.done" .endc .end]}]
 } -result [list 1 ".include $leak" 1]
 
@@ -125,7 +125,7 @@ test ngspice-2.5 {a machine without ngspice fails the run} -body {
     } finally {
         set env(PATH) $path
     }
-} -returnCodes error -match glob -result "ngspice: $conv failed: couldn't execute timeout or ngspice, see *"
+} -returnCodes error -match glob -result "ngspice: $conv failed: couldn't execute ngspice, see *"
 
 test ngspice-2.6 {a non-zero exit fails the run} -body {
     fake crash [scratch ngspice crash]
@@ -139,14 +139,34 @@ test ngspice-2.8 {an aborted analysis fails a run that exits 0} -body {
     fake aborted [scratch ngspice aborted]
 } -returnCodes error -match glob -result "ngspice: $conv failed: tran simulation(s) aborted*"
 
-test ngspice-2.9 {a run past its time limit fails} -setup {
-    set limit $::rocsize::ngspice::limit
-    set ::rocsize::ngspice::limit 1
+test ngspice-2.9 {a transient past its count of time points is stopped and fails the run} -setup {
+    set count $::rocsize::deck::time_points
+    set ::rocsize::deck::time_points 100
 } -body {
-    fake stall [scratch ngspice stall]
+    set folder [scratch ngspice hung]
+    ::rocsize::deck::fill $conv $leak {process tt temp 27 vdd 1.8} $folder
+    ::rocsize::ngspice::batch [list [list $folder conv]] 1
 } -cleanup {
-    set ::rocsize::ngspice::limit $limit
-} -returnCodes error -match glob -result "ngspice: $conv timed out after 1 s*"
+    set ::rocsize::deck::time_points $count
+} -returnCodes error -match glob -result "ngspice: conv failed: an analysis passed 100 time points and was stopped as hung, see *"
+
+test ngspice-2.9a {a transient of exactly its count of time points passes, and fails with one point less} -setup {
+    set count $::rocsize::deck::time_points
+} -body {
+    set folder [scratch ngspice count]
+    ::rocsize::deck::fill $conv $leak {process tt temp 27 vdd 1.8} $folder
+    ::rocsize::ngspice::batch [list [list $folder conv]] 1
+    set points [expr {[llength [split [string trim [contents [file join $folder conv.dat]]] \n]] - 1}]
+    set result {}
+    foreach limit [list $points [expr {$points - 1}]] {
+        set ::rocsize::deck::time_points $limit
+        ::rocsize::deck::fill $conv $leak {process tt temp 27 vdd 1.8} $folder
+        lappend result [catch {::rocsize::ngspice::batch [list [list $folder conv]] 1}]
+    }
+    set result
+} -cleanup {
+    set ::rocsize::deck::time_points $count
+} -result {0 1}
 
 # several runs
 
@@ -282,16 +302,6 @@ test ngspice-3.7c {a progress channel that fails does not stall the batch, and f
     set ::rocsize::ngspice::progress ""
     set ::rocsize::ngspice::quiet_for 5
 } -result {1 1 1}
-
-test ngspice-3.7d {the time limit counts every point of a deck} -body {
-    set folder [scratch ngspice points]
-    write_file [file join $folder one.sp] "* one\n.control\nop\n.endc\n.end\n"
-    write_file [file join $folder three.sp] "* three\n.control\nop\n.endc\n.control\nop\n.endc\n.CONTROL\nop\n.endc\n.end\n"
-    write_file [file join $folder none.sp] "* none\n.end\n"
-    list [::rocsize::ngspice::points [file join $folder one.sp]] \
-        [::rocsize::ngspice::points [file join $folder three.sp]] \
-        [::rocsize::ngspice::points [file join $folder none.sp]]
-} -result {1 3 1}
 
 test ngspice-3.8 {an empty batch runs nothing} -body {
     batch {} 2

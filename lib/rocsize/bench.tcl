@@ -101,6 +101,9 @@ proc ::rocsize::bench::figures {name folder} {
         ifbw {
             return [::rocsize::ifbw::figures $folder]
         }
+        search {
+            return [::rocsize::p1db::point $folder]
+        }
         default {
             error "bench: no post-processing for bench $name"
         }
@@ -120,17 +123,68 @@ proc ::rocsize::bench::lines {figures} {
     return [join $lines \n]
 }
 
-# Run one deck at one condition into build/sim and print its figures.
-proc ::rocsize::bench::simulate {deck netlist corner temp vdd {res ""} {cap ""}} {
-    set condition [dict create process $corner temp $temp vdd $vdd res $res cap $cap]
+# Run one deck at one corner into build/sim, at each temperature and supply
+# of the pairs in turn in one process, and print the figures of each.
+proc ::rocsize::bench::simulate {deck netlist corner pairs {res ""} {cap ""}} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "bench: conditions come as pairs of temperature and supply: $pairs"
+    }
+    set base [dict create process $corner res $res cap $cap]
+    set points [lmap {temp vdd} $pairs {dict create temp $temp vdd $vdd}]
     set bench [file rootname [file tail $deck]]
     set kind [lindex [split $bench _] 0]
     set cell [file rootname [file tail $netlist]]
-    set folder [file join $::rocsize::root build sim \
-        [join [list $bench $cell [::rocsize::deck::label $condition]] _]]
+    set where [::rocsize::deck::label [::rocsize::deck::condition $base [lindex $points 0]]]
+    if {[llength $points] > 1} {
+        append where _and_[expr {[llength $points] - 1}]_more
+    }
+    set folder [file join $::rocsize::root build sim [join [list $bench $cell $where] _]]
 
     set start [clock milliseconds]
-    set place [lindex [::rocsize::deck::run $deck $netlist $condition $folder] 0]
+    if {[llength $points] == 1} {
+        set places [::rocsize::deck::run $deck $netlist [::rocsize::deck::condition $base [lindex $points 0]] $folder]
+    } else {
+        set places [::rocsize::deck::run $deck $netlist $base $folder $points]
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    return "[lines [::rocsize::deck::figures $kind $place $condition]]\nwall_s = $seconds"
+    set blocks {}
+    foreach point $points place $places {
+        set condition [::rocsize::deck::condition $base $point]
+        set text [lines [::rocsize::deck::figures $kind $place $condition]]
+        if {[llength $points] > 1} {
+            set text "# [::rocsize::deck::label $condition]\n$text"
+        }
+        lappend blocks $text
+    }
+    return "[join $blocks \n]\nwall_s = $seconds"
+}
+
+# Figures of two runs that differ in their first digits, as a list of
+# {figure first second}. A figure that only one run gives differs too.
+proc ::rocsize::bench::differences {first second {digits 6}} {
+    if {![string is integer -strict $digits] || $digits < 1} {
+        error "bench: digits must be a whole number from 1: $digits"
+    }
+    set found {}
+    foreach name [lsort -unique [concat [dict keys $first] [dict keys $second]]] {
+        if {![dict exists $first $name] || ![dict exists $second $name]} {
+            lappend found [list $name [expr {[dict exists $first $name] ? [dict get $first $name] : "none"}] \
+                [expr {[dict exists $second $name] ? [dict get $second $name] : "none"}]]
+            continue
+        }
+        set a [dict get $first $name]
+        set b [dict get $second $name]
+        foreach value [list $a $b] {
+            if {![::rocsize::finite $value]} {
+                error "bench: $name is not a finite number: $value"
+            }
+        }
+        set size [expr {max(abs($a), abs($b))}]
+        if {$size == 0} continue
+        set unit [expr {10.0 ** (floor(log10($size)) - $digits + 1)}]
+        if {abs($a - $b) > 0.5 * $unit} {
+            lappend found [list $name $a $b]
+        }
+    }
+    return $found
 }

@@ -7,6 +7,11 @@ namespace eval ::rocsize::deck {
 
     # each point restarts the random numbers, so every run draws the same
     variable seed 1
+
+    # An analysis that takes more time points than this is stopped by
+    # ngspice and fails the run, so a hung transient ends by count and not by
+    # the clock. A 300 ns transient at a 50 ps step takes about 6000.
+    variable time_points 60000
 }
 
 # Lines of a bench with its relative includes read in place, split into
@@ -78,7 +83,9 @@ proc ::rocsize::deck::title {path} {
 
 # Model lines that follow the title, and the condition's lines that follow
 # the circuit. The supply must come after the bench's own .param vdd, since
-# ngspice takes the last definition.
+# ngspice takes the last definition. The temperature is the circuit option
+# set from a parameter, because a reset re-reads the circuit and drops a
+# temperature set by the option command, while alterparam survives it.
 proc ::rocsize::deck::header {condition} {
     foreach key {process temp vdd} {
         if {![dict exists $condition $key]} {
@@ -86,16 +93,37 @@ proc ::rocsize::deck::header {condition} {
         }
     }
     foreach key {temp vdd} {
-        set value [dict get $condition $key]
-        if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
-            error "deck: $key is not a number: $value"
-        }
+        number $key [dict get $condition $key]
     }
     set res [expr {[dict exists $condition res] ? [dict get $condition res] : ""}]
     set cap [expr {[dict exists $condition cap] ? [dict get $condition cap] : ""}]
     set models [::rocsize::ngspice::library [dict get $condition process] $res $cap]
-    set settings [list ".temp [dict get $condition temp]" ".param vdd=[dict get $condition vdd]"]
+    set settings [list ".param vdd=[dict get $condition vdd]" \
+        ".param temperature=[dict get $condition temp]" ".options temp={temperature}"]
     return [list $models $settings]
+}
+
+proc ::rocsize::deck::number {name value} {
+    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+        error "deck: $name is not a number: $value"
+    }
+}
+
+# Parameter names of the bench that a point sets, by the name of its key.
+proc ::rocsize::deck::parameter {key} {
+    return [expr {$key eq "temp" ? "temperature" : $key}]
+}
+
+# Plain numeric defaults of the bench's .param lines.
+proc ::rocsize::deck::defaults {circuit} {
+    set defaults [dict create]
+    foreach line $circuit {
+        if {![regexp -nocase {^\s*\.param\s+(.*)$} $line -> rest]} continue
+        foreach {all name value} [regexp -all -inline {([A-Za-z_]\w*)\s*=\s*(\S+)} $rest] {
+            dict set defaults $name $value
+        }
+    }
+    return $defaults
 }
 
 # Short name of a condition for folders and messages.
@@ -111,11 +139,13 @@ proc ::rocsize::deck::label {condition} {
 }
 
 # Write folder/run.sp from a bench. Each point is a dict of parameters that
-# override the bench's own. One point without parameters runs in the folder
-# itself. Several points run in folders 1 to N under it, one after another in
-# the same ngspice process, which loads the model library once and moves
-# between points by alterparam and reset.
+# override the bench's own, and may set the temperature (temp) and the
+# supply (vdd) too. One point without parameters runs in the folder itself.
+# Several points run in folders 1 to N under it, one after another in the
+# same ngspice process, which loads the model library once and moves between
+# points by alterparam and reset.
 proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}}} {
+    variable time_points
     if {[llength $points] == 0} {
         error "deck: $bench has no points to run"
     }
@@ -128,11 +158,6 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
     }
 
     set names [lsort [dict keys [lindex $points 0]]]
-    foreach name {vdd temp} {
-        if {$name in $names} {
-            error "deck: $name belongs to the condition, not to a point"
-        }
-    }
     foreach point $points {
         if {[lsort [dict keys $point]] ne $names} {
             error "deck: the points of $bench set different parameters"
@@ -141,14 +166,25 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
             if {![regexp {^[A-Za-z_]\w*$} $name]} {
                 error "deck: bad parameter name $name"
             }
-            if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
-                error "deck: $name is not a number: $value"
-            }
+            number $name $value
         }
     }
     set several [expr {[llength $points] > 1 || [llength $names] > 0}]
-    if {$several && [lsearch -regexp -nocase $control {^\s*(alterparam|reset)\M}] >= 0} {
-        error "deck: $bench alters its own parameters, so it runs one point without overrides"
+
+    # A parameter that the bench alters keeps its altered value through the
+    # next point's reset, so every point first puts it back to its default.
+    set altered [lsort -unique [lmap {all name} [regexp -all -inline -line -nocase \
+        {^\s*alterparam\s+([A-Za-z_]\w*)} [join $control \n]] {set name}]]
+    set restore {}
+    if {$several} {
+        set defaults [defaults $circuit]
+        foreach name $altered {
+            if {$name in $names} continue
+            if {![dict exists $defaults $name] || ![::rocsize::finite [dict get $defaults $name]]} {
+                error "deck: $bench alters $name, which has no plain number as its default"
+            }
+            lappend restore "alterparam $name = [dict get $defaults $name]"
+        }
     }
 
     # the folder is emptied so that no output of an earlier run is read as new
@@ -173,6 +209,16 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
     }
     lappend lines {*}$circuit {*}$extra
 
+    # the hang guard is cleared by every reset, so it follows each one
+    set guard "stop after $time_points"
+    set body {}
+    foreach line $control {
+        lappend body $line
+        if {[regexp -nocase {^(\s*)reset\s*$} $line -> indent]} {
+            lappend body $indent$guard
+        }
+    }
+
     variable mark
     variable seed
     # ngspice seeds its random numbers from the process id before it reads
@@ -193,10 +239,11 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
             set place $folder
         }
         lappend places $place
+        lappend lines {*}$restore
         dict for {name value} $point {
-            lappend lines "alterparam $name = $value"
+            lappend lines "alterparam [parameter $name] = $value"
         }
-        lappend lines "setseed $seed" reset {*}$control "echo done > $mark" .endc
+        lappend lines "setseed $seed" reset $guard {*}$body "echo done > $mark" .endc
     }
     lappend lines .end
 
@@ -206,8 +253,20 @@ proc ::rocsize::deck::write {bench netlist folder header {points {{}}} {extra {}
     return $places
 }
 
+# Condition of one point: the corner with the point's temperature and supply.
+proc ::rocsize::deck::condition {corner point} {
+    foreach key {temp vdd} {
+        if {[dict exists $point $key]} {
+            dict set corner $key [dict get $point $key]
+        }
+    }
+    return $corner
+}
+
+# The corner's header takes the first point's temperature and supply where
+# the corner gives none.
 proc ::rocsize::deck::fill {bench netlist condition folder {points {{}}}} {
-    lassign [header $condition] models settings
+    lassign [header [condition $condition [lindex $points 0]]] models settings
     return [write $bench $netlist $folder $models $points $settings]
 }
 
@@ -215,7 +274,8 @@ proc ::rocsize::deck::fill {bench netlist condition folder {points {{}}}} {
 proc ::rocsize::deck::run {bench netlist condition folder {points {{}}}} {
     set places [fill $bench $netlist $condition $folder $points]
     set name [file rootname [file tail $bench]]
-    ::rocsize::ngspice::batch [list [list $folder "$name at [label $condition]"]] 1
+    set where [label [condition $condition [lindex $points 0]]]
+    ::rocsize::ngspice::batch [list [list $folder "$name at $where"]] 1
     return $places
 }
 

@@ -6,24 +6,15 @@ namespace eval ::rocsize::drive {
     variable level -8.0
 }
 
-proc ::rocsize::drive::run_folder {folder amplitude} {
-    return [file join $folder [format adrv_%.4f $amplitude]]
-}
-
-# Decks of the bench, one per drive amplitude and each in a folder of its
-# own, as batch jobs, and the folders in the order of the amplitudes.
+# Deck of the bench with one point per drive amplitude, all in one process,
+# as batch jobs, and the point folders in the order of the amplitudes.
 proc ::rocsize::drive::decks {netlist condition folder amplitudes} {
     variable bench
     lassign [::rocsize::deck::header $condition] models settings
-    set jobs {}
-    set places {}
-    foreach amplitude $amplitudes {
-        set place [run_folder $folder $amplitude]
-        ::rocsize::deck::write $bench $netlist $place $models {{}} \
-            [list {*}$settings ".param adrv=$amplitude"]
-        lappend jobs [list $place "p1db_drive at [::rocsize::deck::label $condition], $amplitude V"]
-        lappend places $place
-    }
+    set points [lmap amplitude $amplitudes {dict create adrv $amplitude}]
+    set place [file join $folder sweep]
+    set places [::rocsize::deck::write $bench $netlist $place $models $points $settings]
+    set jobs [list [list $place "p1db_drive at [::rocsize::deck::label $condition]"]]
     return [list $jobs $places]
 }
 
@@ -130,7 +121,7 @@ proc ::rocsize::drive::crossing {points {level ""}} {
 
 # The drive swing that compression needs for a sizing at one condition, a
 # dict of process, temp, vdd, res and cap. The switch core is written into
-# the folder and the bench runs there once per amplitude.
+# the folder and the bench runs each amplitude as a point of one process.
 proc ::rocsize::drive::swing {sizing condition folder {amplitudes ""} {workers ""}} {
     lassign [prepare $sizing $condition $folder $amplitudes] jobs places
     ::rocsize::ngspice::batch $jobs $workers
@@ -148,8 +139,8 @@ proc ::rocsize::drive::prepare {sizing condition folder {amplitudes ""}} {
             error "drive: a drive amplitude must be a positive number: $amplitude"
         }
     }
-    # amplitudes that share a run folder count as repeats
-    set names [lmap amplitude $amplitudes {run_folder "" $amplitude}]
+    # amplitudes that print alike count as repeats
+    set names [lmap amplitude $amplitudes {format %.4f $amplitude}]
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "drive: the drive amplitudes repeat: $amplitudes"
     }
@@ -179,7 +170,7 @@ proc ::rocsize::drive::collect {places condition {amplitudes ""}} {
     foreach place $places amplitude $amplitudes {
         set point [point $place]
 
-        # a trailer that lost to the bench's own .param would run the default drive
+        # a point that lost to the bench's own .param would run the default drive
         if {abs([dict get $point adrv] - $amplitude) > 1e-5 * $amplitude} {
             error "drive: $place ran at [dict get $point adrv] V, not $amplitude V"
         }

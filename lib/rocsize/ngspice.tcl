@@ -1,6 +1,5 @@
 namespace eval ::rocsize::ngspice {
-    namespace export run batch library
-    variable limit 600
+    namespace export run batch library outcomes spawn
     variable workers 2
     variable progress stderr
     variable quiet_for 5
@@ -71,6 +70,30 @@ proc ::rocsize::ngspice::batch {jobs {count ""}} {
 # The same, returning for each job its failure with label and log, or an
 # empty string, so that a caller can set one failed job apart.
 proc ::rocsize::ngspice::outcomes {jobs {count ""}} {
+    foreach job $jobs {
+        if {[llength $job] != 2} {
+            error "ngspice: a job is a folder and a label: $job"
+        }
+        set deck [file join [lindex $job 0] run.sp]
+        if {![file readable $deck]} {
+            error "ngspice: [lindex $job 1]: no deck $deck"
+        }
+    }
+    set commands [lmap job $jobs {list [lindex $job 0] [lindex $job 1] {ngspice -b run.sp} run.log}]
+    set problems {}
+    foreach job $jobs status [spawn $commands $count] {
+        lassign $job folder label
+        set log [file join [file normalize $folder] run.log]
+        set problem [judge $folder $status]
+        lappend problems [expr {$problem eq "" ? "" : "$label $problem, see $log"}]
+    }
+    return $problems
+}
+
+# Run each job, a list of {folder label command log}, in its folder with its
+# output in the log, at most count at once. Returns for each job its status:
+# {exit code}, or {launch message} or {shell message} when it did not run.
+proc ::rocsize::ngspice::spawn {jobs {count ""}} {
     variable workers
     variable report_every
     if {$count eq ""} {
@@ -80,12 +103,8 @@ proc ::rocsize::ngspice::outcomes {jobs {count ""}} {
         error "ngspice: the worker count must be a whole number from 1: $count"
     }
     foreach job $jobs {
-        if {[llength $job] != 2} {
-            error "ngspice: a job is a folder and a label: $job"
-        }
-        set deck [file join [lindex $job 0] run.sp]
-        if {![file readable $deck]} {
-            error "ngspice: [lindex $job 1]: no deck $deck"
+        if {[llength $job] != 4} {
+            error "ngspice: a command job is a folder, a label, a command and a log: $job"
         }
     }
     if {[llength $jobs] == 0} {
@@ -121,45 +140,30 @@ proc ::rocsize::ngspice::outcomes {jobs {count ""}} {
         after cancel ::rocsize::ngspice::tick
     }
 
-    set problems {}
-    set index -1
-    foreach job $jobs {
-        incr index
-        lassign $job folder label
-        set log [file join [file normalize $folder] run.log]
-        set problem [judge $folder $state(status,$index)]
-        lappend problems [expr {$problem eq "" ? "" : "$label $problem, see $log"}]
+    set statuses {}
+    for {set index 0} {$index < [llength $jobs]} {incr index} {
+        lappend statuses $state(status,$index)
     }
     set trouble $state(trouble)
     array unset state
     if {[llength $trouble]} {
         error "ngspice: [lindex $trouble 0]"
     }
-    return $problems
-}
-
-# Points of a written deck, one control block each.
-proc ::rocsize::ngspice::points {deck} {
-    set channel [open $deck r]
-    set count [regexp -all -line -nocase {^\s*\.control\s*$} [read $channel]]
-    close $channel
-    return [expr {max($count, 1)}]
+    return $statuses
 }
 
 proc ::rocsize::ngspice::launch {} {
     variable state
-    variable limit
     set index [lindex $state(waiting) 0]
     set state(waiting) [lrange $state(waiting) 1 end]
-    lassign [lindex $state(jobs) $index] folder label
+    lassign [lindex $state(jobs) $index] folder label command log
     set folder [file normalize $folder]
-    set seconds [expr {$limit * [points [file join $folder run.sp]]}]
 
     # ngspice reads .spiceinit and writes the bench's files in its working
-    # folder. The shell keeps the pipe open until ngspice ends and then
+    # folder. The shell keeps the pipe open until the command ends and then
     # prints its exit status, so the end of the pipe is the end of the run.
-    set script {cd "$1" || exit 97; timeout "$2" ngspice -b run.sp >run.log 2>&1; echo "status $?"}
-    if {[catch {open |[list /bin/sh -c $script sh $folder $seconds] r} channel]} {
+    set script {cd "$1" || exit 97; log=$2; shift 2; "$@" >"$log" 2>&1; echo "status $?"}
+    if {[catch {open |[list /bin/sh -c $script sh $folder $log {*}$command] r} channel]} {
         set state(status,$index) [list launch $channel]
         incr state(left) -1
         return
@@ -168,7 +172,6 @@ proc ::rocsize::ngspice::launch {} {
     set state(channel,$index) $channel
     set state(output,$index) ""
     set state(begin,$index) [clock milliseconds]
-    set state(seconds,$index) $seconds
     incr state(running)
     fileevent $channel readable [list ::rocsize::ngspice::finish $index]
 }
@@ -187,7 +190,7 @@ proc ::rocsize::ngspice::finish {index} {
         if {[catch {close $channel} message]} {
             set state(status,$index) [list shell $message]
         } elseif {[regexp {status (\d+)} $state(output,$index) -> code]} {
-            set state(status,$index) [list exit $code $state(seconds,$index)]
+            set state(status,$index) [list exit $code]
         } else {
             set state(status,$index) [list shell "no exit status"]
         }
@@ -240,11 +243,8 @@ proc ::rocsize::ngspice::judge {folder status} {
         }
     }
     set code [lindex $status 1]
-    if {$code == 124} {
-        return "timed out after [lindex $status 2] s"
-    }
     if {$code == 127} {
-        return "failed: couldn't execute timeout or ngspice"
+        return "failed: couldn't execute ngspice"
     }
     if {[catch {open $log r} channel]} {
         return "failed: no log"
@@ -254,6 +254,9 @@ proc ::rocsize::ngspice::judge {folder status} {
     foreach line [split $text \n] {
         if {[regexp -nocase {\merror\M|timestep too small|simulation(\(s\))? aborted} $line]} {
             return "failed: [string trim $line]"
+        }
+        if {[regexp -nocase {simulation interrupted} $line]} {
+            return "failed: an analysis passed $::rocsize::deck::time_points time points and was stopped as hung"
         }
     }
     if {$code != 0} {

@@ -30,7 +30,7 @@ VH2N drive_n 0 sin(0 {a2} {2*flo} 0 0 90)
 .option klu
 
 .control
-tran 25p 300n 99n 25p
+tran 25p 300n 0 25p
 set wr_vecnames
 set wr_singlescale
 wrdata conv.dat v(rf) i(vdd)
