@@ -947,8 +947,8 @@ Conversion
 antiphase 50 ohm LO sources at 915 MHz (0 dBm available, 447 mV per side) and
 loads RF with 50 ohm. Every tone lies on a 5 MHz grid, so the 200 ns window
 from 100 ns to 300 ns holds whole periods of each. The transient has a 50 ps
-maximum step and stores from 99 ns, because ngspice keeps its first point a
-few picoseconds after the start time. The deck writes ``v(rf)`` and
+maximum step and stores from 0, so that the runner's count of time points
+covers the settle too (see "Simulation runner"). The deck writes ``v(rf)`` and
 ``i(vdd)`` to ``conv.dat``, and ``bin/rocsize post conv`` resamples the window
 to 8192 uniform points (8193 with the last dropped), takes single-bin DFTs and
 prints the figures. Each resampled point is the cubic through the four
@@ -1261,51 +1261,108 @@ Simulation runner
 
 Rocsize runs its own simulations with the same bench files that sign-off
 runs. A run deck is written from a bench in its own folder: the bench's title,
-the model lines of the condition (the ``.lib`` section of the process from
+the model lines of the corner (the ``.lib`` section of the process from
 sky130.lib.spice, then the kit's resistor and capacitor parameter files where
 the corner sets them low or high), the netlist, the bench's circuit with its
-relative includes read in place, then ``.temp`` and ``.param vdd``, and last
-the bench's control section. The supply must follow the bench's own
-``.param vdd=1.8``, because ngspice takes the last definition of a parameter.
-Every ngspice process runs on one thread.
+relative includes read in place, then ``.param vdd``, ``.param temperature``
+and ``.options temp={temperature}``, and last the bench's control section.
+The supply must follow the bench's own ``.param vdd=1.8``, because ngspice
+takes the last definition of a parameter. Every ngspice process runs on one
+thread.
 
-Several stimulus points of one bench at one condition run in one ngspice
-process, which loads the model library once. Each point has a control block
-of its own that changes into the point's folder, sets the point's parameters
-with ``alterparam``, sets the random seed and runs ``reset``, repeats the
-bench's control section, and writes a mark at its end. ngspice seeds its
-random numbers from the process id before it reads any setting, so even a
-single point sets the seed and parses the circuit again, and every run
-draws the same. A bench that changes its own parameters (p1db) runs one
-point per process, and a point may not set vdd or temp, which belong to the
-condition. The run folder is emptied before the deck is written, so that no
+Every point of one bench at one process corner runs in one ngspice process,
+which loads the model library once. A point is a set of stimulus levels with
+a temperature and a supply. Each point has a control block of its own that
+changes into the point's folder, puts every parameter that the bench alters
+itself (the IF level of p1db, p1db_drive and search) back to the bench's
+default, sets the point's parameters, temperature and supply with
+``alterparam``, sets the random seed and runs ``reset``, repeats the bench's
+control section, and writes a mark at its end. ngspice seeds its random
+numbers from the process id before it reads any setting, so even a single
+point sets the seed and parses the circuit again, and every run draws the
+same. The run folder is emptied before the deck is written, so that no
 earlier output is read as new, and a bench or netlist inside it is refused.
-Two points of conv on the schematic at tt, 27 C, 1.8 V with lif = 0 and
-100 nH took 22 s in one process and read the same five figures to six digits
-as conv and conv_choke run apart, which took 32 s (working tree after commit
-601a4d5). A reset with a changed parameter took 0.05 s there.
+``bin/rocsize sim`` takes a corner and several pairs of temperature and
+supply and runs them as points of one process. Different benches at one
+corner still run in processes of their own, because loading a second
+circuit into a process with ``source`` took 25.8 s against 6.4 s for the
+first, in a hand-written deck of one mixer operating point at tt that is not
+kept (working tree after commit 601a4d5).
 
-Different benches at one condition run in processes of their own. Loading a
-second circuit into the same process with ``source`` took 25.8 s against
-6.4 s for the first, in a hand-written deck of one mixer operating point at
-tt that is not kept (working tree after commit 601a4d5), so one process per bench is the faster choice. The
-statement of work asks for one load of the model library per corner, so
-this departure stands in the pending list until it is accepted or a faster
-way is found.
+ngspice 45 takes the temperature from the circuit option temp, and
+``reset`` reads the circuit again with its ``.temp`` or ``.options`` card.
+An ``option temp = 125`` command given before the reset is therefore lost,
+and one given after it is lost at the next reset, such as a p1db step's. A
+temperature set through a parameter survives every reset. A hand-written
+deck of one diode-connected nfet_01v8 (1 um by 0.15 um) at tt, not kept,
+showed it on the working tree after commit 73f7307:
+
+.. table:: Supply current of one diode-connected nfet_01v8 at 125 C and 1.62 V
+
+   ======================================================  ===============
+   form                                                    i(vdd)
+   ======================================================  ===============
+   ``.temp 125`` in a process of its own                   -333.092 uA
+   ``option temp=125``, then ``reset``                     -376.423 uA
+   ``set temp=125``, then ``reset``                        -376.423 uA
+   ``reset``, then ``option temp=125``                     -333.092 uA
+   ``.options temp={tc}``, ``alterparam tc=125``, reset    -333.092 uA
+   ``.temp {tc}``, ``alterparam tc=125``, reset            -333.092 uA
+   ======================================================  ===============
+
+The -376.423 uA rows ran at the deck's 27 C. The ``reset``-then-``option``
+form reads right once, but it fell back to 27 C at the next reset of the
+same deck. The runner uses the ``.options`` form.
+
+``make runner-check`` holds the runner to a process of its own. It extracts
+the built layout with ``signoff extract`` and runs, on that netlist with the
+ss corner and resistors and capacitors low, conv, p1db and ifbw at 125 C and
+1.62 V as a point after a point at -40 C and 1.98 V, conv and p1db also
+after a point at 125 C and 1.98 V (a supply change alone), the search bench's
+conv point at ff, -40 C, 1.98 V after its compression point at 125 C,
+1.62 V, the device bench after a point at -40 C and 1.98 V, and the second
+amplitude of a p1db_drive sweep. Each must give every figure to six digits
+as a process of its own at that condition. A copy of the conv deck that sets
+the temperature with ``option temp`` before each reset must fail the same
+comparison, and its log must show both points at -40 C (``runner-1.9``). On
+the extracted netlist of the committed sizing (evaluation 117), with the
+benches of the working tree after commit 73f7307, conv read a gain of
+-9.19318 dB and a current of 1.58195 mA at ss, 125 C, 1.62 V in all three
+forms, and p1db -7.93794 dBm, which is also what the earlier runner with
+``.temp`` read for the same candidate in the second search run. The
+comparison took 3.5 minutes on eight cores and 14.9 minutes of one core
+(``make runner-check`` on the working tree after commit 73f7307).
+
+A transient that hangs is stopped by count. After every ``reset``, the
+point's and the bench's own, the deck gives ``stop after 60000``, and
+ngspice then interrupts any analysis that passes 60000 output points; the
+log says "simulation interrupted" and the run fails. A 300 ns transient at
+a 50 ps maximum step takes about 6000 points. ``stop after`` counts only the
+points that the analysis stores, so the benches store from 0 rather than
+from 99 ns, where the settle would have gone uncounted. The figures do not
+move: conv on the extracted netlist at ss, 125 C, 1.62 V read the same
+gain, isolation, second harmonic and current to every printed digit with
+either start (-9.19317574201559 dB of gain). A reset clears the count, so
+the guard follows each one. ngspice's ``itl5`` does not limit a transient
+(50 allowed 100008 points in a trial), and its other limits (``itl1``,
+``itl4``, the least time step) end a run whose operating point or time step
+fails, which the log check below catches. No limit in seconds is left, so a
+slow machine gives the same verdict as a fast one. ``ngspice-2.9`` stops a
+conv run at 100 points, and ``ngspice-2.9a`` passes one at exactly its own
+count of points and fails it at one less.
 
 A batch of run folders is run with a fixed number of workers (two by
 default), each an ngspice process. Every run finishes before the first
 failure in job order is raised, naming the bench, the condition and the log.
-A non-zero exit, a line with "error", "timestep too small" or "simulation
-aborted" in the log, a point without its mark, or a missing run deck fails
-the run, and a figure that a post-processor or ``lib/rocsize/meas.tcl``
-cannot find or read as a finite number is an error that names the bench and
-the condition. Runs longer than 5 s print a line when they finish, and a
-batch prints its count of finished runs every 30 s. A run that hangs is
-stopped after 600 s for each point of its deck, a limit in seconds that
-stays until ngspice offers a count of steps to stop on. The runner was
-reviewed by a fresh reviewer, whose findings are in the design review under
-"Simulation runner review".
+A non-zero exit, a line with "error", "timestep too small", "simulation
+aborted" or "simulation interrupted" in the log, a point without its mark,
+or a missing run deck fails the run, and a figure that a post-processor or
+``lib/rocsize/meas.tcl`` cannot find or read as a finite number is an error
+that names the bench and the condition. Runs longer than 5 s print a line
+when they finish, and a batch prints its count of finished runs every 30 s.
+The same batch runs the area search's drawings and extractions, each a
+``bin/rocsize build`` process. The runner was reviewed by a fresh reviewer,
+whose findings are in the design review under "Simulation runner review".
 
 Simulation time
 ---------------

@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|compare *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
@@ -55,5 +55,15 @@ test cli-1.8 {resistors with a missing netlist or one word too few fails} -body 
     list [lindex [command_line resistors [file join $cases res_schematic.spice] [file join $cases no_such.spice]] 0] \
         [command_line resistors [file join $cases res_schematic.spice]]
 } -result {1 {2 {{usage: rocsize resistors SCHEMATIC EXTRACTED}}}}
+
+test cli-1.9 {build and evaluate with too few words or a bad option give their usage} -body {
+    list [command_line build one] [command_line evaluate] [command_line evaluate -fast x.tcl] \
+        [command_line evaluate -workers]
+} -result {{2 {{usage: rocsize build SIZING FOLDER}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}}}
+
+test cli-1.10 {evaluate with a worker count under 1, and build of a missing sizing, exit 1 before any run} -body {
+    list [command_line evaluate -workers 0 [file join $root design mixer.sizing.tcl]] \
+        [lindex [command_line build [file join $cases no_such.sizing.tcl] [scratch cli build]] 0]
+} -result {{1 {{rocsize: evaluate: -workers must be a whole number from 1: 0}}} 1}
 
 cleanupTests

@@ -515,4 +515,106 @@ test search-6.6 {legalize moving a variable out of its bounds fails} -body {
     ::rocsize::search::minimize [problem {apply {point {dict create area 1 margins {}}}} {{x 2 41}} {x 41} legalize $wide]
 } -returnCodes error -result {search: legalize put x at 42, outside its bounds 2 to 41}
 
+test search-6.7 {a garbled, negative or fractional patience, and a garbled or negative spread or gain, fail} -body {
+    set good [problem {product 4.0} {{x 0.1 10} {y 0.5 4}} {x 2 y 1}]
+    lmap change {
+        {patience many}
+        {patience -1}
+        {patience 2.5}
+        {spread wide}
+        {spread -0.1}
+        {gain NaN}
+        {gain -0.001}
+    } {
+        catch {::rocsize::search::minimize [dict merge $good $change]} message
+        set message
+    }
+} -result {{search: patience must be a whole count of zero or more: many} {search: patience must be a whole count of zero or more: -1} {search: patience must be a whole count of zero or more: 2.5} {search: spread must be a number of zero or more: wide} {search: spread must be a number of zero or more: -0.1} {search: gain must be a number of zero or more: NaN} {search: gain must be a number of zero or more: -0.001}}
+
+# convergence criterion
+
+# one area everywhere, every candidate passing
+set flat {apply {point {dict create area 5.0 margins {}}}}
+
+# one area everywhere, every candidate failing
+set blocked {apply {point {dict create area 5.0 margins {reach -1.0}}}}
+
+# x on a 1/1024 grid, so that points met twice are equal and come from the cache
+set snap {apply {point {dict create x [expr {round([dict get $point x] * 1024) / 1024.0}]}}}
+
+# areas in the order of evaluation, whatever the point, the last one repeated
+set areas {}
+
+proc sequence {point} {
+    set area [lindex $::areas 0]
+    if {[llength $::areas] > 1} {
+        set ::areas [lrange $::areas 1 end]
+    }
+    return [dict create area $area margins {}]
+}
+
+test search-7.1 {the criterion is off by default, and with patience 0 whatever the spread} -body {
+    set variables {{x 0.1 10} {y 0.5 4}}
+    set default [::rocsize::search::minimize [problem {product 4.0} $variables {x 2 y 1}]]
+    set off [::rocsize::search::minimize [problem {product 4.0} $variables {x 2 y 1} patience 0 spread 10 gain 0.5]]
+    list [dict get $default reason] [dict get $default evaluations] [dict get $default best count] \
+        [dict get $default since_gain] [expr {[dict get $default spread] < 1e-4}] \
+        [expr {[dict get $off trace] eq [dict get $default trace]}] [dict get $off reason]
+} -result {converged 148 121 27 1 1 converged}
+
+# On a flat area every step shrinks. The opening takes 2 evaluations, the
+# first step 4 and each step after it 2, because its reflection and expansion
+# land on the outside contraction and reflection of the step before. The
+# start is the only gain, so the checks see 1, 5, 7, 9 evaluations since it.
+test search-7.2 {patience reached exactly ends the search, one evaluation short does not} -body {
+    lmap patience {5 6} {
+        set result [::rocsize::search::minimize [problem $flat {{x 1 100}} {x 8} legalize $snap \
+            patience $patience spread 1.0]]
+        list [dict get $result reason] [dict get $result evaluations] [dict get $result since_gain]
+    }
+} -result {{criterion 6 5} {criterion 8 7}}
+
+# The opening simplex spans log(9.2949 / 8) = 0.15003, and the next one half of it.
+test search-7.3 {a simplex just under the spread ends the search, one at or just over it does not} -body {
+    set ends {}
+    foreach spread {0.1501 0.15} {
+        set result [::rocsize::search::minimize [problem $flat {{x 1 100}} {x 8} legalize $snap \
+            patience 1 spread $spread]]
+        lappend ends [dict get $result evaluations]
+    }
+    set opening [dict get [::rocsize::search::minimize [problem $flat {{x 1 100}} {x 8} legalize $snap \
+        patience 1 spread 0.1501]] spread]
+    set equal [::rocsize::search::minimize [problem $flat {{x 1 100}} {x 8} legalize $snap \
+        patience 1 spread $opening]]
+    list {*}$ends [format %.5f $opening] [dict get $equal evaluations] [dict get $equal reason]
+} -result {2 6 0.15003 6 criterion}
+
+# A gain of 0.25 from 100 needs an area under 75, and the search ends on its
+# limit of 10, so since_gain is 9 from the start or 8 from the second candidate.
+test search-7.4 {a fall just past the gain threshold is a gain, one at it or just short is not} -body {
+    lmap second {75.1 75.0 74.9} {
+        set areas [list 100.0 $second 200.0]
+        set result [::rocsize::search::minimize [problem sequence {{x 1 100}} {x 8} \
+            area_limit 1000 limit 10 gain 0.25]]
+        list [dict get $result reason] [dict get $result best area] [dict get $result since_gain]
+    }
+} -result {{limit 75.1 9} {limit 75.0 9} {limit 74.9 8}}
+
+test search-7.5 {falls that each miss the gain threshold are a gain once they add up past it} -body {
+    lmap falls {{100.0 90.0 200.0} {100.0 90.0 80.0 200.0}} {
+        set areas $falls
+        set result [::rocsize::search::minimize [problem sequence {{x 1 100}} {x 8} \
+            area_limit 1000 limit 10 gain 0.15]]
+        list [dict get $result best area] [dict get $result since_gain]
+    }
+} -result {{90.0 9} {80.0 7}}
+
+test search-7.6 {with no pass yet, patience counts from the first evaluation} -body {
+    lmap patience {6 7} {
+        catch {::rocsize::search::minimize [problem $blocked {{x 1 100}} {x 8} legalize $snap \
+            patience $patience spread 1.0]} message
+        lindex [split $message \;] 0
+    }
+} -result {{search: no candidate met every row in 6 evaluations} {search: no candidate met every row in 8 evaluations}}
+
 cleanupTests

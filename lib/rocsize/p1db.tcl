@@ -30,9 +30,11 @@ proc ::rocsize::p1db::output {path frequency {shape cubic}} {
 
 # Available IF power, output power, gain and compression of every step,
 # the reference first.
-proc ::rocsize::p1db::steps {folder} {
-    variable count
+proc ::rocsize::p1db::steps {folder {count ""}} {
     variable agreement
+    if {$count eq ""} {
+        set count $::rocsize::p1db::count
+    }
 
     set path [file join $folder p1db.stim]
     set names {plo_dbm fif flo gain_db}
@@ -95,5 +97,23 @@ proc ::rocsize::p1db::figures {folder} {
         dict set figures op1db_bound 0
     }
     dict set figures p1db_gain_db $reference
+    return $figures
+}
+
+# Figures of one point of the search bench: those of conv from its -20 dBm
+# reference, and the compression at its one step when it has run one.
+proc ::rocsize::p1db::point {folder} {
+    set path [file join $folder p1db.stim]
+    set stimulus [::rocsize::bench::read_stimulus $path {pif_dbm_0 plo_dbm fif flo}]
+    dict set stimulus pif_dbm [dict get $stimulus pif_dbm_0]
+    set table [::rocsize::dft::read_table [file join $folder p1db_0.dat]]
+    set figures [::rocsize::bench::conv $table $stimulus]
+    if {![dict exists $stimulus pif_dbm_1]} {
+        return $figures
+    }
+    set step [lindex [steps $folder 2] 1]
+    dict set figures compression_db [dict get $step compression_db]
+    dict set figures step_pin_dbm [dict get $step pin_dbm]
+    dict set figures step_pout_dbm [dict get $step pout_dbm]
     return $figures
 }

@@ -9,7 +9,7 @@ namespace eval ::rocsize::search {
     variable tolerance 1e-3
 
     variable required {variables start step evaluate limit area_limit}
-    variable optional {legalize tolerance progress}
+    variable optional {legalize tolerance progress patience spread gain}
 
     # Magic's generators centre each device, so a size of an odd count of
     # 5 nm steps puts its edges off the 5 nm manufacturing grid (5.125 um
@@ -38,7 +38,8 @@ proc ::rocsize::search::problem {problem} {
             error "search: unknown problem key $key"
         }
     }
-    set result [dict merge [dict create legalize "" tolerance $tolerance progress ""] $problem]
+    set result [dict merge [dict create legalize "" tolerance $tolerance progress "" \
+        patience 0 spread 0.0 gain 0.0] $problem]
 
     set variables [dict get $result variables]
     if {[llength $variables] == 0} {
@@ -97,6 +98,16 @@ proc ::rocsize::search::problem {problem} {
     set limit [dict get $result limit]
     if {![string is entier -strict $limit] || $limit < 1} {
         error "search: limit must be a whole count of one or more: $limit"
+    }
+    set patience [dict get $result patience]
+    if {![string is entier -strict $patience] || $patience < 0} {
+        error "search: patience must be a whole count of zero or more: $patience"
+    }
+    foreach key {spread gain} {
+        set value [dict get $result $key]
+        if {![::rocsize::finite $value] || $value < 0} {
+            error "search: $key must be a number of zero or more: $value"
+        }
     }
     if {[llength [dict get $result evaluate]] == 0} {
         error "search: evaluate is empty"
@@ -278,10 +289,19 @@ proc ::rocsize::search::note {holder point role record} {
     dict set entry score [dict get $record score]
     lappend state(trace) $entry
 
-    if {![dict exists $record error] && [dict get $record worst] >= 0
-            && ($state(best) eq "" || [dict get $record area] < [dict get $state(best) area])} {
-        set state(best) [dict create point $point area [dict get $record area] \
-            margins [dict get $record margins] count [dict get $record count]]
+    if {![dict exists $record error] && [dict get $record worst] >= 0} {
+        set area [dict get $record area]
+        if {$state(best) eq "" || $area < [dict get $state(best) area]} {
+            set state(best) [dict create point $point area $area \
+                margins [dict get $record margins] count [dict get $record count]]
+        }
+
+        # A gain is measured from the area of the last gain, not from the
+        # best, so that small falls that each miss the threshold add up.
+        if {$state(reference) eq "" || $area < $state(reference) * (1.0 - $state(gain))} {
+            set state(reference) $area
+            set state(gained) [dict get $record count]
+        }
     }
 
     # A broken progress channel must not end a long search, so it is
@@ -401,7 +421,8 @@ proc ::rocsize::search::minimize {problem} {
 
     set problem [problem $problem]
     array set state $problem
-    array set state {cache {} count 0 batch 0 trace {} best "" stopped 0 trouble {}}
+    array set state {cache {} count 0 batch 0 trace {} best "" stopped 0 trouble {}
+        reference "" gained 0}
     set n [llength $state(variables)]
 
     lassign [opening state] points roles
@@ -412,14 +433,24 @@ proc ::rocsize::search::minimize {problem} {
     }
 
     set seen [dict create]
+    set spread [size $simplex]
     while {1} {
         if {$state(stopped)} {
             set reason limit
             break
         }
         set simplex [order $simplex]
-        if {[size $simplex] < $state(tolerance)} {
+        set spread [size $simplex]
+        if {$spread < $state(tolerance)} {
             set reason converged
+            break
+        }
+
+        # Until a candidate passes, gained stays 0 and the count runs from
+        # the first evaluation.
+        if {$state(patience) > 0 && $state(count) - $state(gained) >= $state(patience)
+                && $spread < $state(spread)} {
+            set reason criterion
             break
         }
 
@@ -498,7 +529,8 @@ proc ::rocsize::search::minimize {problem} {
         error "search: no candidate met every row in $state(count) evaluations; [closest $state(trace)]"
     }
     return [dict create best $state(best) evaluations $state(count) trace $state(trace) \
-        reason $reason trouble $state(trouble)]
+        reason $reason trouble $state(trouble) \
+        since_gain [expr {$state(count) - $state(gained)}] spread $spread]
 }
 
 # mixer
