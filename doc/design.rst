@@ -458,8 +458,6 @@ a rerun gives the same sizing.
    sw_nf        2 to 40         2 round(x/2)
    sw_l         0.15 to 0.5 um  10 nm grid
    cc_w         2 to 30 um      10 nm grid, square, then to the row
-   cs_w         2 to 30 um      10 nm grid, square, raised to the RF short
-   cs_n         1 to 4          rounded
    buf_w        0.42 to 10 um   10 nm grid
    buf_nf       2 to 20         2 round(x/2)
    rl_l         1 to 12 um      10 nm grid
@@ -468,7 +466,14 @@ a rerun gives the same sizing.
 The search works on the logarithm of each variable and clips every proposed
 point into its bounds. Each point is made drawable before it is evaluated:
 finger counts become pairs, lengths and sides snap to a 10 nm grid, and the
-Cs side rises until Cs is under 50 ohm at 925 MHz. Magic's generators centre
+Cs side is the least square side that keeps Cs under 50 ohm at 925 MHz
+(29.19 um with two units). The RF short is no longer a searched variable.
+Its side was raised to that rule at every evaluation of the second run that
+the committed sizing came from (29.22 um at evaluation 117, the rule's least
+side on the 5 nm steps of that run), and its unit count stayed at two in
+every evaluation of the first and second runs but one opening vertex of the
+first, which drew 9156 um^2 with three. Both are held, which leaves seven
+variables and an opening simplex of eight candidates. Magic's generators centre
 each device, so a size of an odd count of 5 nm steps puts its edges off the
 5 nm manufacturing grid. In a first attempt on the 5 nm grid (commit
 f417b0a, stopped by hand after 22 evaluations), four of 22
@@ -484,11 +489,35 @@ the same capacitance as its coordinate.
 Each candidate is written as a schematic, drawn by the layout module in
 Magic with its own DRC and resistor check, and extracted by
 ``signoff extract`` into its own folder, which is the netlist that sign-off
-characterises. Its area is the drawn bounding box. The runner then runs
-p1db at ss and ff, 125 C, 1.62 V, and conv at ff, -40 C, 1.98 V, all with
-resistors and capacitors low. p1db's reference transient is the conv
-transient, so it gives the gain there, and its step at Pin = -7 - G places
-the compression point exactly where sign-off reads it.
+characterises. The candidates of a step are drawn and extracted side by
+side, each a ``bin/rocsize build`` process on the runner's workers. Its
+area is the drawn bounding box. The runner then runs ``benches/search.sp``
+in two ngspice processes per candidate, all with resistors and capacitors
+low, and a step of four candidates puts its eight processes on eight
+workers in one wave.
+
+.. table:: Evaluation of one candidate
+
+   =========  ==================  ===========================================
+   process    condition           transients
+   =========  ==================  ===========================================
+   ss         125 C, 1.62 V       -20 dBm reference, then Pin = -7 - G
+   ff         125 C, 1.62 V       -20 dBm reference, then Pin = -7 - G
+   ff         -40 C, 1.98 V       -20 dBm reference (conv), for the current
+   =========  ==================  ===========================================
+
+The reference is the conv transient, so it gives the gain, isolation and
+current of conv. The bench reads the reference gain G through straight
+lines between samples, as p1db does, and places its one compression step at
+Pin = -7 - G, where p1db has a step too. The compression there is the gain
+of the reference less the gain of the step, both read through the cubic
+resample of the figures, and a candidate passes below 1 dB. The linear
+reading sits about 0.06 dB under the cubic one, so the step lies that much
+above the level of a -8 dBm output, on the safe side. Five transients
+replace the nine of the earlier runs (two p1db runs of four and one conv).
+ifbw is not simulated in the search. The extracted cells read 1070 MHz or
+more at every condition (the hand cut in the CI run at commit 761d0f7),
+twenty times the row, and the winner runs it in sign-off.
 
 .. table:: Margins of a candidate
 
@@ -496,7 +525,7 @@ the compression point exactly where sign-off reads it.
    row          margin                                     condition
    ===========  =========================================  ===============
    gain         least gain + 10, in dB                     all three
-   op1db        least op1db + 8, in dB                     both at 125 C
+   op1db        1 - greatest compression at -7 - G, in dB  both at 125 C
    idd          1 - idd / 4 mA                             ff, -40 C
    tau          1 - Rb (Cc + Cg) / 20 ns, first cut's Cg   tt, ss, ff
    area         1 - area / 12000 um^2                      drawn
@@ -508,6 +537,79 @@ ranks behind every pass, and a candidate that fails to draw, extract or
 simulate scores worst, with its reason kept. The search returns the
 least-area candidate that meets every margin and never a failing one, and
 ends with an error naming the least shortfall when none passed.
+
+The search ends on a criterion, on a simplex too small to move (a spread
+under 0.01 in log units), on a simplex seen before, or at its evaluation
+limit, and the report names which and gives the count of evaluations since
+the least feasible area last fell and the simplex spread when it ended. The
+criterion holds once 40 evaluations have passed without the least feasible
+area falling by more than 0.1 percent (about 5 um^2) and the simplex spans
+less than 0.05 in log units around its best vertex. Forty evaluations are
+five steps of a full opening simplex of eight, and 0.05 is a third of the
+opening step, under which two vertices have the same finger counts. A fall
+is counted from the area of the last fall, so that small falls that each
+miss the threshold still add up. The tests ``search-7.1`` to
+``search-7.6`` hold each threshold just inside and just past it.
+
+The compression point was checked against the full p1db bench on four
+candidates with ``bin/rocsize evaluate -p1db`` at commit eb2247a (with the
+``-folder`` option of the working tree after it), which runs p1db at ss and
+ff, 125 C, 1.62 V on each candidate's extracted netlist beside the search's
+evaluation. Strong drive is the committed sizing with Cc at 30 um, sixteen
+buffer fingers on a 1.6 um load, and longer bias resistors, the widest
+compression margin of 22 variants of the committed sizing evaluated in the
+session (the others are not kept). Wide buffer is the committed sizing with
+eight buffer fingers. Both are kept in ``reports/``.
+
+.. table:: Search margin against p1db, worse of ss and ff at 125 C, 1.62 V
+
+   ==============================  ==============  ===============  ========
+   candidate                       compression     op1db + 8 dBm    signs
+                                   margin
+   ==============================  ==============  ===============  ========
+   strong drive                    +0.2463 dB      +1.0487 dB       agree
+   committed (evaluation 117)      +0.0007 dB      +0.0621 dB       agree
+   wide buffer                     -0.0046 dB      +0.0331 dB       differ
+   first cut                       -0.1281 dB      -0.5757 dB       agree
+   ==============================  ==============  ===============  ========
+
+The candidates that pass by more than 0.3 dB of op1db, within 0.1 dB, and
+fail agree in sign. The wide buffer lies in the band where p1db reads
+between -8 and about -7.94 dBm, and the search fails it while sign-off
+would pass it (C1 in ``doc/design_review.rst``). A compression margin is
+much smaller than the op1db margin it stands for, because compression grew
+by only about 0.3 dB for each dB of input near 1 dB.
+
+One evaluation of the committed sizing (evaluation 117 of the second run)
+was timed both ways in one session on this 8-core machine, each alone on
+the machine after the device bench had run: the code of commit 73f7307 in
+a worktree of its own, then the working tree that became commit eb2247a.
+Core time is the CPU time of every process that the evaluation started,
+drawing and extraction included.
+
+.. table:: One evaluation before and after
+
+   ==================  ===========  ============  ===========  ==========
+   evaluation          processes    transients    wall time    core time
+   ==================  ===========  ============  ===========  ==========
+   p1db, p1db, conv    3            9             109.6 s      228.5 s
+   search, search      2            5             82.0 s       134.6 s
+   ratio                                          0.75         0.59
+   ==================  ===========  ============  ===========  ==========
+
+The wall time of a lone evaluation is that of its longest process, the ff
+process of three transients against a p1db process of four. A step of four
+candidates gains more, because its eight processes now fit eight workers in
+one wave where its twelve ran in two on seven, and its four drawings run
+side by side. Both ways read the same gain (-9.19318 dB at ss, 125 C,
+1.62 V) and current (2.23154 mA at ff, -40 C, 1.98 V). The compression
+margin is 0.0007 dB (0.99928 dB of compression at ss, 125 C, 1.62 V) where
+the earlier evaluation gave op1db 0.062 dB above -8 dBm. The step sits
+where the straight-line reading of G puts it, 0.06 dB above the cubic one,
+as p1db's own step does, so the search fails a candidate that p1db reads
+between -8 and about -7.94 dBm. It is stricter than sign-off there, never
+looser. The limiter case ``evaluate-7.2`` keeps this as a listed miss (C1
+in ``doc/design_review.rst``).
 
 First run
 ^^^^^^^^^
@@ -628,6 +730,55 @@ step 9 the gate stack of the switch pair sat where the mended rule of the
 floorplan review puts it (F2 in ``doc/design_review.rst``). Neither change
 moves a plate or the drawn area. The committed sizing is drawn by the
 committed code, and CI runs its resistor check and guard check.
+
+Third run
+^^^^^^^^^
+
+The third run, ``bin/rocsize size -limit 40 -report
+reports/size_third_run.txt`` at commit eb2247a, had the start and the limit
+of the first run: the first cut and 40 evaluations. It ran with the
+five-transient evaluation on eight workers, the RF short held at its rule,
+and the drawings of each step side by side, and ended at its limit after
+1089 s on this 8-core machine. Its report is ``reports/size_third_run.txt``.
+
+.. table:: The first and third runs, 40 evaluations from the first cut
+
+   ====================================  ===================  ===================
+   figure                                first run            third run
+   ====================================  ===================  ===================
+   commit                                88c2bee              eb2247a
+   workers                               7                    8
+   searched variables                    9                    7
+   wall time                             2443 s               1089 s
+   drawing and extraction                314 s                80 s
+   ngspice processes                     117                  80
+   transients                            351                  200
+   time in ngspice runs                  2029 s               895 s
+   the first cut's drawn area            6747.7 um^2          5256.2 um^2
+   evaluations that met every row        5                    3
+   least feasible area at evaluation 40  6481.5 um^2 (16)     5241.9 um^2 (39)
+   ====================================  ===================  ===================
+
+One candidate of the first run failed its drawing and was not simulated, so
+it ran 39 candidates of nine transients. A step of four candidates took 93
+to 118 s in the third run, its drawing and extraction 8 to 10 s, and the
+opening step of eight candidates 148 s for its sixteen processes in two
+waves. The areas differ for reasons beyond the search. Cc and Cin have
+been drawn to the row above the bank since the second run, and the RF short
+now sits at its least side, which together moved the first cut from 6747.7
+to 5256.2 um^2 before any step. The compression row is now judged at the
+step, about 0.06 dB more strictly than the op1db margin of the first run.
+The first cut misses compression in both runs, by 0.57 dB of op1db in the
+first and by 0.13 dB of compression in the third. The third run's first
+pass came at its sixth evaluation with wider buffer fingers (5.81 um), the
+same move as the first run's first pass.
+
+The third run ended at its limit, five evaluations after the least feasible
+area last fell by more than 0.1 percent (evaluation 35, 5243.7 um^2;
+evaluation 39 drew 1.8 um^2 less) and with a simplex spread of 0.29 in log
+units, far from the criterion. Its best, evaluation 39 at 5241.9 um^2, is
+174 um^2 above the committed sizing, which the second run reached after 117
+evaluations from the first run's best. The committed sizing is unchanged.
 
 Where the area goes
 ^^^^^^^^^^^^^^^^^^^

@@ -324,7 +324,9 @@ process per bench and condition, with the stimulus points of one bench in
 that process (see "Simulation runner" in the design notes). A review given
 only the statement of work and the change (deck writer, batch runner and
 that section, at commit 496e843) hunted faults with a failing case for each.
-Rows R1 to R8 are its findings.
+Rows R1 to R8 are its findings. The runner has since moved to one process
+per bench and process corner (commit 58b61e5), and rows R5, R7 and R8 say
+what changed.
 
 .. list-table::
    :header-rows: 1
@@ -499,3 +501,70 @@ are its findings.
      - low
      - The rows are gone.
      - ``review-floorplan-6.3``
+
+Runner per corner and search evaluation review
+----------------------------------------------
+
+A review given only the statement of work and the change of commits 58b61e5
+and eb2247a (the runner's points at several temperatures and supplies in one
+process, the count of time points, the search bench with its five
+transients, the side-by-side drawing and the convergence criterion) hunted
+faults with a failing case for each. It ran small decks and one extracted
+netlist of its own and changed no project file. Rows C1 to C4 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The search places its step at Pin = -7 - G with G read through
+       straight lines, 0.06 dB under the cubic reading, so it passes a
+       candidate only when p1db reads op1db at about -7.94 dBm or more. The
+       committed sizing has 0.0007 dB of compression margin where p1db
+       reads 0.062 dB of op1db margin, and 47 of the 84 candidates of the
+       second run that met every row had op1db as their binding row with
+       less than 0.06 dB to spare.
+     - medium
+     - None yet. p1db's own step sits at the same place, and a candidate
+       compressed over 1 dB there has its crossing read between the lower
+       steps, so moving only the search's step could pass a candidate that
+       p1db fails. ngspice's ``interpolate`` with ``polydegree`` 3 read the
+       reference gain of the committed sizing as 113 dB against -9.19 dB
+       (a copy of the search bench on the working tree of commit eb2247a,
+       not kept), so the decks keep the straight lines. The search is stricter than sign-off, never looser.
+     - ``evaluate-7.1`` (a limiter compressed 1 dB at the step passes and
+       reads -7.94 dBm in p1db) and ``evaluate-7.2``, a listed miss (a
+       limiter that p1db reads at -7.98 dBm fails the search).
+   * - C2
+     - Different benches at one corner still load the model library once
+       each, and ``make firstcut-check`` loads tt twice for the device
+       bench, while the statement of work asks for one load per corner.
+     - medium
+     - Kept, because a second circuit sourced into a process took 25.8 s
+       against 6.4 s, and the Ron point of the first-cut check is placed
+       from the first cut that the first load gives. The departure stands
+       in ``signoff/pending``.
+     - The pending row ``rocsize:runner:library_per_bench``.
+   * - C3
+     - The count of time points covers stored points only, and no limit in
+       seconds is left, so a stand-in ngspice that sleeps before it stores
+       a point holds the batch.
+     - low
+     - None. ngspice's own iteration limits end an operating point or a
+       time step that fails, and a hung process that stores nothing is not
+       bounded.
+     - ``ngspice-2.9b``, a listed miss.
+   * - C4
+     - With a patience of 40 the criterion cannot end a search limited to
+       40 evaluations, because the first pass already counts as a gain.
+     - low
+     - ``bin/rocsize size`` now defaults to 300 evaluations, the search's
+       budget. A run limited to 40 ends at its limit, and its report says
+       so.
+     - The report of the 40-evaluation run (``reports/size_third_run.txt``).

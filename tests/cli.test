@@ -59,7 +59,7 @@ test cli-1.8 {resistors with a missing netlist or one word too few fails} -body 
 test cli-1.9 {build and evaluate with too few words or a bad option give their usage} -body {
     list [command_line build one] [command_line evaluate] [command_line evaluate -fast x.tcl] \
         [command_line evaluate -workers]
-} -result {{2 {{usage: rocsize build SIZING FOLDER}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-p1db] SIZING [SIZING ...]}}}}
+} -result {{2 {{usage: rocsize build SIZING FOLDER}}} {2 {{usage: rocsize evaluate [-workers N] [-folder PATH] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-folder PATH] [-p1db] SIZING [SIZING ...]}}} {2 {{usage: rocsize evaluate [-workers N] [-folder PATH] [-p1db] SIZING [SIZING ...]}}}}
 
 test cli-1.10 {evaluate with a worker count under 1, and build of a missing sizing, exit 1 before any run} -body {
     list [command_line evaluate -workers 0 [file join $root design mixer.sizing.tcl]] \

@@ -131,4 +131,31 @@ test evaluate-6.3 {a drawing that could not start fails with its status} -body {
     set reason
 } -result {the drawing ended with launch {no such file}}
 
+# p1db and the search bench on one limiter case at tt, 27 C, 1.8 V
+proc limiter_pair {case} {
+    set netlist [file join $::cases $case.spice]
+    set condition {process tt temp 27 vdd 1.8}
+    set folder [scratch evaluate $case]
+    set p1db [lindex [::rocsize::deck::run [file join $::root benches p1db.sp] $netlist $condition [file join $folder p1db]] 0]
+    set search [lindex [::rocsize::deck::run [file join $::root benches search.sp] $netlist $condition [file join $folder search]] 0]
+    return [list [dict get [::rocsize::deck::figures p1db $p1db $condition] op1db_dbm] \
+        [dict get [::rocsize::evaluate::point one $search $condition 1] compression_one]]
+}
+
+# Both steps sit where the deck's straight-line reading of G puts them,
+# 0.06 dB above the cubic reading, so a limiter compressed exactly 1 dB at
+# the step reads -7.94 dBm in p1db.
+test evaluate-7.1 {a limiter compressed 1 dB at the search step passes, and p1db reads it above -8 dBm} -body {
+    lassign [limiter_pair limiter_at] op1db compression
+    list [expr {$compression < 1.0}] [expr {$op1db >= -8.0}] [near $op1db -7.94 0.01]
+} -result {1 1 1}
+
+# Listed miss: p1db reads this limiter at -7.98 dBm, which sign-off passes,
+# but the search step sees 1.007 dB of compression and fails it, so the
+# search is stricter than sign-off by up to 0.06 dB of op1db.
+test evaluate-7.2 {a limiter that p1db reads at -7.98 dBm passes the search} -constraints knownMiss -body {
+    lassign [limiter_pair limiter_edge] op1db compression
+    list [expr {$op1db >= -8.0}] [expr {$compression < 1.0}]
+} -result {1 1}
+
 cleanupTests

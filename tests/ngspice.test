@@ -168,6 +168,30 @@ test ngspice-2.9a {a transient of exactly its count of time points passes, and f
     set ::rocsize::deck::time_points $count
 } -result {0 1}
 
+# Listed miss: the count of time points covers stored points only, and no
+# limit in seconds is left, so a run that stalls before it stores one (the
+# stand-in sleeps) holds the batch. The child tclsh is bounded here alone.
+test ngspice-2.9b {a run that stalls before its first stored point fails} -constraints knownMiss -body {
+    set folder [scratch ngspice stall]
+    set script [file join $folder stall.tcl]
+    write_file $script [join [list \
+        [list lappend auto_path [file join $::root lib]] \
+        {package require rocsize} \
+        {set ::rocsize::ngspice::progress ""} \
+        [list ::rocsize::deck::fill $::conv $::leak {process tt temp 27 vdd 1.8} [file join $folder run]] \
+        [list catch [list ::rocsize::ngspice::batch [list [list [file join $folder run] conv]] 1] message] \
+        {puts $message}] \n]
+    set env(PATH) [file join $cases fake]:$path
+    set env(ROCSIZE_FAKE) stall
+    try {
+        set status [catch {exec timeout 20 tclsh $script} output]
+    } finally {
+        set env(PATH) $path
+        unset env(ROCSIZE_FAKE)
+    }
+    string match "*failed*" $output
+} -result 1
+
 # several runs
 
 # folders with a stand-in deck each, the named ones failing, and each
