@@ -552,8 +552,8 @@ miss the threshold still add up. The tests ``search-7.1`` to
 ``search-7.6`` hold each threshold just inside and just past it.
 
 The compression point was checked against the full p1db bench on four
-candidates with ``bin/rocsize evaluate -p1db`` at commit eb2247a (with the
-``-folder`` option of the working tree after it), which runs p1db at ss and
+candidates with ``bin/rocsize evaluate -p1db`` on the working tree after
+commit eb2247a, which runs p1db at ss and
 ff, 125 C, 1.62 V on each candidate's extracted netlist beside the search's
 evaluation. Strong drive is the committed sizing with Cc at 30 um, sixteen
 buffer fingers on a 1.6 um load, and longer bias resistors, the widest
