@@ -468,11 +468,13 @@ point into its bounds. Each point is made drawable before it is evaluated:
 finger counts become pairs, lengths and sides snap to a 10 nm grid, and the
 Cs side is the least square side that keeps Cs under 50 ohm at 925 MHz
 (29.19 um with two units). The RF short is no longer a searched variable.
-Its side was raised to that rule at every evaluation of the second run that
-the committed sizing came from (29.22 um at evaluation 117, the rule's least
-side on the 5 nm steps of that run), and its unit count stayed at two in
-every evaluation of the first and second runs but one opening vertex of the
-first, which drew 9156 um^2 with three. Both are held, which leaves seven
+In the first run (``reports/size_first_run.txt``) its unit count stayed at
+two in every evaluation but one opening vertex, which drew 9156 um^2 with
+three, and its side stayed between 29.19 um, the rule's least, and 30 um.
+The second run's best drew 29.22 um. A larger side adds area and gain
+margin, and the gain row kept 0.8 dB to spare at the committed sizing, so
+the least side that meets the rule is where the least area lies. The count
+is held at the start's and the side at the rule's least, which leaves seven
 variables and an opening simplex of eight candidates. Magic's generators centre
 each device, so a size of an odd count of 5 nm steps puts its edges off the
 5 nm manufacturing grid. In a first attempt on the 5 nm grid (commit
@@ -545,8 +547,9 @@ the least feasible area last fell and the simplex spread when it ended. The
 criterion holds once 40 evaluations have passed without the least feasible
 area falling by more than 0.1 percent (about 5 um^2) and the simplex spans
 less than 0.05 in log units around its best vertex. Forty evaluations are
-five steps of a full opening simplex of eight, and 0.05 is a third of the
-opening step, under which two vertices have the same finger counts. A fall
+ten steps of four, enough to replace each of the eight vertices, and 0.05
+is a third of the opening step. Under 0.05 every vertex has the same finger
+counts, because counts one pair apart differ by more up to 40 fingers. A fall
 is counted from the area of the last fall, so that small falls that each
 miss the threshold still add up. The tests ``search-7.1`` to
 ``search-7.6`` hold each threshold just inside and just past it.
