@@ -1577,9 +1577,14 @@ own wall time.
    clean clone, commit 4521deb, 2 cores         1603 s      later
    clean clone, commit 761d0f7, 2 cores         1839 s      later
    working tree of commit 761d0f7, 8 cores      561 s       later
+   clean clone, commit 7ebcc35, 8 cores         1518 s      this session
+   clean clone, commit 8d2d41b, 2 cores         3381 s      this session
    ==========================================  ==========  =============
 
 The two-core runs were pinned with ``taskset -c 0,1``. At commit 4521deb
 the only sign-off simulations were the 55 conv runs, at 25 ps. At commit
 761d0f7 the sign-off simulations took 1309 s and the fault 454 s of the
-1839 s.
+1839 s. At commit 8d2d41b on two cores ``make test`` took 318 s,
+``make runner-check`` 470 s, sign-off's spec 1363 s and its faults 1160 s,
+which leaves 219 s of the 60 minutes. Both runs at 7ebcc35 and 8d2d41b were
+started with ``env -i`` and an empty HOME.
