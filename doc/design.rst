@@ -581,7 +581,10 @@ fail agree in sign. The wide buffer lies in the band where p1db reads
 between -8 and about -7.94 dBm, and the search fails it while sign-off
 would pass it (C1 in ``doc/design_review.rst``). A compression margin is
 much smaller than the op1db margin it stands for, because compression grew
-by only about 0.3 dB for each dB of input near 1 dB.
+by only about 0.3 dB for each dB of input near 1 dB. That run printed the
+wide buffer's verdict and exited 0; ``-p1db`` now ends with an error when a
+candidate differs in sign or cannot be compared (``evaluate-8.1`` to
+``evaluate-8.3``).
 
 One evaluation of the committed sizing (evaluation 117 of the second run)
 was timed both ways in one session on this 8-core machine, each alone on

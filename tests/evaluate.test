@@ -158,4 +158,24 @@ test evaluate-7.2 {a limiter that p1db reads at -7.98 dBm passes the search} -co
     list [expr {$op1db >= -8.0}] [expr {$compression < 1.0}]
 } -result {1 1}
 
+test evaluate-8.1 {the margin and op1db + 8 at the least reading agree or differ in sign, in either order} -body {
+    list [::rocsize::evaluate::signs 0.0007 {{-7.9379 0} {-7.7657 0}}] \
+        [::rocsize::evaluate::signs 0.0007 {{-7.7657 0} {-7.9379 0}}] \
+        [lindex [::rocsize::evaluate::signs -0.0046 {{-7.9669 0} {-7.7449 0}}] 0] \
+        [lindex [::rocsize::evaluate::signs -0.1281 {{-7.7472 0} {-8.5757 0}}] 0] \
+        [lindex [::rocsize::evaluate::signs 0.001 {{-8.0001 0}}] 0] \
+        [lindex [::rocsize::evaluate::signs -0.001 {{-7.9999 0}}] 0]
+} -match glob -result {{agree 0.0621*} {agree 0.0621*} differ agree differ differ}
+
+test evaluate-8.2 {a lower bound under -8 dBm decides nothing, one above it does} -body {
+    list [lindex [::rocsize::evaluate::signs -0.2 {{-8.3 1}}] 0] \
+        [lindex [::rocsize::evaluate::signs 0.2 {{-7.5 1}}] 0]
+} -result {undecided agree}
+
+test evaluate-8.3 {a missing or garbled reading or margin fails} -body {
+    list [catch {::rocsize::evaluate::signs 0.1 {}} one] $one \
+        [catch {::rocsize::evaluate::signs 0.1 {{-7.9 maybe}}} two] $two \
+        [catch {::rocsize::evaluate::signs nan {{-7.9 0}}} three] $three
+} -result {1 {evaluate: no p1db reading} 1 {evaluate: a p1db reading is not {op1db bound}: -7.9 maybe} 1 {evaluate: the compression margin is not a finite number: nan}}
+
 cleanupTests

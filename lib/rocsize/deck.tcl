@@ -104,7 +104,7 @@ proc ::rocsize::deck::header {condition} {
 }
 
 proc ::rocsize::deck::number {name value} {
-    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+    if {![::rocsize::finite $value]} {
         error "deck: $name is not a number: $value"
     }
 }

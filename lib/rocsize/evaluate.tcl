@@ -341,24 +341,55 @@ proc ::rocsize::evaluate::p1db_check {names results folder workers} {
     ::rocsize::ngspice::batch $jobs $workers
 
     set lines {}
-    set worst [dict create]
+    set readings [dict create]
     foreach run $runs {
         lassign $run name point_name condition place
-        set op1db [dict get [::rocsize::deck::figures p1db $place $condition] op1db_dbm]
-        lappend lines [format "%s: p1db at %s reads %.4f dBm" $name $point_name $op1db]
-        if {![dict exists $worst $name] || $op1db < [dict get $worst $name]} {
-            dict set worst $name $op1db
+        set figures [::rocsize::deck::figures p1db $place $condition]
+        lappend lines [format "%s: p1db at %s reads %.4f dBm%s" $name $point_name \
+            [dict get $figures op1db_dbm] [expr {[dict get $figures op1db_bound] ? " or more" : ""}]]
+        dict lappend readings $name [list [dict get $figures op1db_dbm] [dict get $figures op1db_bound]]
+    }
+    set counts [dict create agree 0 differ 0 undecided 0]
+    foreach name $names result $results {
+        if {[dict exists $result error] || ![dict exists $readings $name]} {
+            lappend lines "$name: not checked, the candidate has no p1db figures"
+            dict incr counts undecided
+            continue
+        }
+        lassign [signs [dict get $result margins op1db] [dict get $readings $name]] verdict excess
+        dict incr counts $verdict
+        lappend lines [format "%s: compression margin %+.4f dB, worst op1db + 8 = %+.4f dB, signs %s" \
+            $name [dict get $result margins op1db] $excess $verdict]
+    }
+    return [list [join $lines \n] $counts]
+}
+
+# Whether the search's compression margin and op1db + 8 dBm at the worst of
+# p1db's readings, each {op1db bound}, agree in sign. A lower bound under
+# -8 dBm decides nothing. Returns {verdict excess}.
+proc ::rocsize::evaluate::signs {margin readings} {
+    if {![::rocsize::finite $margin]} {
+        error "evaluate: the compression margin is not a finite number: $margin"
+    }
+    if {[llength $readings] == 0} {
+        error "evaluate: no p1db reading"
+    }
+    set worst ""
+    foreach reading $readings {
+        lassign $reading op1db bound
+        if {[llength $reading] != 2 || ![::rocsize::finite $op1db] || $bound ni {0 1}} {
+            error "evaluate: a p1db reading is not {op1db bound}: $reading"
+        }
+        if {$worst eq "" || $op1db < [lindex $worst 0]} {
+            set worst $reading
         }
     }
-    foreach name $names result $results {
-        if {[dict exists $result error]} continue
-        set margin [dict get $result margins op1db]
-        set excess [expr {[dict get $worst $name] + 8.0}]
-        set agree [expr {($margin >= 0) == ($excess >= 0) ? "agree" : "DISAGREE"}]
-        lappend lines [format "%s: compression margin %+.4f dB, worst op1db + 8 = %+.4f dB, signs %s" \
-            $name $margin $excess $agree]
+    lassign $worst op1db bound
+    set excess [expr {$op1db + 8.0}]
+    if {$bound && $excess < 0} {
+        return [list undecided $excess]
     }
-    return [join $lines \n]
+    return [list [expr {($margin >= 0) == ($excess >= 0) ? "agree" : "differ"}] $excess]
 }
 
 # area search

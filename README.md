@@ -24,7 +24,7 @@ Every point of a bench at one process corner (stimulus levels, temperatures and 
 
 `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
 
-`bin/rocsize size [-limit N] [-workers N] [-start SIZING]` runs the area search from the first cut or the given start, on 8 workers and for at most 300 evaluations unless told otherwise. The candidates of a step are drawn and extracted with `signoff extract` side by side, each in its own folder under `build/size`, and each is then simulated in two ngspice processes: ss at 125 C, 1.62 V, and ff at 125 C, 1.62 V followed by -40 C, 1.98 V. The search ends on its convergence criterion or at the evaluation limit, and the least-area candidate that meets every row is written to `build/size/winner.sizing.tcl`. The committed sizing changes only when a winner passes `signoff run` whole. `bin/rocsize evaluate [-folder PATH] [-p1db] SIZING ...` evaluates given sizings the same way, side by side, in `build/evaluate` or the given folder, and prints their figures, margins and times; with `-p1db` it also runs the p1db bench on each extracted netlist where the search compresses it. Two evaluations at once need folders of their own.
+`bin/rocsize size [-limit N] [-workers N] [-start SIZING]` runs the area search from the first cut or the given start, on 8 workers and for at most 300 evaluations unless told otherwise. The candidates of a step are drawn and extracted with `signoff extract` side by side, each in its own folder under `build/size`, and each is then simulated in two ngspice processes: ss at 125 C, 1.62 V, and ff at 125 C, 1.62 V followed by -40 C, 1.98 V. The search ends on its convergence criterion or at the evaluation limit, and the least-area candidate that meets every row is written to `build/size/winner.sizing.tcl`. The committed sizing changes only when a winner passes `signoff run` whole. `bin/rocsize evaluate [-folder PATH] [-p1db] SIZING ...` evaluates given sizings the same way, side by side, in `build/evaluate` or the given folder, and prints their figures, margins and times; with `-p1db` it also runs the p1db bench on each extracted netlist where the search compresses it, and fails when a candidate's compression margin and its worst op1db + 8 dBm differ in sign or cannot be compared. Two evaluations at once need folders of their own.
 
 `bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. Given a corner and several pairs of temperature and supply (`sim DECK NETLIST ss 125 1.62 -40 1.98`), it runs them in turn in one process and prints the figures of each. Bad input to any command gives one line on stderr and a non-zero exit. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
