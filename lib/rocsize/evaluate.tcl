@@ -234,6 +234,7 @@ proc ::rocsize::evaluate::candidates {sizings folder parameters {workers ""}} {
         lassign $outcome area netlist
         dict set result area $area
         dict set result netlist $netlist
+        dict set result place [lindex $job 0]
         lset results $owner $result
     }
     set built [clock milliseconds]
@@ -247,7 +248,7 @@ proc ::rocsize::evaluate::candidates {sizings folder parameters {workers ""}} {
     foreach result $results {
         incr index
         if {[dict exists $result error]} continue
-        set place [file dirname [file dirname [dict get $result netlist]]]
+        set place [dict get $result place]
         if {[catch {
             dict for {corner entry} $processes {
                 set run [file join $place $corner]
