@@ -1,4 +1,4 @@
-# written by bin/rocsize size -limit 200 -workers 7 -start reports/size_second_start.sizing.tcl at commit 59928d2, evaluation 117, the least area that met every searched row when the run was stopped by hand after 119 evaluations; do not edit
+# written by bin/rocsize size -limit 200 -workers 7 -start reports/size_second_start.sizing.tcl at commit 59928d2, evaluation 117, with the gate bias references added by the first cut's rules; do not edit
 # lengths and widths in um, finger counts per device
 
 # switch pair M1 M2
@@ -6,14 +6,17 @@ sw_w      5.19
 sw_l      0.16
 sw_nf     14
 
-# switch gate bias
+# switch gate bias, per side
 rb_l      2.5
 bsw_w     0.42
-rbsw_l    30.0
+bsw_nf    8
+rbsw_l    4.0
 
 # MIM capacitors, side in um
-cc_w      17.8
-cc_l      22.23
+cc_w      14.01
+cc_l      28.24
+cbp_w     4.23
+cbp_l     28.24
 cs_w      29.22
 cs_l      29.22
 cs_n      2
@@ -27,6 +30,6 @@ ref_w     1.0
 ref_nf    2
 rref_l    10.0
 rbb_l     5.5
-cin_w     9.44
-cin_l     22.23
+cin_w     7.41
+cin_l     28.24
 rt_l      10.0

@@ -55,7 +55,23 @@ namespace eval ::rocsize::firstcut {
     variable load_lengths {1.0 12.0}
 
     # held from the hand cut
-    variable held {bsw_w 0.42 rbsw_l 30.0 ref_w 1.0 ref_nf 2}
+    variable held {ref_w 1.0 ref_nf 2}
+
+    # Gate bias references, one per switch on its IF node. They run at the
+    # current density of the hand cut's shared reference (one 0.42 um finger
+    # on 30 um of xhigh_po), so their bias voltage stays where it was. Each
+    # has at least reference_area times the least gate area, because their
+    # threshold mismatch is a bias offset between the switches. The current
+    # must recharge the gate node (Cc and the switch gate) as fast as the IF
+    # at the 1 dB point falls, or the reference holds the negative IF peaks
+    # and its mean bias sinks. The bypass must short the LO that leaks
+    # through Rb, with bypass_ratio times less reactance than the diode's
+    # small-signal resistance.
+    variable hand_reference {bsw_w 0.42 rbsw_l 30.0}
+    variable reference_area 4.0
+    variable least_gate {0.42 0.15}
+    variable fif 10e6
+    variable bypass_ratio 2.0
 
     # agreement with ngspice, as a factor either way: Ron and gain as the
     # statement of work asks, the swing for compression and the driven current
@@ -402,13 +418,11 @@ proc ::rocsize::firstcut::predict {sizing parameters} {
     set figures [dict create]
 
     # bias references
-    set rbsw [resistance $parameters xhigh $rbsw_l]
-    set beta [expr {[dict get $parameters bsw_beta] * $bsw_w / [dict get $parameters bsw_w]}]
-    set vbsw [bias_point $vdd $rbsw $beta [dict get $parameters bsw_vth]]
+    lassign [reference_point $parameters $sizing] vbsw bias_current
     set rref [resistance $parameters xhigh $rref_l]
     set beta [expr {[dict get $parameters ref_beta] * $ref_nf * $ref_w / [dict get $parameters ref_w]}]
     set vbbuf [bias_point $vdd $rref $beta [dict get $parameters ref_vth]]
-    set references [expr {[reference_current $vdd $rbsw $vbsw] + [reference_current $vdd $rref $vbbuf]}]
+    set references [expr {2.0 * $bias_current + [reference_current $vdd $rref $vbbuf]}]
 
     # switch and buffer capacitances
     set switch_width [expr {$sw_w * $sw_nf}]
@@ -451,6 +465,9 @@ proc ::rocsize::firstcut::predict {sizing parameters} {
     set cs [expr {$cs_n * [mim $parameters $cs_w $cs_l]}]
 
     dict set figures vbsw_v $vbsw
+    dict set figures bias_current_ua [expr {1e6 * $bias_current}]
+    dict set figures droop_current_ua [expr {1e6 * [droop_current $parameters $sizing]}]
+    dict set figures xcbp_ohm [reactance [mim $parameters $cbp_w $cbp_l] $flo]
     dict set figures vbbuf_v $vbbuf
     dict set figures buffer_gate_v $gate
     dict set figures buffer_swing_v $output
@@ -590,6 +607,107 @@ proc ::rocsize::firstcut::size_switch {parameters fingers} {
     return $sizing
 }
 
+# Current that recharges the gate node of one switch as fast as the IF falls
+# at the 1 dB point, taken at the open-circuit amplitude per side of the IF
+# power that reaches op1db at the gain target plus 1 dB of compression.
+proc ::rocsize::firstcut::droop_current {parameters sizing} {
+    variable fif
+    variable op1db_dbm
+    variable gain_target_db
+    dict with sizing {}
+    set level [expr {$op1db_dbm - $gain_target_db + 1.0}]
+    set amplitude [expr {sqrt(0.2 * 10 ** ($level / 10.0))}]
+    set load [expr {[mim $parameters $cc_w $cc_l] + [gate_capacitance $parameters [expr {$sw_w * $sw_nf}] $sw_l]}]
+    return [expr {2.0 * acos(-1) * $fif * $amplitude * $load}]
+}
+
+# Gain factor of one reference of the given fingers and length, from the
+# single finger that the device bench fits at the first cut's length.
+proc ::rocsize::firstcut::reference_beta {parameters fingers width gate_length} {
+    variable length
+    return [expr {[dict get $parameters bsw_beta] * $fingers * $width / [dict get $parameters bsw_w]
+        * $length / $gate_length}]
+}
+
+# Bias voltage and current of one reference at one condition.
+proc ::rocsize::firstcut::reference_point {parameters sizing} {
+    dict with sizing {}
+    set resistance [resistance $parameters xhigh $rbsw_l]
+    set beta [reference_beta $parameters $bsw_nf $bsw_w $sw_l]
+    set vdd [dict get $parameters vdd]
+    set voltage [bias_point $vdd $resistance $beta [dict get $parameters bsw_vth]]
+    return [list $voltage [reference_current $vdd $resistance $voltage]]
+}
+
+# Fewest even fingers whose reference, at the hand cut's current density at
+# tt, has the least gate area and gives at least the current need at every
+# condition. Returns {fingers length}, or nothing past the finger limit.
+proc ::rocsize::firstcut::reference_fingers {parameters sizing need} {
+    variable hand_reference
+    variable reference_area
+    variable least_gate
+    variable most_fingers
+    set typical [dict get $parameters tt]
+    set width [dict get $hand_reference bsw_w]
+    set hand [dict merge $sizing $hand_reference [dict create bsw_nf 1]]
+    lassign [reference_point $typical $hand] voltage current
+    set density [expr {$current / $width}]
+    set least [expr {$reference_area * [lindex $least_gate 0] * [lindex $least_gate 1]}]
+    for {set fingers 2} {$fingers <= $most_fingers} {incr fingers 2} {
+        if {$fingers * $width * [dict get $sizing sw_l] < $least - 1e-12} continue
+        set resistance [expr {([dict get $typical vdd] - $voltage) / ($density * $fingers * $width)}]
+        dict set sizing bsw_w $width
+        dict set sizing bsw_nf $fingers
+        dict set sizing rbsw_l [length_for $typical xhigh $resistance]
+        set enough 1
+        dict for {name values} $parameters {
+            if {[lindex [reference_point $values $sizing] 1] < $need} {
+                set enough 0
+            }
+        }
+        if {$enough} {
+            return [list $fingers [dict get $sizing rbsw_l]]
+        }
+    }
+    return {}
+}
+
+# Bypass side whose reactance at the LO is bypass_ratio times under the
+# diode's small-signal resistance at the condition where that is least.
+proc ::rocsize::firstcut::bypass_side {parameters sizing} {
+    variable flo
+    variable bypass_ratio
+    set conductances [dict create]
+    dict for {name values} $parameters {
+        lassign [reference_point $values $sizing] voltage current
+        set beta [reference_beta $values [dict get $sizing bsw_nf] [dict get $sizing bsw_w] [dict get $sizing sw_l]]
+        dict set conductances $name [expr {sqrt(2.0 * $beta * $current)}]
+    }
+    set conductance [lindex [worst $conductances greatest] 1]
+    set capacitance [expr {$bypass_ratio * $conductance / (2.0 * acos(-1) * $flo)}]
+    return [mim_side [dict get $parameters tt] $capacitance]
+}
+
+# Both gate bias references and their bypasses for a switch sizing with its
+# coupling caps. The current need is taken at the swing condition.
+proc ::rocsize::firstcut::reference_pair {parameters sizing} {
+    variable swing_condition
+    variable hand_reference
+    set need [droop_current [dict get $parameters $swing_condition] $sizing]
+    set chosen [reference_fingers $parameters $sizing $need]
+    if {![llength $chosen]} {
+        error [format "firstcut: no gate bias reference gives %.3g A at every condition" $need]
+    }
+    lassign $chosen fingers length
+    dict set sizing bsw_w [dict get $hand_reference bsw_w]
+    dict set sizing bsw_nf $fingers
+    dict set sizing rbsw_l $length
+    set side [bypass_side $parameters $sizing]
+    dict set sizing cbp_w $side
+    dict set sizing cbp_l $side
+    return $sizing
+}
+
 # Buffer for a switch sizing. The smallest buffer whose best load gives the
 # swing wins, the best load being the one with the most swing at the swing
 # condition among those under the current limit at the current condition.
@@ -665,6 +783,7 @@ proc ::rocsize::firstcut::size {parameters} {
     for {set fingers 2} {$fingers <= $most_fingers} {incr fingers 2} {
         set sizing [size_switch $parameters $fingers]
         if {[dict size $sizing] == 0} break
+        set sizing [reference_pair $parameters $sizing]
         set sizing [size_buffer $parameters $sizing]
         if {[dict size $sizing] == 0} continue
         set predicted [predict_all $sizing $parameters]
@@ -689,7 +808,7 @@ proc ::rocsize::firstcut::summary {predicted worst_name} {
     set swing [dict get $predicted $swing_condition]
     set current [dict get $predicted $current_condition]
     set figures [dict create]
-    foreach name {ron_ohm ron_eff_ohm gain_db vbsw_v vbbuf_v buffer_swing_v swing_v idd_ma
+    foreach name {ron_ohm ron_eff_ohm gain_db vbsw_v bias_current_ua xcbp_ohm vbbuf_v buffer_swing_v swing_v idd_ma
             cg_ff cc_pf cs_pf xcc_ohm xcs_ohm if_corner_mhz noise_corner_mhz iso_one_sided_db} {
         dict set figures $name [dict get $typical $name]
     }
@@ -700,6 +819,8 @@ proc ::rocsize::firstcut::summary {predicted worst_name} {
     dict set figures swing_need_v [dict get $swing swing_need_v]
     dict set figures swing_v_$swing_condition [dict get $swing swing_v]
     dict set figures buffer_swing_v_$swing_condition [dict get $swing buffer_swing_v]
+    dict set figures bias_current_ua_$swing_condition [dict get $swing bias_current_ua]
+    dict set figures droop_current_ua_$swing_condition [dict get $swing droop_current_ua]
     dict set figures idd_ma_$current_condition [dict get $current idd_ma]
     dict set figures idd_quiescent_ma_$current_condition [dict get $current idd_quiescent_ma]
 

@@ -9,7 +9,7 @@ namespace eval ::rocsize::netlist {
     variable term_res sky130_fd_pr__res_high_po_5p73
 
     # devices of the switch core, as the mixer netlist names them
-    variable core_devices {^X(M1|M2|MD1|MD2|RB1|RB2|RBSW|MBSW|CC1|CC2|CSP\d+|CSN\d+)$}
+    variable core_devices {^X(M1|M2|MD1|MD2|RB1|RB2|RBS1|RBS2|MB1|MB2|CBP1|CBP2|CC1|CC2|CSP\d+|CSN\d+)$}
 }
 
 proc ::rocsize::netlist::ports {} {
@@ -55,11 +55,16 @@ proc ::rocsize::netlist::text {sizing {command ""}} {
     lappend lines "XMD1 IF_P VSS VSS VSS $nfet L=$sw_l W=$sw_w nf=1"
     lappend lines "XMD2 IF_P VSS VSS VSS $nfet L=$sw_l W=$sw_w nf=1"
 
-    # switch gate bias
-    lappend lines "XRB1 G1 VBSW VSS $xhigh L=$rb_l"
-    lappend lines "XRB2 G2 VBSW VSS $xhigh L=$rb_l"
-    lappend lines "XRBSW VDD VBSW VSS $xhigh L=$rbsw_l"
-    lappend lines "XMBSW VBSW VBSW VSS VSS $nfet L=$sw_l W=$bsw_w nf=1"
+    # switch gate bias, one reference on each IF node with its bypass
+    set width [number [expr {$bsw_w * $bsw_nf}]]
+    lappend lines "XRB1 G1 VB1 VSS $xhigh L=$rb_l"
+    lappend lines "XRB2 G2 VB2 VSS $xhigh L=$rb_l"
+    lappend lines "XRBS1 VDD VB1 VSS $xhigh L=$rbsw_l"
+    lappend lines "XRBS2 VDD VB2 VSS $xhigh L=$rbsw_l"
+    lappend lines "XMB1 VB1 VB1 IF_P VSS $nfet L=$sw_l W=$width nf=$bsw_nf"
+    lappend lines "XMB2 VB2 VB2 IF_N VSS $nfet L=$sw_l W=$width nf=$bsw_nf"
+    lappend lines "XCBP1 VB1 IF_P $mim W=$cbp_w L=$cbp_l"
+    lappend lines "XCBP2 VB2 IF_N $mim W=$cbp_w L=$cbp_l"
 
     # LO coupling, top plate on the gate
     lappend lines "XCC1 G1 BUF_N $mim W=$cc_w L=$cc_l"

@@ -6,14 +6,14 @@ namespace eval ::rocsize::sizing {
     # fails Magic's poly.1a rule.
     variable bounds {
         sw_w 0.42 sw_l 0.15 sw_nf 2
-        rb_l 1.0 bsw_w 0.42 rbsw_l 1.0
-        cc_w 2 cc_l 2 cs_w 2 cs_l 2 cs_n 1
+        rb_l 1.0 bsw_w 0.42 bsw_nf 2 rbsw_l 1.0
+        cc_w 2 cc_l 2 cbp_w 2 cbp_l 2 cs_w 2 cs_l 2 cs_n 1
         buf_w 0.42 buf_l 0.15 buf_nf 2 rl_l 1.0
         ref_w 0.42 ref_nf 1 rref_l 1.0 rbb_l 1.0
         cin_w 2 cin_l 2 rt_l 1.0
     }
-    variable upper {sw_l 0.5 cc_w 30 cc_l 30 cs_w 30 cs_l 30 cin_w 30 cin_l 30}
-    variable counts {sw_nf buf_nf cs_n ref_nf}
+    variable upper {sw_l 0.5 cc_w 30 cc_l 30 cbp_w 30 cbp_l 30 cs_w 30 cs_l 30 cin_w 30 cin_l 30}
+    variable counts {sw_nf bsw_nf buf_nf cs_n ref_nf}
 
     # the RF short must return the RF current by itself
     variable short_frequency 925e6
@@ -25,8 +25,8 @@ namespace eval ::rocsize::sizing {
     # groups of the sizing file
     variable groups {
         "switch pair M1 M2" {sw_w sw_l sw_nf}
-        "switch gate bias" {rb_l bsw_w rbsw_l}
-        "MIM capacitors, side in um" {cc_w cc_l cs_w cs_l cs_n}
+        "switch gate bias, per side" {rb_l bsw_w bsw_nf rbsw_l}
+        "MIM capacitors, side in um" {cc_w cc_l cbp_w cbp_l cs_w cs_l cs_n}
         "LO buffer M3 M4 and mirror M6" {buf_w buf_l buf_nf rl_l ref_w ref_nf rref_l rbb_l cin_w cin_l rt_l}
     }
 }
@@ -42,56 +42,90 @@ proc ::rocsize::sizing::square_side {width length} {
     return [expr {sqrt(($width + 0.15) * ($length + 0.15)) - 0.15}]
 }
 
-# The layout draws each side's coupling cap and LO input cap in one row
-# above the RF-short bank, with a 0.8 um half gap at x = 0 and 1.6 um between
-# them. This floorplan rule gives both caps of a side the same height and
-# shapes them so that the row ends where the bank's plates end, keeping
-# each capacitance at least that of the caps given. A cap narrower than
-# 5 um would put the bias resistors under it on top of each other, so it
-# stays 5 um wide and leaves the rest of the row to the other. Where the row
-# would stand taller than the bound of one plate, it stops at that bound and
-# grows wider instead. Sides are on the 10 nm grid; a row already filled is
-# returned as it is.
+# The layout draws each side's coupling cap, bypass cap and LO input cap in
+# one row above the RF-short bank, with a 0.8 um half gap at x = 0 and 1.6 um
+# between plates. This floorplan rule gives the caps of a side the same
+# height and shapes them so that the row ends where the bank's plates end,
+# keeping each capacitance at least that of the caps given. A coupling or
+# input cap narrower than 5 um would put the bias resistors under it on top
+# of each other, so it stays 5 um wide and leaves the rest of the row to the
+# others. Where the row would stand taller than the bound of one plate, it
+# stops at that bound and grows wider instead. Sides are on the 10 nm grid;
+# a row already filled is returned as it is. A sizing without bypass caps
+# fills its row with the other two.
 proc ::rocsize::sizing::fill_row {sizing} {
     variable upper
-    foreach name {cc_w cc_l cin_w cin_l cs_w} {
-        if {![dict exists $sizing $name] || ![::rocsize::finite [dict get $sizing $name]]
-                || [dict get $sizing $name] <= 0} {
-            error "sizing: fill_row needs a positive $name"
+    set plates {cc 5.0 cin 5.0}
+    if {[dict exists $sizing cbp_w] || [dict exists $sizing cbp_l]} {
+        set plates {cc 5.0 cbp 2.0 cin 5.0}
+    }
+    foreach name [list {*}[lmap {plate least} $plates {list ${plate}_w ${plate}_l}] cs_w] {
+        foreach key $name {
+            if {![dict exists $sizing $key] || ![::rocsize::finite [dict get $sizing $key]]
+                    || [dict get $sizing $key] <= 0} {
+                error "sizing: fill_row needs a positive $key"
+            }
         }
     }
-    dict with sizing {}
-    set least 5.0
+    set count [expr {[llength $plates] / 2}]
     set tallest [dict get $upper cc_l]
-    set row [expr {$cs_w + 0.42 - 0.8 - 1.6}]
-    set end [expr {$cc_w + $cin_w}]
-    if {$cc_l == $cin_l && $end >= $row - 0.06 && $end <= $row + 0.02 + 1e-9
-            && $cc_w >= $least && $cin_w >= $least} {
+    set row [expr {[dict get $sizing cs_w] + 0.42 - 0.8 - 1.6 * ($count - 1)}]
+
+    # filled already
+    set end 0.0
+    set filled 1
+    foreach {plate least} $plates {
+        set width [dict get $sizing ${plate}_w]
+        set end [expr {$end + $width}]
+        if {[dict get $sizing ${plate}_l] != [dict get $sizing cc_l] || $width < $least} {
+            set filled 0
+        }
+    }
+    if {$filled && $end >= $row - 0.06 && $end <= $row + 0.02 + 1e-9} {
         return $sizing
     }
 
-    # common height, or the height that the wider cap sets when one is held
-    set plates [list [expr {($cc_w + 0.15) * ($cc_l + 0.15)}] [expr {($cin_w + 0.15) * ($cin_l + 0.15)}]]
-    lassign $plates coupling input
-    set high [expr {($coupling + $input) / ($row + 0.3)}]
-    if {$coupling / $high - 0.15 < $least} {
-        set high [expr {max($coupling / ($least + 0.15), $input / (max($least, $row - $least) + 0.15))}]
-    } elseif {$input / $high - 0.15 < $least} {
-        set high [expr {max($input / ($least + 0.15), $coupling / (max($least, $row - $least) + 0.15))}]
+    # common height, with the caps that would fall under their least width held there
+    set areas [dict create]
+    foreach {plate least} $plates {
+        dict set areas $plate [expr {([dict get $sizing ${plate}_w] + 0.15) * ([dict get $sizing ${plate}_l] + 0.15)}]
+    }
+    set held {}
+    for {set pass 0} {$pass < $count} {incr pass} {
+        set free 0.0
+        set room $row
+        set shaped 0
+        foreach {plate least} $plates {
+            if {$plate in $held} {
+                set room [expr {$room - $least}]
+            } else {
+                set free [expr {$free + [dict get $areas $plate]}]
+                incr shaped
+            }
+        }
+        if {$shaped == 0} break
+        set high [expr {$free / (max($room, 5.0 * $shaped) + 0.15 * $shaped)}]
+        set more {}
+        foreach {plate least} $plates {
+            if {$plate ni $held && [dict get $areas $plate] / $high - 0.15 < $least} {
+                lappend more $plate
+            }
+        }
+        if {![llength $more]} break
+        lappend held {*}$more
     }
     set height [expr {min($tallest, max(2.0, $high - 0.15))}]
 
     # the least 10 nm height whose widths keep the row within 20 nm of the bank
     set height [expr {floor($height * 100 + 1e-6) / 100.0}]
     for {set step 0} {$step < 20} {incr step} {
-        set widths [lmap plate $plates {
-            expr {max($least, ceil(($plate / ($height + 0.15) - 0.15) * 100 - 1e-6) / 100.0)}
+        set widths [lmap {plate least} $plates {
+            expr {max($least, ceil(([dict get $areas $plate] / ($height + 0.15) - 0.15) * 100 - 1e-6) / 100.0)}
         }]
-        set heights_held [expr {$height >= $tallest}]
-        if {[tcl::mathop::+ {*}$widths] <= $row + 0.02 + 1e-9 || $heights_held} {
+        if {[tcl::mathop::+ {*}$widths] <= $row + 0.02 + 1e-9 || $height >= $tallest} {
             set fits 1
-            foreach plate $plates width $widths {
-                if {($width + 0.15) * ($height + 0.15) < $plate} {
+            foreach {plate least} $plates width $widths {
+                if {($width + 0.15) * ($height + 0.15) < [dict get $areas $plate]} {
                     set fits 0
                 }
             }
@@ -99,13 +133,10 @@ proc ::rocsize::sizing::fill_row {sizing} {
         }
         set height [expr {min($tallest, round($height * 100 + 1) / 100.0)}]
     }
-    lassign $widths cc_width cin_width
-    dict set sizing cc_w $cc_width
-    dict set sizing cin_w $cin_width
-    dict set sizing cc_l $height
-    dict set sizing cin_l $height
-    foreach plate $plates width $widths {
-        if {($width + 0.15) * ($height + 0.15) < $plate} {
+    foreach {plate least} $plates width $widths {
+        dict set sizing ${plate}_w $width
+        dict set sizing ${plate}_l $height
+        if {($width + 0.15) * ($height + 0.15) < [dict get $areas $plate]} {
             error "sizing: fill_row lost capacitance at height $height"
         }
     }
@@ -176,7 +207,7 @@ proc ::rocsize::sizing::check {sizing} {
             error "sizing: $name must be a whole number: $value"
         }
     }
-    foreach name {sw_nf buf_nf} {
+    foreach name {sw_nf bsw_nf buf_nf} {
         if {[dict get $sizing $name] % 2} {
             error "sizing: $name must be even for the common-centroid order"
         }
