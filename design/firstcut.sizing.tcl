@@ -6,14 +6,17 @@ sw_w      5.0
 sw_l      0.15
 sw_nf     14
 
-# switch gate bias
+# switch gate bias, per side
 rb_l      2.5
 bsw_w     0.42
-rbsw_l    30.0
+bsw_nf    10
+rbsw_l    3.0
 
 # MIM capacitors, side in um
 cc_w      22.0
 cc_l      22.0
+cbp_w     12.5
+cbp_l     12.5
 cs_w      30.0
 cs_l      30.0
 cs_n      2

@@ -237,16 +237,16 @@ proc scaled_loads {factor} {
     return $low
 }
 
-test firstcut-9.4 {with the ff loads at 0.3699 the first cut would draw 4.003 mA, so the next load is taken} -body {
-    set low [scaled_loads 0.3699]
+test firstcut-9.4 {with the ff loads at 0.3925 the first cut would draw 4.002 mA, so the next load is taken} -body {
+    set low [scaled_loads 0.3925]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [format %.3f [dict get $before idd_ma]] [dict get $first sizing rl_l] \
         [dict get $result sizing rl_l] [expr {[dict get $result figures idd_ma_ff_m40c_1v98] < 4.0}]
-} -result {4.003 3.5 4.0 1}
+} -result {4.002 3.5 4.0 1}
 
-test firstcut-9.4a {with the ff loads at 0.3720 the first cut draws 3.99 mA and keeps its load} -body {
-    set low [scaled_loads 0.3720]
+test firstcut-9.4a {with the ff loads at 0.3935 the first cut draws 3.997 mA and keeps its load} -body {
+    set low [scaled_loads 0.3935]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [expr {[dict get $before idd_ma] < 4.0 && [dict get $before idd_ma] > 3.98}] [dict get $result sizing rl_l]
@@ -268,7 +268,7 @@ test firstcut-10.1 {a written sizing loads back unchanged, under its command lin
         }
     }
     list [lindex [split [contents $path] \n] 0] $same [dict size $loaded]
-} -result {{# written by bin/rocsize firstcut; do not edit} 1 22}
+} -result {{# written by bin/rocsize firstcut; do not edit} 1 25}
 
 test firstcut-10.2 {a sizing that fails the check leaves the old file} -body {
     set path [file join [scratch firstcut keep] mixer.sizing.tcl]
@@ -307,7 +307,7 @@ test firstcut-11.1 {the report reads back as figures} -body {
         }
     }
     list [dict size $read] $off
-} -result {27 {}}
+} -result {31 {}}
 
 test firstcut-12.1 {one device bench run at tt gives the committed tt parameters} -body {
     set parameters [::rocsize::firstcut::measure {process tt temp 27 vdd 1.8 res "" cap ""} \
@@ -365,5 +365,99 @@ test firstcut-12.7 {the pending list gives the first-cut rows, and a missing lis
     list [::rocsize::firstcut::listed [file join $folder pending]] \
         [catch {::rocsize::firstcut::listed [file join $folder absent]} message] $message
 } -match glob -result {swing 1 {firstcut: cannot read */absent}}
+
+# gate bias references
+
+set cut [::rocsize::firstcut::size $fixed]
+
+# least current over the conditions of one reference of a sizing
+proc least_current {sizing} {
+    set currents {}
+    dict for {name values} $::fixed {
+        lappend currents [lindex [::rocsize::firstcut::reference_point $values $sizing] 1]
+    }
+    return [tcl::mathfunc::min {*}$currents]
+}
+
+proc fingers_for {need} {
+    lindex [::rocsize::firstcut::reference_fingers $::fixed [dict get $::cut sizing] $need] 0
+}
+
+test firstcut-13.1 {the recharge current by hand, 2 pi 10 MHz x 0.5630 V x (865.81 + 82.14) fF = 33.53 uA} -body {
+    # ss fixture: Cc 1.78 fF/um2 x 22.055^2, Cg (6.724 + 2.583) / 2 fF/um2 x 70 x 0.15 um
+    # + 2 x 0.2377 fF/um x 70 um, amplitude sqrt(0.2 x 10^(2 / 10)) at -8 + 9 + 1 dBm
+    set need [::rocsize::firstcut::droop_current [dict get $fixed ss_125c_1v62] \
+        {sw_w 5.0 sw_l 0.15 sw_nf 14 cc_w 22.0 cc_l 22.0}]
+    near [expr {1e6 * $need}] 33.534 0.005
+} -result 1
+
+test firstcut-13.2 {two fingers are under four times the least gate area, so four are taken} -body {
+    fingers_for 1e-12
+} -result 4
+
+test firstcut-13.3 {just over four times the least gate area takes six fingers} -body {
+    set saved $::rocsize::firstcut::reference_area
+    set ::rocsize::firstcut::reference_area 4.01
+    try {
+        fingers_for 1e-12
+    } finally {
+        set ::rocsize::firstcut::reference_area $saved
+    }
+} -result 6
+
+test firstcut-13.4 {a need just over the four-finger reference's least current takes six fingers, just under keeps four} -body {
+    set sizing [dict get $cut sizing]
+    lassign [::rocsize::firstcut::reference_fingers $fixed $sizing 1e-12] count length
+    set four [least_current [dict merge $sizing [dict create bsw_nf $count rbsw_l $length]]]
+    list [fingers_for [expr {$four * 1.000001}]] [fingers_for [expr {$four * 0.999999}]]
+} -result {6 4}
+
+test firstcut-13.5 {the references run at the hand cut's density, so their bias stays within 10 mV of its 0.42 um on 30 um} -body {
+    set sizing [dict get $cut sizing]
+    set hand [dict merge $sizing {bsw_w 0.42 bsw_nf 1 rbsw_l 30.0}]
+    set typical [dict get $fixed tt]
+    expr {abs([lindex [::rocsize::firstcut::reference_point $typical $sizing] 0]
+        - [lindex [::rocsize::firstcut::reference_point $typical $hand] 0]) < 0.01}
+} -result 1
+
+test firstcut-13.6 {a need that no finger count reaches fails} -body {
+    ::rocsize::firstcut::reference_pair $fixed [dict merge [dict get $cut sizing] {cc_w 30000.0 cc_l 30000.0}]
+} -returnCodes error -match glob -result {firstcut: no gate bias reference gives * A at every condition}
+
+test firstcut-13.7 {the bypass side is the least on the grid whose reactance at the LO is half the diode's resistance} -body {
+    set sizing [dict get $cut sizing]
+    set typical [dict get $fixed tt]
+    set conductances {}
+    dict for {name values} $fixed {
+        set current [lindex [::rocsize::firstcut::reference_point $values $sizing] 1]
+        set beta [::rocsize::firstcut::reference_beta $values [dict get $sizing bsw_nf] 0.42 0.15]
+        lappend conductances [expr {sqrt(2.0 * $beta * $current)}]
+    }
+    set limit [expr {0.5 / [tcl::mathfunc::max {*}$conductances]}]
+    set side [::rocsize::firstcut::bypass_side $fixed $sizing]
+    set reactance [::rocsize::firstcut::reactance [::rocsize::firstcut::mim $typical $side $side] 915e6]
+    set smaller [expr {$side - 0.5}]
+    set over [::rocsize::firstcut::reactance [::rocsize::firstcut::mim $typical $smaller $smaller] 915e6]
+    list [expr {$reactance <= $limit}] [expr {$over > $limit}] [expr {$side == [dict get $sizing cbp_w]}]
+} -result {1 1 1}
+
+test firstcut-13.8 {the bypass is sized at the condition of the greatest conductance, in either order} -body {
+    set sizing [dict get $cut sizing]
+    set strong [dict get $fixed ff_m40c_1v98]
+    set weak [dict get $fixed ss_125c_1v62]
+    set tt [dict get $fixed tt]
+    list [::rocsize::firstcut::bypass_side [dict create tt $tt a $strong b $weak] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create tt $tt b $weak a $strong] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create tt $tt a $strong] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create tt $tt b $weak] $sizing]
+} -result {12.5 12.5 12.5 10.0}
+
+test firstcut-13.9 {a sizing without its coupling cap fails} -body {
+    ::rocsize::firstcut::reference_pair $fixed [dict remove [dict get $cut sizing] cc_l]
+} -returnCodes error -result {firstcut: the gate bias references need a positive cc_l}
+
+test firstcut-13.10 {a garbled switch width fails} -body {
+    ::rocsize::firstcut::reference_pair $fixed [dict replace [dict get $cut sizing] sw_w 5.0x]
+} -returnCodes error -result {firstcut: the gate bias references need a positive sw_w}
 
 cleanupTests

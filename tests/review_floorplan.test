@@ -1,7 +1,11 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set design [::rocsize::sizing::load [file join $root tests cases handcut.sizing.tcl]]
-set second [::rocsize::sizing::load [file join $root reports size_second_start.sizing.tcl]]
+# The second run's start predates the per-side gate bias, so it takes the
+# hand cut's references.
+set second [::rocsize::sizing::check [dict merge \
+    [::rocsize::sizing::parse [file join $root reports size_second_start.sizing.tcl]] \
+    [dict filter $design key bsw_* rbsw_l cbp_*]]]
 
 proc review_caps {args} {
     return [dict merge {cc_w 20.93 cc_l 20.93 cin_w 14.5 cin_l 14.5 cs_w 30.0} $args]

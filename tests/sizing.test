@@ -25,12 +25,12 @@ proc variant {name args} {
 
 test sizing-1.0 {the committed sizing loads with every key} -body {
     dict size [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
-} -result 22
+} -result 25
 
 test sizing-1.1 {the hand cut loads} -body {
     set sizing [::rocsize::sizing::load $committed]
     list [dict size $sizing] [dict get $sizing sw_nf] [dict get $sizing sw_w]
-} -result {22 12 5.0}
+} -result {25 12 5.0}
 
 test sizing-1.2 {an unchanged copy loads} -body {
     dict get [variant copy] cs_n
@@ -219,6 +219,33 @@ test sizing-8.11 {a filled row is left as it is} -body {
     expr {[::rocsize::sizing::fill_row $filled] eq $filled}
 } -result 1
 
+# With the bypass caps the row holds three plates and two 1.6 um gaps:
+# height (21.08^2 + 11.15^2 + 14.65^2) / (30 + 0.42 - 0.8 - 3.2 + 0.45)
+# - 0.15 = 29.002, and at 29.00 um the widths 444.37 / 29.15 - 0.15 =
+# 15.094, 124.32 / 29.15 - 0.15 = 4.115 and 214.62 / 29.15 - 0.15 = 7.213
+# round up to 15.10, 4.12 and 7.22, which end the row 20 nm past the bank.
+test sizing-8.13 {the row of three plates takes the hand-worked shapes} -body {
+    dict filter [::rocsize::sizing::fill_row [row_caps cbp_w 11.0 cbp_l 11.0]] key cc_* cbp_* cin_*
+} -result {cc_w 15.1 cc_l 29.0 cin_w 7.22 cin_l 29.0 cbp_w 4.12 cbp_l 29.0}
+
+test sizing-8.14 {a bypass that would be drawn under 2 um wide stays 2 um and the others take the rest of the row} -body {
+    set given [row_caps cbp_w 2.0 cbp_l 2.0]
+    set shaped [::rocsize::sizing::fill_row $given]
+    set end [expr {0.8 + [dict get $shaped cc_w] + 1.6 + [dict get $shaped cbp_w] + 1.6 + [dict get $shaped cin_w]}]
+    list [dict get $shaped cbp_w] [expr {$end >= 30.36 && $end <= 30.44 + 1e-9}] \
+        [expr {[plate $shaped cc_w cc_l] >= [plate $given cc_w cc_l]}] \
+        [expr {[plate $shaped cin_w cin_l] >= [plate $given cin_w cin_l]}]
+} -result {2.0 1 1 1}
+
+test sizing-8.15 {a filled row of three plates is left as it is} -body {
+    set filled [::rocsize::sizing::fill_row [row_caps cbp_w 11.0 cbp_l 11.0]]
+    expr {[::rocsize::sizing::fill_row $filled] eq $filled}
+} -result 1
+
+test sizing-8.16 {a bypass width without its height fails} -body {
+    ::rocsize::sizing::fill_row [row_caps cbp_w 11.0]
+} -returnCodes error -result {sizing: fill_row needs a positive cbp_l}
+
 test sizing-8.12 {no capacitance falls over a sweep of squares and banks} -body {
     set lost {}
     foreach side {2.0 3.7 5.39 9.1 14.5 20.93 26.2 30.0} {
@@ -241,7 +268,7 @@ test sizing-9.1 {compare gives both values and their ratio for every key} -body 
     set lines [split [::rocsize::sizing::compare $first $second] \n]
     list [llength $lines] [lindex [lsearch -inline $lines "sw_w *"] end] [lindex [lsearch -inline $lines "rl_l *"] end] \
         [lindex [lsearch -inline $lines "cs_n *"] end]
-} -result {23 2.000 0.500 1.000}
+} -result {26 2.000 0.500 1.000}
 
 test sizing-9.2 {compare in the other order gives the reciprocals} -body {
     set first [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]

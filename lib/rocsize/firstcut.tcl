@@ -693,6 +693,12 @@ proc ::rocsize::firstcut::bypass_side {parameters sizing} {
 proc ::rocsize::firstcut::reference_pair {parameters sizing} {
     variable swing_condition
     variable hand_reference
+    foreach key {sw_w sw_l sw_nf cc_w cc_l} {
+        if {![dict exists $sizing $key] || ![::rocsize::finite [dict get $sizing $key]]
+                || [dict get $sizing $key] <= 0} {
+            error "firstcut: the gate bias references need a positive $key"
+        }
+    }
     set need [droop_current [dict get $parameters $swing_condition] $sizing]
     set chosen [reference_fingers $parameters $sizing $need]
     if {![llength $chosen]} {

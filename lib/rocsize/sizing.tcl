@@ -1,5 +1,5 @@
 namespace eval ::rocsize::sizing {
-    namespace export load check order write fill_row square_side compare
+    namespace export parse load check order write fill_row square_side compare
 
     # Every key a sizing must hold, with its lower bound. Resistors stop at
     # 1 um because the kit's generator draws a 0.5 um xhigh_po body that
@@ -150,7 +150,8 @@ proc ::rocsize::sizing::short_reactance {sizing} {
     return [expr {1.0 / (2.0 * acos(-1) * $short_frequency * $capacitance)}]
 }
 
-proc ::rocsize::sizing::load {path} {
+# Names and values of a sizing file, unchecked.
+proc ::rocsize::sizing::parse {path} {
     if {[catch {open $path r} channel]} {
         error "sizing: cannot read $path"
     }
@@ -176,8 +177,11 @@ proc ::rocsize::sizing::load {path} {
         }
         dict set sizing $name $value
     }
-    check $sizing
     return $sizing
+}
+
+proc ::rocsize::sizing::load {path} {
+    return [check [parse $path]]
 }
 
 proc ::rocsize::sizing::check {sizing} {

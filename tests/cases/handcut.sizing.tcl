@@ -1,4 +1,5 @@
-# the hand first cut, kept as the fixture of tests worked on its values
+# the hand first cut, kept as the fixture of tests worked on its values, with
+# the per-side gate bias that the first cut's rules give it
 # lengths and widths in um, finger counts per device
 
 # switch pair M1 M2
@@ -6,14 +7,17 @@ sw_w      5.0
 sw_l      0.15
 sw_nf     12
 
-# switch gate bias
+# switch gate bias, per side
 rb_l      2.5
 bsw_w     0.42
-rbsw_l    30.0
+bsw_nf    8
+rbsw_l    4.0
 
 # MIM capacitors, side in um
 cc_w      20.0
 cc_l      20.0
+cbp_w     11.0
+cbp_l     11.0
 cs_w      30.0
 cs_l      30.0
 cs_n      2
