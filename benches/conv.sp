@@ -29,7 +29,7 @@ XDUT vdd 0 lo_p lo_n if_p if_n rf mixer
 tran 50p 300n 0 50p
 set wr_vecnames
 set wr_singlescale
-wrdata conv.dat v(rf) i(vdd)
+wrdata conv.dat v(rf) i(vdd) i(vifp) i(vifn)
 echo "pif_dbm $&pif_dbm" > conv.stim
 echo "plo_dbm $&plo_dbm" >> conv.stim
 echo "fif $&fif" >> conv.stim

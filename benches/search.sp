@@ -29,7 +29,7 @@ set wr_singlescale
 
 * reference, the conv transient
 tran 50p 300n 0 50p
-wrdata p1db_0.dat v(rf) i(vdd)
+wrdata p1db_0.dat v(rf) i(vdd) i(vifp) i(vifn)
 echo "pif_dbm_0 $&pif_dbm" > p1db.stim
 echo "plo_dbm $&plo_dbm" >> p1db.stim
 echo "fif $&fif" >> p1db.stim

@@ -96,6 +96,13 @@ test bench-1.9 {2 mV at 1830 MHz under 20 mV at 925 MHz reads -20.0 dBc} -body {
     within tone_lo2 lo2_dbc [expr {20 * log10(2.0 / 20.0)}] 0.1
 } -result ok
 
+test bench-1.10 {5 and 10 uA fed into IF_P and IF_N leave through the IF sources at 3.75 and 7.5 uA} -body {
+    # While a switch is on, its IF node meets the 50 ohm RF load and its
+    # current splits evenly between that and its own 50 ohm source, so
+    # IF_P gives (2.5 + 5) / 2 uA and IF_N (5 + 10) / 2 uA on the mean.
+    list [within if_current iif_p_ua 3.75 0.02] [within if_current iif_n_ua 7.5 0.02]
+} -result {ok ok}
+
 # post inputs
 
 test bench-2.1 {a folder of well-formed files gives every figure} -body {
@@ -105,7 +112,7 @@ test bench-2.1 {a folder of well-formed files gives every figure} -body {
         lappend names [lindex $line 0]
     }
     set names
-} -result {gain_db gain_lsb_db iso_db lo2_dbc idd_ma}
+} -result {gain_db gain_lsb_db iso_db lo2_dbc idd_ma iif_p_ua iif_n_ua}
 
 test bench-2.2 {a missing conv.dat fails} -body {
     ::rocsize::bench::post conv [post_folder no_table "" stim_good.stim]
@@ -139,6 +146,10 @@ test bench-2.9 {a table without i(vdd) fails} -body {
     ::rocsize::bench::post conv [post_folder no_idd table_no_idd.dat stim_good.stim]
 } -returnCodes error -result {bench: the waveform has no vector i(vdd)}
 
+test bench-2.9a {a table without the IF source currents fails} -body {
+    ::rocsize::bench::post conv [post_folder no_if table_no_if.dat stim_good.stim]
+} -returnCodes error -result {bench: the waveform has no vector i(vifp)}
+
 test bench-2.10 {an unknown bench fails} -body {
     ::rocsize::bench::post nobench [post_folder good table_good.dat stim_good.stim]
 } -returnCodes error -result {bench: no post-processing for bench nobench}
@@ -153,7 +164,7 @@ test bench-3.1 {rocsize post conv prints every figure as name = value} -body {
         lappend result [regexp {^\w+ = \S+$} $line]
     }
     set result
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test bench-3.2 {rocsize post conv on a missing conv.dat exits non-zero and prints nothing} -body {
     set folder [post_folder no_table "" stim_good.stim]

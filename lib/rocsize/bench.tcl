@@ -84,6 +84,17 @@ proc ::rocsize::bench::conv {table stimulus} {
         set sum [expr {$sum + $value}]
     }
     dict set figures idd_ma [expr {-1e3 * $sum / [llength $current]}]
+
+    # The gate bias references feed their IF ports, and ngspice reads the
+    # current that leaves a port through its source as positive.
+    foreach port {p n} {
+        set current [window $table i(vif$port)]
+        set sum 0.0
+        foreach value $current {
+            set sum [expr {$sum + $value}]
+        }
+        dict set figures iif_${port}_ua [expr {1e6 * $sum / [llength $current]}]
+    }
     return $figures
 }
 

@@ -33,7 +33,7 @@ VH2N drive_n 0 sin(0 {a2} {2*flo} 0 0 90)
 tran 25p 300n 0 25p
 set wr_vecnames
 set wr_singlescale
-wrdata conv.dat v(rf) i(vdd)
+wrdata conv.dat v(rf) i(vdd) i(vifp) i(vifn)
 echo "pif_dbm $&pif_dbm" > conv.stim
 echo "plo_dbm $&plo_dbm" >> conv.stim
 echo "fif $&fif" >> conv.stim
