@@ -184,7 +184,7 @@ test dft-3.9 {times and values of unequal length fail} -body {
 test dft-4.1 {a wrdata table reads into one list per column} -body {
     set table [::rocsize::dft::read_table [file join $cases table_good.dat]]
     list [dict keys $table] [dict get $table v(rf)]
-} -result {{time v(rf) i(vdd)} {1.0000000000e-03 -2.0000000000e-03 3.0000000000e-03}}
+} -result {{time v(rf) i(vdd) i(vifp) i(vifn)} {1.0000000000e-03 -2.0000000000e-03 3.0000000000e-03}}
 
 test dft-4.2 {a missing table fails} -body {
     ::rocsize::dft::read_table [file join $cases no_such_table.dat]
