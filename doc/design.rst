@@ -6,8 +6,10 @@ buffer, after the resistive mixer of "A W-Band 65nm CMOS Transmitter Front-End
 with 8GHz IF Bandwidth and 20dB IR-Ratio", drawn for sky130A without stubs,
 couplers or inductors. Two nfet_01v8 switches connect RF to the two IF nodes
 and are pumped in antiphase, so the LO coupled through their gate-drain
-capacitances cancels at RF. The switches carry no DC current. The LO buffer
-and two bias references are the only loads on VDD.
+capacitances cancels at RF. Each switch gate is biased from a reference of
+its own that sits on the switch's IF node and feeds its current into that
+IF port. The LO buffer and the three bias references are the only loads on
+VDD.
 
 .. table:: Ports
 
@@ -17,21 +19,44 @@ and two bias references are the only loads on VDD.
    VDD         supply     1.8 V nominal, 1.62 V to 1.98 V
    VSS         supply     ground, substrate and tap rings
    LO_P, LO_N  input      differential LO, 0 dBm available at 915 MHz
-   IF_P, IF_N  input      differential IF, DC-coupled at 0 V common mode
+   IF_P, IF_N  input      differential IF at 0 V common mode, with a DC
+                          path to ground for the reference current
+                          (table "IF port current")
    RF          output     single-ended RF into 50 ohm to ground
    ==========  =========  ==================================================
 
 Circuit
 -------
 
-M1 connects RF to IF_P and M2 connects RF to IF_N. Each gate is biased from
-VBSW through a res_xhigh_po resistor (Rb) and receives the LO through a
-cap_mim_m3_1 coupling capacitor (Cc). VBSW is the gate of a diode-connected
-nfet_01v8 of the switch length, fed from VDD through a res_xhigh_po resistor,
-so the bias follows the threshold over process and temperature. Each IF node
-has a cap_mim_m3_1 bank (Cs) to VSS, which returns the RF current that the
-switches draw from the IF side. RF has no series capacitor, because RF and
-the IF nodes both sit at 0 V.
+M1 connects RF to IF_P and M2 connects RF to IF_N. Each gate receives the LO
+through a cap_mim_m3_1 coupling capacitor (Cc) and is biased through a
+res_xhigh_po resistor (Rb) from a reference node of its own, VB1 for M1 and
+VB2 for M2. Each reference (MB1, MB2) is a diode-connected nfet_01v8 of the
+switch length whose source sits on its switch's IF node, fed from VDD by a
+res_xhigh_po resistor (Rbs). The bias thus follows the threshold over process
+and temperature and rides on the IF node, so the IF swing eats less of the
+gate overdrive than with a reference on VSS, which is what compression
+came from. A cap_mim_m3_1 bypass (Cbp) from each reference node to its IF
+node keeps the LO that leaks through Rb off the diode, which would otherwise
+rectify it and pull the bias down. Each IF node has a cap_mim_m3_1 bank (Cs)
+to VSS, which returns the RF current that the switches draw from the IF
+side. RF has no series capacitor, because RF and the IF nodes both sit near
+0 V.
+
+The gate follows the IF only in part. Rb and Cc form a pole near 10 MHz,
+and at the compression levels each reference acts as a peak detector: the
+diode pulls its node down on the negative IF peaks at once but recharges it
+only with its own current, so the mean bias sinks as the IF grows. The
+reference current is therefore sized to recharge the gate node at the IF
+slope of the 1 dB point (see "First cut"). The two references are a matched
+pair, drawn common-centroid with dummies and several times the least gate
+area, because their threshold mismatch is a gate-bias offset between M1 and
+M2 and unbalances the LO cancellation at RF.
+
+Each reference's current leaves the cell through its IF port, and part of
+it returns through the switches and the RF load. The IF source must give
+each IF port a DC path to ground. With an AC-coupled source and load the
+current has no return, the IF nodes charge up and the references starve.
 
 The buffer is one common-source nfet_01v8 per LO phase (M3, M4) with a
 res_high_po load (RL) to VDD. LO_P and LO_N are loaded by res_high_po
@@ -87,6 +112,11 @@ the kit models at tt, 27 C, from a small deck of single devices that is not
 kept in the repository. VBSW and VBBUF are the DC values of the conv run at
 tt, 27 C, 1.8 V on the schematic at commit 806f8b0. A MIM capacitor of side w and l is
 2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
+
+The hand cut had one shared reference on VSS (Rbsw and MBSW above). The
+fixture now carries in its place the per-side references that the first
+cut's rules give the hand cut: two 8 x 0.42 um / 0.15 um diodes, each on
+4 um of xhigh_po, with 11 x 11 um bypasses.
 
 First cut
 ---------
@@ -221,7 +251,27 @@ Bias references
    0.803 V and 0.767 V in an operating point of ``cells/mixer.spice`` with
    the LO sources at 0 V, in a scratch deck that is not kept. With the LO
    applied, conv reads VBSW = 0.76 V, because the diode rectifies the LO
-   ripple on VBSW. The first cut leaves that out.
+   ripple on VBSW. The first cut leaves that out. A per-side reference of
+   n fingers takes beta of the fitted 0.42 um finger times n, scaled from
+   the fit's 0.15 um to the switch length.
+
+Reference current
+   At the 1 dB point the IF on each side falls at up to 2 pi f_IF A, and
+   the reference must recharge the gate node, Cc and the mean switch gate
+   Cg, as fast, or the diode holds the negative peaks and the mean bias
+   sinks. A is taken as the open-circuit amplitude per side at the IF power
+   that reaches -8 dBm of output at the gain target with 1 dB of
+   compression, -8 + 9 + 1 = 2 dBm, 0.563 V. The need is
+   I = 2 pi x 10 MHz x 0.563 V x (Cc + Cg), 33.5 uA for the first cut at
+   ss, 125 C, 1.62 V. Each reference runs at the hand cut's density, so its
+   voltage stays near 0.80 V at tt, and grows by whole finger pairs until its
+   current meets the need at every condition.
+
+Bypass
+   The LO reaches each reference node through Rb, and the bypass must
+   short it against the diode's small-signal resistance 1/gm, with
+   gm = sqrt(2 beta I). Its reactance at 915 MHz is held at half of 1/gm at
+   the condition with the greatest gm (ff, -40 C, 1.98 V).
 
 LO buffer
    Each buffer gate receives the open-circuit LO amplitude of 447 mV
@@ -348,7 +398,13 @@ the hand cut about 0.7 dB at tt and at ss, 125 C, 1.62 V (-8.50 and
                    among those whose driven current at ff_m40c_1v98 is under 4 mA
    Rref            10 um, lengthened in 5 um steps only when no buffer qualifies
    Rt              the 0.5 um step nearest 640 ohm at tt
-   Rbsw, M6, MBSW  held from the hand cut (30 um, 2 x 1 um, 0.42 um)
+   MB1, MB2, Rbs   the fewest even 0.42 um fingers, at the current density of the
+                   hand cut's shared reference at tt, with at least 4 times the
+                   least gate area, whose current at every condition reaches
+                   the recharge current below; Rbs on the 0.5 um grid
+   Cbp             smallest square on a 0.5 um grid whose reactance at 915 MHz
+                   is half the reference's 1/gm where that is least
+   M6              held from the hand cut (2 x 1 um)
    ==============  ==============================================================
 
 Result
@@ -367,6 +423,10 @@ has 14. The buffer keeps 6 fingers with a shorter load.
    M1, M2      14 x 5 um / 0.15 um  12 x 5 um / 0.15 um
    Cc          MIM 22 x 22 um       MIM 20 x 20 um
    Rb          xhigh_po 2.5 um      xhigh_po 2.5 um
+   MB1, MB2    10 x 0.42 / 0.15 um  one shared, 0.42 /
+                                    0.15 um
+   Rbs         xhigh_po 3 um        xhigh_po 30 um
+   Cbp         MIM 12.5 x 12.5 um   none
    Cs          2 x MIM 30 x 30 um   2 x MIM 30 x 30 um
    M3, M4      6 x 5 um / 0.15 um   6 x 5 um / 0.15 um
    RL          high_po 1.41 x 3.5   high_po 1.41 x 4
@@ -380,7 +440,11 @@ effective, 0.819 V at the gate, 177 ohm for Cc at 915 MHz, 47.3 ohm for Cs
 (53.5 ohm at the low capacitor corner), an IF corner of 875 MHz, a noise
 corner of 8.2 MHz and 37.7 dB of one-sided isolation. The longest bias time
 constant is 19.4 ns. At ss, 125 C, 1.62 V the gate swing is 0.717 V against
-the 0.700 V needed. The first cut was not drawn, so its area is not known.
+the 0.700 V needed. Each gate bias reference gives 45.6 uA at tt and
+42.9 uA at ss, 125 C, 1.62 V against the 33.5 uA that the recharge needs
+there, at 0.800 V, and Cbp has 543 ohm at 915 MHz at tt. Eight fingers
+fell short of the need at some condition, so the reference has ten. The
+first cut was not drawn, so its area is not known.
 
 Agreement with ngspice
 ^^^^^^^^^^^^^^^^^^^^^^
