@@ -442,8 +442,9 @@ corner of 8.2 MHz and 37.7 dB of one-sided isolation. The longest bias time
 constant is 19.4 ns. At ss, 125 C, 1.62 V the gate swing is 0.717 V against
 the 0.700 V needed. Each gate bias reference gives 45.6 uA at tt and
 42.9 uA at ss, 125 C, 1.62 V against the 33.5 uA that the recharge needs
-there, at 0.800 V, and Cbp has 543 ohm at 915 MHz at tt. Eight fingers
-fell short of the need at some condition, so the reference has ten. The
+there, at 0.800 V, and Cbp has 543 ohm at 915 MHz at tt. Eight fingers on
+4 um would give 32.3 uA at ss, 125 C, 1.62 V, short of the need, so the
+reference has ten. The
 first cut was not drawn, so its area is not known.
 
 Agreement with ngspice
