@@ -257,4 +257,56 @@ test bench-10.3 {a figure of one run alone differs, and a garbled one fails} -bo
         [catch {::rocsize::bench::differences {gain -9.2} {gain -9.2} six} message] $message
 } -result {{{idd 1.5 none}} 1 {bench: gain is not a finite number: nan} 1 {bench: digits must be a whole number from 1: six}}
 
+# settle
+
+proc settle_run {} {
+    global settled
+    if {![info exists settled]} {
+        set output [exec -ignorestderr tclsh $::rocsize sim [file join $::root benches settle.sp] \
+            [file join $::cases settle_mixer.spice] tt 27 1.8 -set pif_dbm=-14]
+        set settled [dict create]
+        foreach line [split [string trim $output] \n] {
+            if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+                dict set settled $name $value
+            }
+        }
+    }
+    return $settled
+}
+
+test bench-5.1 {the mean bias of two RC nodes over the early and late windows reads the hand means} -body {
+    # 1.8 (1 - (tau / 200 ns)(exp(-t0 / tau) - exp(-t1 / tau))) over [t0, t1]:
+    # tau 100 ns gives 1.5137 V over 100 to 300 ns and 1.7613 V over 300 to
+    # 500 ns, tau 200 ns gives 1.1099 V and 1.5461 V
+    set figures [settle_run]
+    lmap {name value} {vb1_v 1.5137 vb1_v_late 1.7613 vb2_v 1.1099 vb2_v_late 1.5461} {
+        expr {abs([dict get $figures $name] - $value) < 0.002 ? "ok" : "$name [dict get $figures $name]"}
+    }
+} -result {ok ok ok ok}
+
+test bench-5.2 {a steady mixer reads the same gain in both windows, at the level set} -body {
+    set figures [settle_run]
+    list [near [dict get $figures gain_db] [dict get $figures gain_db_late] 0.01] \
+        [near [dict get $figures gain_db] -6.93 0.05]
+} -result {1 1}
+
+test bench-5.3 {a settle run that ends before 500 ns fails} -body {
+    set folder [scratch settle short]
+    write_file [file join $folder settle.dat] " time v(rf) i(vdd) i(vifp) i(vifn) v(xdut.vb1) v(xdut.vb2)\n 0 0 0 0 0 0 0\n 3e-07 0 0 0 0 0 0\n"
+    write_file [file join $folder settle.stim] "pif_dbm -20\nplo_dbm 0\nfif 1E+07\nflo 9.15E+08\n"
+    ::rocsize::bench::figures settle $folder
+} -returnCodes error -result {bench: the settle run ends at 3e-07 s, before 500 ns}
+
+test bench-5.4 {a settle table without a bias node fails} -body {
+    set folder [scratch settle node]
+    set text " time v(rf) i(vdd) i(vifp) i(vifn) v(xdut.vb1)\n"
+    for {set index 0} {$index <= 500} {incr index} {
+        set time [expr {1e-9 * $index}]
+        append text " $time [expr {sin(2 * acos(-1) * 925e6 * $time)}] -1e-3 0 0 0.8\n"
+    }
+    write_file [file join $folder settle.dat] $text
+    write_file [file join $folder settle.stim] "pif_dbm -20\nplo_dbm 0\nfif 1E+07\nflo 9.15E+08\n"
+    ::rocsize::bench::figures settle $folder
+} -returnCodes error -result {bench: the waveform has no vector v(xdut.vb2)}
+
 cleanupTests

@@ -66,4 +66,10 @@ test cli-1.10 {evaluate with a worker count under 1, and build of a missing sizi
         [lindex [command_line build [file join $cases no_such.sizing.tcl] [scratch cli build]] 0]
 } -result {{1 {{rocsize: evaluate: -workers must be a whole number from 1: 0}}} 1}
 
+test cli-1.11 {sim with -set and no value, or a garbled setting, gives its usage} -body {
+    list [lindex [command_line sim [file join $root benches settle.sp] x.spice -set] 0] \
+        [lindex [command_line sim [file join $root benches settle.sp] x.spice -set pif_dbm] 0] \
+        [lindex [command_line sim [file join $root benches settle.sp] x.spice -set 2x=1] 0]
+} -result {2 2 2}
+
 cleanupTests

@@ -98,6 +98,38 @@ proc ::rocsize::bench::conv {table stimulus} {
     return $figures
 }
 
+# conv figures and the mean gate bias of both references over the usual
+# window and over the last 200 ns of a 500 ns run, the second with _late
+# in its name.
+proc ::rocsize::bench::settle {folder} {
+    variable window_start
+    variable window_stop
+    set table [::rocsize::dft::read_table [file join $folder settle.dat]]
+    set stimulus [read_stimulus [file join $folder settle.stim] {pif_dbm plo_dbm fif flo}]
+    set times [dict get $table time]
+    if {[lindex $times end] < 500e-9 * (1 - 1e-9)} {
+        error "bench: the settle run ends at [lindex $times end] s, before 500 ns"
+    }
+    set figures [dict create]
+    set saved [list $window_start $window_stop]
+    try {
+        foreach {start stop suffix} {100e-9 300e-9 "" 300e-9 500e-9 _late} {
+            set window_start $start
+            set window_stop $stop
+            dict for {name value} [conv $table $stimulus] {
+                dict set figures $name$suffix $value
+            }
+            foreach node {vb1 vb2} {
+                set samples [window $table v(xdut.$node)]
+                dict set figures ${node}_v$suffix [expr {[tcl::mathop::+ {*}$samples] / [llength $samples]}]
+            }
+        }
+    } finally {
+        lassign $saved window_start window_stop
+    }
+    return $figures
+}
+
 # Figures of a bench from the files its deck left in a run folder.
 proc ::rocsize::bench::figures {name folder} {
     switch -- $name {
@@ -114,6 +146,9 @@ proc ::rocsize::bench::figures {name folder} {
         }
         search {
             return [::rocsize::p1db::point $folder]
+        }
+        settle {
+            return [settle $folder]
         }
         default {
             error "bench: no post-processing for bench $name"
@@ -136,12 +171,13 @@ proc ::rocsize::bench::lines {figures} {
 
 # Run one deck at one corner into build/sim, at each temperature and supply
 # of the pairs in turn in one process, and print the figures of each.
-proc ::rocsize::bench::simulate {deck netlist corner pairs {res ""} {cap ""}} {
+# Settings are bench parameters given to every point.
+proc ::rocsize::bench::simulate {deck netlist corner pairs {res ""} {cap ""} {settings {}}} {
     if {[llength $pairs] == 0 || [llength $pairs] % 2} {
         error "bench: conditions come as pairs of temperature and supply: $pairs"
     }
     set base [dict create process $corner res $res cap $cap]
-    set points [lmap {temp vdd} $pairs {dict create temp $temp vdd $vdd}]
+    set points [lmap {temp vdd} $pairs {dict merge $settings [dict create temp $temp vdd $vdd]}]
     set bench [file rootname [file tail $deck]]
     set kind [lindex [split $bench _] 0]
     set cell [file rootname [file tail $netlist]]
@@ -152,7 +188,7 @@ proc ::rocsize::bench::simulate {deck netlist corner pairs {res ""} {cap ""}} {
     set folder [file join $::rocsize::root build sim [join [list $bench $cell $where] _]]
 
     set start [clock milliseconds]
-    if {[llength $points] == 1} {
+    if {[llength $points] == 1 && ![dict size $settings]} {
         set places [::rocsize::deck::run $deck $netlist [::rocsize::deck::condition $base [lindex $points 0]] $folder]
     } else {
         set places [::rocsize::deck::run $deck $netlist $base $folder $points]
