@@ -37,52 +37,91 @@ echo "fif $&fif" >> p1db.stim
 echo "flo $&flo" >> p1db.stim
 echo "adrv $&adrv" >> p1db.stim
 
-* reference gain
+* readings
 * The output is resampled onto 8192 points over [100 ns, 300 ns) by straight
 * lines between samples and one DFT bin is taken at flo + fif, which the post
 * repeats exactly. This reads the gain up to 0.06 dB below the figures' cubic
-* resample, so each step sits that much higher, on the safe side of the
+* resample, so the first step sits that much higher, on the safe side of the
 * search's point at Pin = -7 - G.
 set polydegree = 1
-set reference = $curplot
+set waveform = $curplot
 setplot new
+set readings = $curplot
 let index = vector(8192)
 let time = 100n + index * 200n / 8192
 setscale time
-let rf = interpolate({$reference}.v(rf))
 let phase = 2 * pi * (flo + fif) * 200n * index / 8192
-let inphase = mean(rf * cos(phase))
-let quadrature = mean(rf * sin(phase))
-let amplitude = 2 * sqrt(inphase * inphase + quadrature * quadrature)
-let gain = 10 * log10(amplitude * amplitude / (2 * 50) / 1m) - pif_dbm
-echo "gain_db $&gain" >> p1db.stim
 
-* steps
+* step plan
+* The first step is at -7 - G. The IF then rises by 2 dB while the
+* compression reads under 1 dB, and a first step already over 1 dB gets one
+* step 2 dB down instead. Seven steps upward reach 12 dB above the first, so
+* a 1 dB point 10 dB up still has a step past it.
+* The post reads compression through the cubic resample, which can differ
+* from this one by a few hundredths of a dB. The sweep therefore ends only
+* on a reading over 1 dB by the guard, and a first step within the guard of
+* 1 dB gets the step down and the steps up, so that the post always finds
+* steps on both sides of 1 dB or a sweep run to its count.
+let count = 7
+let guard = 0.1
+echo "step_limit $&count" >> p1db.stim
+let k = 0
+let ups = 0
+let down = 0
+let climb = 0
+let more = 1
+
 * Levels pass to alterparam as $& prints them, to six digits. Each step then
 * echoes pif_dbm of the re-parsed circuit, so p1db.stim holds the level applied.
-let level = -9 - gain
-set level1 = $&level
-let level = -7 - gain
-set level2 = $&level
-let level = -5 - gain
-set level3 = $&level
+* A failed expression leaves more at 0, so the sweep ends, and its error
+* line fails the run. let reads < and > as redirection, so the comparisons
+* are written lt and gt.
+while more gt 0
+  let more = 0
+  let rf = interpolate({$waveform}.v(rf))
+  let inphase = mean(rf * cos(phase))
+  let quadrature = mean(rf * sin(phase))
+  let amplitude = 2 * sqrt(inphase * inphase + quadrature * quadrature)
+  let output = 10 * log10(amplitude * amplitude / (2 * 50) / 1m)
 
-alterparam pif_dbm = $level1
-reset
-tran 50p 300n 0 50p
-wrdata p1db_1.dat v(rf)
-echo "pif_dbm_1 $&pif_dbm" >> p1db.stim
+  if k eq 0
+    let gain = output - pif_dbm
+    echo "gain_db $&gain" >> p1db.stim
+    let first = -7 - gain
+    let more = 1
+  else
+    let compression = gain - (output - pif_dbm)
+    if down gt 0
+      let down = 0
+      let more = climb
+    else
+      let ups = ups + 1
+      let more = (compression lt 1 + guard) and (ups lt count)
+      if (ups eq 1) and (compression gt 1 - guard)
+        let down = 1
+        let climb = more
+        let more = 1
+      end
+    end
+  end
 
-alterparam pif_dbm = $level2
-reset
-tran 50p 300n 0 50p
-wrdata p1db_2.dat v(rf)
-echo "pif_dbm_2 $&pif_dbm" >> p1db.stim
-
-alterparam pif_dbm = $level3
-reset
-tran 50p 300n 0 50p
-wrdata p1db_3.dat v(rf)
-echo "pif_dbm_3 $&pif_dbm" >> p1db.stim
+  if more gt 0
+    if down gt 0
+      let level = first - 2
+    else
+      let level = first + 2 * ups
+    end
+    let k = k + 1
+    set step = $&k
+    set level_text = $&level
+    alterparam pif_dbm = $level_text
+    reset
+    tran 50p 300n 0 50p
+    set waveform = $curplot
+    wrdata p1db_{$step}.dat v(rf)
+    echo "pif_dbm_{$step} $&pif_dbm" >> p1db.stim
+    setplot $readings
+  end
+end
 .endc
 .end

@@ -122,7 +122,7 @@ test deck-2.5d {every reset, the point's and the bench's own, is followed by the
     set lines [deck_lines $folder]
     set resets [lsearch -all -regexp $lines {^\s*reset$}]
     list [llength $resets] [lsort -unique [lmap index $resets {string trim [lindex $lines [expr {$index + 1}]]}]]
-} -result {8 {{stop after 60000}}}
+} -result {4 {{stop after 60000}}}
 
 test deck-2.5b {every point restarts the random numbers and marks its end} -body {
     set folder [scratch deck seeds]

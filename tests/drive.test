@@ -115,14 +115,15 @@ test drive-4.7 {a drive amplitude given twice fails} -body {
 
 # run folders
 
-# A written folder holds the tones of the p1db post's own case, 0, 0.5, 1.5
-# and 2.5 dB compressed under a gain of -9 dB at -20, 0, 2 and 4 dBm, so op1db
-# is -9 dBm, with a 0.72 V gate at 915 MHz beside v(rf).
+# A written folder holds the tones of the p1db post's own case under a gain
+# of -9 dB: the -20 dBm reference, a first step at 2 dBm compressed 1.5 dB and
+# the step down to 0 dBm compressed 0.5 dB, so op1db is -9 dBm, with a 0.72 V
+# gate at 915 MHz beside v(rf).
 proc written {name} {
     set good [file join $::root build tests drive_post template]
     if {![info exists ::template]} {
         set ::template [scratch drive_post template]
-        foreach k {0 1 2 3} level {-20 0 2 4} compression {0 0.5 1.5 2.5} {
+        foreach k {0 1 2} level {-20 2 0} compression {0 1.5 0.5} {
             set amplitude [expr {sqrt(2 * 50 * 1e-3 * 10 ** (($level - 9 - $compression) / 10.0))}]
             set lines [list " time v(rf) v(xdut.g1)"]
             for {set n 0} {$n <= 8040} {incr n} {
@@ -134,8 +135,8 @@ proc written {name} {
             write_file [file join $good p1db_$k.dat] [join $lines \n]\n
         }
         write_file [file join $good p1db.stim] [join {
-            "pif_dbm_0 -20" "plo_dbm 0" "fif 1E+07" "flo 9.15E+08" "adrv 0.8" "gain_db -9.01528"
-            "pif_dbm_1 0" "pif_dbm_2 2" "pif_dbm_3 4"} \n]\n
+            "pif_dbm_0 -20" "plo_dbm 0" "fif 1E+07" "flo 9.15E+08" "adrv 0.8" "step_limit 7"
+            "gain_db -9.01528" "pif_dbm_1 2" "pif_dbm_2 0"} \n]\n
     }
     set folder [scratch drive_post $name]
     foreach path [glob -directory $good *] {

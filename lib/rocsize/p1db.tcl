@@ -1,7 +1,6 @@
 namespace eval ::rocsize::p1db {
     namespace export steps figures
 
-    variable count 4
     variable compression 1.0
     # largest difference allowed between the deck's reference gain and the post's
     variable agreement 0.005
@@ -28,29 +27,53 @@ proc ::rocsize::p1db::output {path frequency {shape cubic}} {
     return $power
 }
 
-# Available IF power, output power, gain and compression of every step,
-# the reference first.
+# Available IF power, output power, gain and compression of every step in
+# the order the deck ran them, the reference first. Without a count, every
+# step that p1db.stim lists is read.
 proc ::rocsize::p1db::steps {folder {count ""}} {
     variable agreement
-    if {$count eq ""} {
-        set count $::rocsize::p1db::count
-    }
-
     set path [file join $folder p1db.stim]
-    set names {plo_dbm fif flo gain_db}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend names pif_dbm_$k
-    }
-    set stimulus [::rocsize::bench::read_stimulus $path $names]
+    set stimulus [::rocsize::bench::read_stimulus $path {plo_dbm fif flo gain_db pif_dbm_0}]
     set frequency [expr {[dict get $stimulus flo] + [dict get $stimulus fif]}]
 
+    # step numbers
+    set numbers {}
+    foreach {line name value} [::rocsize::bench::read_pairs $path p1db] {
+        if {![regexp {^pif_dbm_(0|[1-9][0-9]*)$} $name -> number]} continue
+        if {$number in $numbers} {
+            error "p1db: $path:$line: pif_dbm_$number is given twice"
+        }
+        lappend numbers $number
+    }
+    set every [expr {$count eq ""}]
+    if {$every} {
+        set count [llength $numbers]
+    }
+    if {$count < 2} {
+        error "p1db: $path holds no step after the reference"
+    }
     set levels {}
     for {set k 0} {$k < $count} {incr k} {
-        set level [dict get $stimulus pif_dbm_$k]
-        if {$k > 0 && $level <= [lindex $levels end]} {
-            error "p1db: $path: the IF levels do not rise, pif_dbm_$k = $level follows [lindex $levels end]"
+        if {![dict exists $stimulus pif_dbm_$k]} {
+            error "bench: $path lacks pif_dbm_$k"
         }
-        lappend levels $level
+        lappend levels [dict get $stimulus pif_dbm_$k]
+    }
+    if {$every} {
+        foreach waveform [glob -nocomplain -directory $folder p1db_*.dat] {
+            if {[regexp {^p1db_(0|[1-9][0-9]*)\.dat$} [file tail $waveform] -> number]
+                    && $number >= $count} {
+                error "p1db: $waveform has no level in $path"
+            }
+        }
+    }
+
+    # the down step puts the levels out of order, but no two may meet
+    set order [lsort -real -indices $levels]
+    foreach lower [lrange $order 0 end-1] higher [lrange $order 1 end] {
+        if {[lindex $levels $lower] == [lindex $levels $higher]} {
+            error "p1db: $path: pif_dbm_$lower and pif_dbm_$higher are both at [lindex $levels $lower] dBm"
+        }
     }
 
     set steps {}
@@ -77,20 +100,43 @@ proc ::rocsize::p1db::steps {folder {count ""}} {
 
 proc ::rocsize::p1db::figures {folder} {
     variable compression
+    set path [file join $folder p1db.stim]
+    set limit [dict get [::rocsize::bench::read_stimulus $path step_limit] step_limit]
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "p1db: $path: step_limit is not a whole number from 1: $limit"
+    }
     set steps [steps $folder]
+    set reference [dict get [lindex $steps 0] gain_db]
+
+    # steps taken upward from the first, which the limit counts
+    set first [dict get [lindex $steps 1] pin_dbm]
+    set upward 0
+    foreach step [lrange $steps 1 end] {
+        if {[dict get $step pin_dbm] >= $first} {
+            incr upward
+        }
+    }
+    if {$upward > $limit} {
+        error "p1db: $path: $upward steps from the first upward, more than the step_limit of $limit"
+    }
+
+    set order [lsort -real -indices [lmap step $steps {dict get $step pin_dbm}]]
     set levels {}
     set compressions {}
-    foreach step $steps {
-        lappend levels [dict get $step pin_dbm]
-        lappend compressions [dict get $step compression_db]
+    foreach index $order {
+        lappend levels [dict get [lindex $steps $index] pin_dbm]
+        lappend compressions [dict get [lindex $steps $index] compression_db]
     }
-    set reference [dict get [lindex $steps 0] gain_db]
 
     set crossing [::rocsize::sweep::crossing $levels $compressions $compression linear]
     set figures [dict create]
     if {[dict get $crossing bound]} {
-        # never compressed by 1 dB, so the last output is a lower bound
-        dict set figures op1db_dbm [dict get [lindex $steps end] pout_dbm]
+        # A sweep that the deck ended on its own reading must cross here too,
+        # so only a sweep that ran to its limit may give a bound.
+        if {$upward < $limit} {
+            error "p1db: $path: the deck ended its sweep after $upward of $limit steps upward, but no step reads $compression dB of compression here"
+        }
+        dict set figures op1db_dbm [dict get [lindex $steps [lindex $order end]] pout_dbm]
         dict set figures op1db_bound 1
     } else {
         dict set figures op1db_dbm [expr {[dict get $crossing place] + $reference - $compression}]

@@ -1,0 +1,8 @@
+* cubic limiter whose 1 dB point lies 1.5 dB of IF power below the first p1db step at Pin = -7 - G
+.subckt mixer VDD VSS LO_P LO_N IF_P IF_N RF
+.param k=0.25 c=0.1591125
+BX x VSS v = v(IF_P, IF_N)
+VLO lo VSS sin(0 1 915meg)
+BRF RF VSS v = k * (v(x) - c * v(x) * v(x) * v(x)) * v(lo)
+RLO LO_P LO_N 100
+.ends mixer
