@@ -511,7 +511,7 @@ workers in one wave.
 The reference is the conv transient, so it gives the gain, isolation and
 current of conv. The bench reads the reference gain G through straight
 lines between samples, as p1db does, and places its one compression step at
-Pin = -7 - G, where p1db has a step too. The compression there is the gain
+Pin = -7 - G, where p1db has its first step. The compression there is the gain
 of the reference less the gain of the step, both read through the cubic
 resample of the figures, and a candidate passes below 1 dB. The linear
 reading sits about 0.06 dB under the cubic one, so the step lies that much
@@ -1170,13 +1170,36 @@ straight-line resampling, runs at 50 ps on the same netlist read the gain
 Compression
 ^^^^^^^^^^^
 
-``benches/p1db.sp`` runs four transients in one ngspice process, changing
+``benches/p1db.sp`` runs all its transients in one ngspice process, changing
 the IF level with ``alterparam`` and ``reset``. The first is the -20 dBm
-reference. Its gain G is read inside the deck, and the three steps follow at
-Pin = -9 - G, -7 - G and -5 - G, so that the step at -7 - G is the point
-where an output of -8 dBm would be compressed by exactly 1 dB. The deck
-writes each step's ``v(rf)`` and the four levels it applied to
-``p1db.stim``, and ``bin/rocsize post p1db`` works from those.
+reference. Its gain G is read inside the deck, and the first step follows at
+Pin = -7 - G, the point where an output of -8 dBm would be compressed by
+exactly 1 dB and where the search bench has its one step. The deck reads the
+compression of each step in the same way and chooses the next level from it
+by the plan below, in steps of 2 dB. The guard is 0.1 dB and the count is
+seven steps upward, which reach 12 dB above the first step, so that a 1 dB
+point up to 10 dB above -7 - G still has a step beyond it.
+
+.. table:: p1db step plan, compression as the deck reads it
+
+   ==========================================  =========================================
+   step                                        next step
+   ==========================================  =========================================
+   first, under 0.9 dB                         2 dB above it
+   first, 0.9 dB to 1.1 dB                     2 dB below it, then 2 dB above it
+   first, 1.1 dB or more                       2 dB below it, then none
+   a later one upward, under 1.1 dB            2 dB above it, unless it is the seventh
+   a later one upward, 1.1 dB or more          none
+   ==========================================  =========================================
+
+The deck writes each step's ``v(rf)`` to ``p1db_k.dat``, k counting the
+transients in the order run from 0 for the reference. It echoes to
+``p1db.stim`` the level of each as the re-parsed circuit applied it
+(``pif_dbm_k``), the gain it read (``gain_db``) and the count
+(``step_limit``). ``bin/rocsize post p1db`` reads every step that
+``p1db.stim`` lists, sorts the steps by level and interpolates the crossing
+of 1 dB between the two steps around it. When the step below the first is
+over 1 dB as well, the crossing lies between it and the reference.
 
 The deck reads G through straight lines between samples, which ngspice does
 exactly and the post repeats. The post fails a run in which the two readings
@@ -1184,9 +1207,35 @@ differ by more than 0.005 dB. ngspice's own cubic (``interpolate`` with
 ``polydegree`` 3) fits each window in absolute time and drops to a quadratic
 where that fit fails its check, and it moved G by up to 0.008 dB in the
 review, so it is not used. The straight-line reading lies 0.01 to 0.06 dB
-under the cubic one of the figures. Each step therefore sits that much
+under the cubic one of the figures. The first step therefore sits that much
 higher than -7 - G, which is the safe side: a design compressed by less than
-1 dB at that step reads an op1db of at least -8 dBm.
+1 dB at that step reads an op1db of at least -8 dBm. A design compressed by
+more than 1 dB there reads no more than that margin above -8 dBm, and the
+step below the first places its crossing.
+
+The compression of a step is read the same two ways, and the guard covers
+their difference. On the schematic at tt, ss and ff, each at -40 C and
+125 C and at 1.62 V and 1.98 V with nominal resistors and capacitors, the
+two readings of a step differed by at most 0.0063 dB (``bin/rocsize sim``
+with ``benches/p1db.sp`` on ``cells/mixer.spice`` at commit 588e016, each
+step read both ways with ``::rocsize::p1db::output``). Without the guard, a
+deck that stopped on a reading of 1.003 dB could leave the post with every
+step under 1 dB, which would read as a bound. The post never turns a sweep
+into a bound that way. op1db_bound is 1 only when all seven steps upward
+were run and every step reads under 1 dB. A sweep that ended earlier without
+a step over 1 dB fails the run, as do two steps at one level and a step file
+without a level in ``p1db.stim``.
+
+The sweep takes from three transients (a first step of 1.1 dB or more and
+the step below it) to nine (the reference, the step below the first and
+seven upward). A cell whose 1 dB point lies exactly 0, 2, 4 or 6 dB above
+-7 - G takes 4, 4, 5 and 6 transients, the reference included, because a
+step that reads exactly 1 dB lies within the guard and does not end the
+sweep. These counts are those of the limiter stand-ins described below at
+0 and 2 dB (``tests/p1db.test`` at commit 588e016) and of two more solved
+the same way for 4 and 6 dB, which are not kept. The schematic runs above
+took four or five at each of the twelve conditions, 54 in all, where the
+earlier plan of three steps took 48.
 
 .. table:: p1db figures
 
@@ -1196,8 +1245,8 @@ higher than -7 - G, which is the safe side: a design compressed by less than
    p1db_gain_db    gain at 925 MHz of the -20 dBm reference
    op1db_dbm       output at the input where the gain has fallen by 1 dB, Pin + G - 1,
                    interpolated linearly in input power between steps
-   op1db_bound     1 when the steps end before 1 dB of compression; op1db_dbm is
-                   then the last step's output, a lower bound
+   op1db_bound     1 when seven steps upward end before 1 dB of compression;
+                   op1db_dbm is then the last step's output, a lower bound
    ==============  =================================================================
 
 The calibration case ``tests/cases/limiter_cubic.spice`` is a stand-in
@@ -1205,11 +1254,14 @@ The calibration case ``tests/cases/limiter_cubic.spice`` is a stand-in
 multiplies it by k times a 915 MHz sine (k = 0.25, c = 0.1274). For
 x = X cos(wt) the fundamental is X (1 - 0.75 c X^2), so the gain falls by
 1 dB at 0.75 c X^2 = 1 - 10^(-1/20), where the output at 925 MHz is
-(k/2) X 10^(-1/20), -8.500 dBm. The bench reads -8.577 dBm. The 0.077 dB
-comes from interpolating between 2 dB steps across a compression that grows
-with input power, and it lies on the safe side. Three more stand-ins in
-``tests/p1db.test`` put the 1 dB point exactly at, 0.02 dB above and 0.02 dB
-below the -7 - G step.
+(k/2) X 10^(-1/20), -8.500 dBm. Its first step reads 1.14 dB, so the step
+below it follows, and the bench reads -8.584 dBm (``tests/p1db.test`` at
+commit 588e016). The 0.084 dB comes from interpolating between 2 dB steps
+across a compression that grows with input power, and it lies on the safe
+side. More stand-ins in ``tests/p1db.test`` put the 1 dB point exactly at,
+0.02 dB above and 0.02 dB below the first step, exactly at the second,
+1.5 dB below the first, 7 dB above it, and 0.4 dB either side of the last
+step of the count.
 
 IF bandwidth
 ^^^^^^^^^^^^
@@ -1314,8 +1366,9 @@ conditions, the next worst being -7.82 dBm at ss, 125 C, 1.62 V and
 specification, and the row stands in ``signoff/pending`` for the area
 search. The IF bandwidth is a lower bound everywhere, because the gain at
 the top tone of 1070 MHz had fallen by at most 2.62 dB (tt, 125 C, 1.62 V).
-At five conditions the compression steps end before 1 dB, and op1db is the
-last step's output as a lower bound, -5.58 to -5.90 dBm.
+At five conditions the compression steps, which then ended at
+Pin = -5 - G, stayed under 1 dB, and op1db is the last step's output as a
+lower bound, -5.58 to -5.90 dBm.
 
 .. table:: op1db on the extracted netlist, dBm, commit 761d0f7
 
@@ -1570,6 +1623,11 @@ the rest, which is why the step was raised. The measured two-core run below
 took 31 minutes, because its conv runs took 23.8 s on average and its p1db
 runs 83 s, less than the single runs timed beside it. ``.ci/run`` prints its
 own wall time.
+
+The p1db row counts the four transients per condition of the bench at
+commit 761d0f7. The bench now takes three to nine per condition (see
+"Compression"), and each transient added costs about 28 s of CPU at 50 ps,
+a quarter of the p1db run above.
 
 .. table:: CI wall time
 
