@@ -24,12 +24,12 @@ cs_n      2
 # LO buffer M3 M4 and mirror M6
 buf_w     5.0
 buf_l     0.15
-buf_nf    6
-rl_l      3.5
+buf_nf    4
+rl_l      4.5
 ref_w     1.0
 ref_nf    2
 rref_l    10.0
-rbb_l     5.5
-cin_w     14.5
-cin_l     14.5
+rbb_l     8.5
+cin_w     12.0
+cin_l     12.0
 rt_l      10.0

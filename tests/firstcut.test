@@ -213,7 +213,7 @@ test firstcut-9.1 {the first cut of the committed parameters passes the sizing c
     set sizing [dict get $first sizing]
     list [expr {[::rocsize::sizing::check $sizing] eq $sizing}] [dict get $sizing sw_nf] \
         [dict get $sizing buf_nf] [dict get $sizing cs_n]
-} -result {1 14 6 2}
+} -result {1 14 4 2}
 
 test firstcut-9.2 {the first cut is the same on a second call} -body {
     expr {[::rocsize::firstcut::size $fixed] eq $first}
@@ -237,20 +237,20 @@ proc scaled_loads {factor} {
     return $low
 }
 
-test firstcut-9.4 {with the ff loads at 0.3925 the first cut would draw 4.002 mA, so the next load is taken} -body {
-    set low [scaled_loads 0.3925]
+test firstcut-9.4 {with the ff loads at 0.1175 the first cut would draw 4.003 mA, so the next load is taken} -body {
+    set low [scaled_loads 0.1175]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [format %.3f [dict get $before idd_ma]] [dict get $first sizing rl_l] \
         [dict get $result sizing rl_l] [expr {[dict get $result figures idd_ma_ff_m40c_1v98] < 4.0}]
-} -result {4.002 3.5 4.0 1}
+} -result {4.003 4.5 5.0 1}
 
-test firstcut-9.4a {with the ff loads at 0.3935 the first cut draws 3.997 mA and keeps its load} -body {
-    set low [scaled_loads 0.3935]
+test firstcut-9.4a {with the ff loads at 0.1185 the first cut draws 3.998 mA and keeps its load} -body {
+    set low [scaled_loads 0.1185]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [expr {[dict get $before idd_ma] < 4.0 && [dict get $before idd_ma] > 3.98}] [dict get $result sizing rl_l]
-} -result {1 3.5}
+} -result {1 4.5}
 
 test firstcut-9.5 {a missing required condition fails} -body {
     ::rocsize::firstcut::size [dict remove $fixed ss_125c_1v62]

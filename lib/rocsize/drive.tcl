@@ -2,7 +2,7 @@ namespace eval ::rocsize::drive {
     namespace export swing crossing point
 
     variable bench [file join $::rocsize::root benches p1db_drive.sp]
-    variable amplitudes {0.7 0.8 0.9}
+    variable amplitudes {0.5 0.6 0.7}
     variable level -8.0
 }
 

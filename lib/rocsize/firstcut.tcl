@@ -35,10 +35,11 @@ namespace eval ::rocsize::firstcut {
     # Peak switch overdrive that op1db needs, as a multiple of the RF
     # amplitude at op1db. Calibrated once on the ideal-drive bench
     # (benches/p1db_drive.sp) at ss, 125 C, 1.62 V, resistors and capacitors
-    # low, with the hand sizing: op1db reached -8 dBm at 0.7004 V of gate
-    # amplitude, and the ss parameters of tests/cases/firstcut_parameters.tcl
-    # give Vth 0.5605 V and VBSW 0.8207 V there.
-    variable overdrive_ratio 7.63
+    # low, with the hand sizing and its per-side gate bias: op1db reached
+    # -8 dBm at 0.5645 V of gate amplitude, and the ss parameters of
+    # tests/cases/firstcut_parameters.tcl give Vth 0.5605 V and a reference
+    # voltage of 0.8158 V there.
+    variable overdrive_ratio 6.51
 
     # sizing rules
     variable finger 5.0
