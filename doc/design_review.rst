@@ -568,3 +568,144 @@ findings.
        budget. A run limited to 40 ends at its limit, and its report says
        so.
      - The report of the 40-evaluation run (``reports/size_third_run.txt``).
+
+Per-side gate bias review
+-------------------------
+
+Commits 743fdc4 and 092200d bias each switch gate from a reference of its
+own. XMB1, a diode-connected nfet_01v8 of eight 0.42 um fingers at the
+switch length, has its source on IF_P and is fed from VDD through XRBS1
+(res_xhigh_po, 4 um). XCBP1 bypasses VB1 to IF_P, and Rb of M1 hangs from
+VB1. M2 has the same on IF_N. The first cut sizes the references for a
+recharge current and the bypass for half the diode's 1/gm, and the bypass
+plate is drawn in the row of Cc and Cin. A review given only the
+statement of work and the change hunted faults on the schematic
+(``cells/mixer.spice`` of 092200d against that of c0aeff5), because the
+layout of the change is still being drawn. Its short tests are in
+``tests/review_bias.test``. Rows C5 to C8 are its findings.
+
+Unless a row says otherwise, a figure comes from
+``tclsh bin/rocsize sim DECK NETLIST CORNER TEMP VDD ...``, with
+``-res low -cap low`` at ss and ff. Decks other than the project's benches
+are copies of conv.sp or p1db.sp changed only as each row says, and were
+not kept. Monte Carlo runs set ``mc_mm_switch=1`` after the model library,
+which switches on the kit's mismatch terms, and take seeds 1 to 40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C5
+     - Each reference sends 33 to 46 uA into its IF node (operating points
+       at tt, ss and ff on conv.sp), so the IF ports must now return DC
+       current. With 10 nF DC blocks in series with both IF sides and the
+       RF load (conv.sp otherwise unchanged), IF_P and RF
+       floated to 1.39 V at tt, 1.22 V at ss, 125 C, 1.62 V and 1.49 V at
+       ff, -40 C, 1.98 V, and the gain fell to -9.90 dB at tt and
+       -13.31 dB at ss, 125 C, 1.62 V, under the specification's -10 dB.
+       The shared reference gave -7.62 dB at tt and -8.52 dB at ss on the
+       same bench.
+     - high
+     - Return the reference current inside the cell. A trial with an
+       ideal 2 kOhm resistor from each IF node to VSS held IF_P at 62 mV
+       and gave -7.75 dB at tt and -8.59 dB at ss, 125 C, 1.62 V on the
+       blocked bench. Until a return is drawn, the port table must state
+       that each IF port returns up to 50 uA to ground, and a sign-off
+       bench with blocked ports (as ``conv_choke`` is for the IF chokes)
+       must hold the gain row.
+     - ``review-bias-3.1``, a listed miss (an operating point with the
+       blocks, ``tests/cases/op_blocked.sp``). It read IF_P at 1.39 V on the
+       change, 0 V on the shared reference and 64 mV with the 2 kOhm trial.
+   * - C6
+     - The bypass side is taken from the tt MIM density, but the
+       greatest diode conductance is at ff, -40 C, 1.98 V with the
+       capacitors low, where the plate gives 11 percent less. The committed
+       bypass reads 806 Ohm at 915 MHz there against 1/gm of 1488 Ohm, a
+       ratio of 1.85 where the rule asks 2. The hand cut gets 1.80.
+     - low
+     - Size the side at each condition with that condition's MIM density
+       and keep the greatest. The square-law conductance itself is sound.
+       ngspice read gm = 0.641 mS for XMB1 at that condition (an operating
+       point on conv.sp), against 0.672 mS from the first cut.
+     - ``review-bias-1.1`` and ``review-bias-1.2``, listed misses.
+       ``review-bias-1.3`` holds the conductance against ngspice.
+   * - C7
+     - The recharge current is worked out at ss, 125 C, 1.62 V alone and
+       then required at every condition. At tt the nominal MIM density
+       makes the need 12 percent larger (31.62 uA against 28.19 uA on the
+       committed sizing). With a 30.5 um coupling square the rule keeps 14
+       fingers on 2 um of xhigh_po, which give 68.07 uA at tt against tt's
+       own need of 69.64 uA.
+     - low
+     - Compare each condition's reference current with that condition's
+       own need.
+     - ``review-bias-2.2``, a listed miss. ``review-bias-2.1`` holds the
+       committed references, and ``review-bias-2.3`` the order of the
+       needs.
+   * - C8
+     - The rule's statement has the edge reversed. The diode follows a
+       falling IF at any rate, and on the rising half the resistor alone
+       lifts the gate node. For a sine the slope is the same, so the
+       figure is unchanged. The rule also does not keep the mean bias:
+       with the reference 14 percent above its need, a 500 ns copy of
+       p1db.sp at ss, 125 C, 1.62 V read a mean VB1 - IF_P of 0.788 V at
+       -20 dBm, 0.752 V at +3.5 dBm and 0.713 V at +6 dBm of IF. The gain
+       then fell 0.56 dB and 0.99 dB, so op1db stays near -3.5 dBm.
+     - low
+     - Reword the rule's statement. No change to the figure.
+     - The runs in this row. No short test, because the figure does not
+       change.
+
+The runs below found no failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - check
+     - shared reference (c0aeff5)
+     - per-side references
+   * - worst gain over the twelve conditions (conv.sp)
+     - -8.52 dB
+     - -8.46 dB
+   * - worst isolation over the twelve conditions (conv.sp)
+     - 67.70 dB
+     - 67.98 dB
+   * - worst second LO harmonic over the twelve conditions (conv.sp)
+     - -7.49 dBc
+     - -7.83 dBc
+   * - greatest supply current over the twelve conditions (conv.sp)
+     - 2.29 mA
+     - 2.38 mA
+   * - IF bandwidth at every condition (ifbw.sp)
+     - 1070 MHz or more
+     - 1070 MHz or more
+   * - isolation over Monte Carlo seeds at tt (conv.sp)
+     - 64.89 dB worst, 69.80 dB median over seeds 1 to 20
+     - 62.02 dB worst, 68.67 dB median over 40 (65.14 dB and 69.48 dB over seeds 1 to 20)
+   * - LO at the bias node over IF_P at tt
+     - 2.4 mV (VBSW)
+     - 29 mV (VB1)
+   * - gain read at 100 to 300 ns against 300 to 500 ns, +6 dBm of IF, ss
+     - -10.515 dB, -10.523 dB
+     - -9.505 dB, -9.506 dB
+   * - mean bias 80 to 100 ns after a 10 ns supply ramp, against 300 to 500 ns, ss
+     - 0.691 V, 0.814 V
+     - 0.780 V, 0.788 V
+
+The twelve conditions are tt, ss and ff at -40 C and 125 C and at 1.62 V
+and 1.98 V. The supply current rose by 0.05 to 0.10 mA at each of them,
+the two references' own current. The reference pair adds a gate-bias
+offset between the switches that the shared reference did not have, with
+a threshold spread of 4.6 mV for each reference against 1.0 mV for each
+switch by the kit's mismatch slope. The Monte Carlo runs show that it
+keeps isolation above 55 dB. The row rule was run on 980 combinations of
+bank, Cc, bypass and Cin squares and lost no capacitance, left no plate
+under its least width and returned every filled row as it was. On the
+committed sizing it raises the row from 22.23 um to 28.24 um, which the
+drawn area must carry once the layout is done.
