@@ -588,8 +588,11 @@ Unless a row says otherwise, a figure comes from
 ``tclsh bin/rocsize sim DECK NETLIST CORNER TEMP VDD ...``, with
 ``-res low -cap low`` at ss and ff. Decks other than the project's benches
 are copies of conv.sp or p1db.sp changed only as each row says, and were
-not kept. Monte Carlo runs set ``mc_mm_switch=1`` after the model library,
-which switches on the kit's mismatch terms, and take seeds 1 to 40.
+not kept. The operating points, the 500 ns copies of p1db.sp and the Monte
+Carlo runs were written by ``::rocsize::deck::fill`` and run by
+``::rocsize::ngspice::batch``, two at a time. A Monte Carlo run sets
+``mc_mm_switch=1`` after the model library, which switches on the kit's
+mismatch terms, and takes the sample number as the deck's seed.
 
 .. list-table::
    :header-rows: 1
