@@ -10,18 +10,18 @@ XRBS1 VDD VB1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.0
 XRBS2 VDD VB2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=4.0
 XMB1 VB1 VB1 IF_P VSS sky130_fd_pr__nfet_01v8 L=0.16 W=3.36 nf=8
 XMB2 VB2 VB2 IF_N VSS sky130_fd_pr__nfet_01v8 L=0.16 W=3.36 nf=8
-XCBP1 VB1 IF_P sky130_fd_pr__cap_mim_m3_1 W=4.23 L=28.24
-XCBP2 VB2 IF_N sky130_fd_pr__cap_mim_m3_1 W=4.23 L=28.24
-XCC1 G1 BUF_N sky130_fd_pr__cap_mim_m3_1 W=14.01 L=28.24
-XCC2 G2 BUF_P sky130_fd_pr__cap_mim_m3_1 W=14.01 L=28.24
+XCBP1 VB1 IF_P sky130_fd_pr__cap_mim_m3_1 W=4.56 L=28.67
+XCBP2 VB2 IF_N sky130_fd_pr__cap_mim_m3_1 W=4.56 L=28.67
+XCC1 G1 BUF_N sky130_fd_pr__cap_mim_m3_1 W=13.79 L=28.67
+XCC2 G2 BUF_P sky130_fd_pr__cap_mim_m3_1 W=13.79 L=28.67
 XCSP1 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
 XCSN1 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
 XCSP2 IF_P VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
 XCSN2 IF_N VSS sky130_fd_pr__cap_mim_m3_1 W=29.22 L=29.22
 XRT1 LO_P VSS VSS sky130_fd_pr__res_high_po_5p73 L=10.0
 XRT2 LO_N VSS VSS sky130_fd_pr__res_high_po_5p73 L=10.0
-XCI1 GB_P LO_P sky130_fd_pr__cap_mim_m3_1 W=7.41 L=28.24
-XCI2 GB_N LO_N sky130_fd_pr__cap_mim_m3_1 W=7.41 L=28.24
+XCI1 GB_P LO_P sky130_fd_pr__cap_mim_m3_1 W=7.3 L=28.67
+XCI2 GB_N LO_N sky130_fd_pr__cap_mim_m3_1 W=7.3 L=28.67
 XRBB1 GB_P VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.5
 XRBB2 GB_N VBBUF VSS sky130_fd_pr__res_xhigh_po_0p35 L=5.5
 XM3 BUF_P GB_P VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=36.6 nf=6

@@ -15,8 +15,8 @@ rbsw_l    3.0
 # MIM capacitors, side in um
 cc_w      22.0
 cc_l      22.0
-cbp_w     12.5
-cbp_l     12.5
+cbp_w     13.5
+cbp_l     13.5
 cs_w      30.0
 cs_l      30.0
 cs_n      2

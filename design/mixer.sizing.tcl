@@ -1,4 +1,4 @@
-# written by bin/rocsize size -limit 200 -workers 7 -start reports/size_second_start.sizing.tcl at commit 59928d2, evaluation 117, with the gate bias references added by the first cut's rules; do not edit
+# written by bin/rocsize bias reports/shared_reference.sizing.tcl design/mixer.sizing.tcl, the gate bias references of the first cut's rules on the sizing written by bin/rocsize size -limit 200 -workers 7 -start reports/size_second_start.sizing.tcl at commit 59928d2, evaluation 117, the least area that met every searched row when the run was stopped by hand after 119 evaluations; do not edit
 # lengths and widths in um, finger counts per device
 
 # switch pair M1 M2
@@ -13,10 +13,10 @@ bsw_nf    8
 rbsw_l    4.0
 
 # MIM capacitors, side in um
-cc_w      14.01
-cc_l      28.24
-cbp_w     4.23
-cbp_l     28.24
+cc_w      13.79
+cc_l      28.67
+cbp_w     4.56
+cbp_l     28.67
 cs_w      29.22
 cs_l      29.22
 cs_n      2
@@ -30,6 +30,6 @@ ref_w     1.0
 ref_nf    2
 rref_l    10.0
 rbb_l     5.5
-cin_w     7.41
-cin_l     28.24
+cin_w     7.3
+cin_l     28.67
 rt_l      10.0

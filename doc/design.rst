@@ -256,22 +256,25 @@ Bias references
    the fit's 0.15 um to the switch length.
 
 Reference current
-   At the 1 dB point the IF on each side falls at up to 2 pi f_IF A, and
-   the reference must recharge the gate node, Cc and the mean switch gate
-   Cg, as fast, or the diode holds the negative peaks and the mean bias
-   sinks. A is taken as the open-circuit amplitude per side at the IF power
-   that reaches -8 dBm of output at the gain target with 1 dB of
-   compression, -8 + 9 + 1 = 2 dBm, 0.563 V. The need is
+   The diode follows a falling IF at once, but on the rising half only the
+   reference current lifts the gate node, Cc and the mean switch gate Cg.
+   At the 1 dB point the IF on each side moves at up to 2 pi f_IF A, and
+   a smaller current holds the negative peaks, so the mean bias sinks. A is
+   taken as the open-circuit amplitude per side at the IF power that
+   reaches -8 dBm of output at the gain target with 1 dB of compression,
+   -8 + 9 + 1 = 2 dBm, 0.563 V. The need is
    I = 2 pi x 10 MHz x 0.563 V x (Cc + Cg), 33.5 uA for the first cut at
-   ss, 125 C, 1.62 V. Each reference runs at the hand cut's density, so its
-   voltage stays near 0.80 V at tt, and grows by whole finger pairs until its
-   current meets the need at every condition.
+   ss, 125 C, 1.62 V, and is worked out at each condition with its own
+   capacitances. Each reference runs at the hand cut's density, so its
+   voltage stays near 0.80 V at tt, and grows by whole finger pairs until
+   its current meets the need of every condition.
 
 Bypass
    The LO reaches each reference node through Rb, and the bypass must
    short it against the diode's small-signal resistance 1/gm, with
    gm = sqrt(2 beta I). Its reactance at 915 MHz is held at half of 1/gm at
-   the condition with the greatest gm (ff, -40 C, 1.98 V).
+   every condition, each with its own MIM density, and the greatest side
+   is kept (ff, -40 C, 1.98 V with the capacitors low).
 
 LO buffer
    Each buffer gate receives the open-circuit LO amplitude of 447 mV
@@ -295,9 +298,12 @@ Swing for compression
    The peak overdrive must reach a fixed multiple k of the RF amplitude at
    op1db, 126 mV for -8 dBm into 50 ohm, so the gate swing needed is
    Vth - VBSW + k x 126 mV. k is calibrated once on the ideal-drive bench
-   below at ss, 125 C, 1.62 V with the hand sizing, where op1db reaches
-   -8 dBm at 0.700 V of gate amplitude. With Vth = 0.560 V and
-   VBSW = 0.821 V there, k = 7.63. On the extracted netlist p1db reads
+   below at ss, 125 C, 1.62 V with the hand sizing and its per-side gate
+   bias, where op1db reaches -8 dBm at 0.565 V of gate amplitude. With
+   Vth = 0.560 V and a reference at 0.816 V there, k = 6.51. With the
+   shared reference it was 7.63 (0.700 V of gate, VBSW = 0.821 V), and the
+   lower k is the per-side bias's gain in compression. With the shared
+   reference, on the extracted netlist p1db read
    -7.82 dBm at that condition but -8.65 dBm at ff, 125 C, 1.62 V (see
    "Extracted results"), so the compression row is decided at that
    condition, not at ss. Why it compresses earlier there was not studied,
@@ -329,19 +335,19 @@ Ideal-drive compression bench
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 ``benches/p1db_drive.sp`` is the p1db bench with the buffer taken out. It
-drives the switch core (M1, M2, their dummies, Rb, the VBSW reference, Cc
-and Cs, written by ``::rocsize::netlist::core`` from the same lines as the
+drives the switch core (M1, M2, their dummies, Rb, the gate bias
+references with their bypasses, Cc and Cs, written by ``::rocsize::netlist::core`` from the same lines as the
 cell's netlist) through Cc from ideal antiphase 915 MHz sines of amplitude
 adrv on BUF_P and BUF_N, with the steps and output files of p1db, so that
 the p1db post reads it unchanged. It also writes the gate G1, whose
 915 MHz amplitude in the -20 dBm reference is the gate amplitude below.
-``::rocsize::drive::swing`` runs it at 0.7, 0.8 and 0.9 V of drive and
+``::rocsize::drive::swing`` runs it at 0.5, 0.6 and 0.7 V of drive and
 reads the drive and gate amplitude at which op1db crosses -8 dBm on a
 straight line between the bracketing points. It fails when no pair of
 points brackets the level or when op1db of a point up to the bracket is a
 lower bound.
 
-.. table:: Hand sizing with ideal drive, schematic (working tree of commit 601a4d5)
+.. table:: Hand sizing with the shared reference and ideal drive, schematic (working tree of commit 601a4d5)
 
    ======================  ==========  ===========  ==========  ========
    condition               drive, V    op1db, dBm   gain, dB    gate, V
@@ -369,6 +375,29 @@ equation with k = 7.63 needs 0.778 V at tt, 0.11 V more than the bench,
 because it leaves out the on-resistance, which is lower at tt. The gate
 reads a divider of 0.90 with Cc at its low corner (0.716 pF), an effective
 Cg of 77 fF.
+
+With the per-side gate bias the crossing moves to lower drive. The table
+below comes from ``::rocsize::drive::swing`` in tclsh with the package
+loaded, on the hand cut at ss and on the committed sizing at tt, on the
+working tree after commit 092200d with the adaptive p1db steps.
+
+.. table:: Ideal drive with the per-side gate bias, schematic
+
+   ==========================  ========  ==========  =========  ========
+   sizing and condition        drive, V  op1db, dBm  gain, dB   gate, V
+   ==========================  ========  ==========  =========  ========
+   hand, ss, 125 C, 1.62 V     0.60      -8.43       -8.74      0.541
+   hand, ss, 125 C, 1.62 V     0.65      -7.58       -8.60      0.587
+   hand, ss, 125 C, 1.62 V     0.70      -6.85       -8.47      0.632
+   committed, tt, 27 C, 1.8 V  0.55      -9.14       -8.01      0.489
+   committed, tt, 27 C, 1.8 V  0.60      -8.20       -7.88      0.534
+   committed, tt, 27 C, 1.8 V  0.65      -7.45       -7.77      0.579
+   committed, tt, 27 C, 1.8 V  0.70      -6.73       -7.68      0.624
+   ==========================  ========  ==========  =========  ========
+
+The hand cut reaches -8 dBm at 0.625 V of drive and 0.565 V at the gate at
+ss, the point that calibrates k, and the committed sizing at 0.613 V and
+0.546 V at tt. The sweep's points at 0.5, 0.6 and 0.7 V bracket both.
 
 Rules
 ^^^^^
@@ -403,7 +432,7 @@ the hand cut about 0.7 dB at tt and at ss, 125 C, 1.62 V (-8.50 and
                    least gate area, whose current at every condition reaches
                    the recharge current below; Rbs on the 0.5 um grid
    Cbp             smallest square on a 0.5 um grid whose reactance at 915 MHz
-                   is half the reference's 1/gm where that is least
+                   is half the reference's 1/gm at every condition
    M6              held from the hand cut (2 x 1 um)
    ==============  ==============================================================
 
@@ -412,8 +441,9 @@ Result
 
 On the committed parameters the rules give the sizing below, which
 ``bin/rocsize firstcut design/firstcut.sizing.tcl`` writes. At 12 fingers
-the worst predicted gain is -9.04 dB at ss, 125 C, 1.62 V, so the switch
-has 14. The buffer keeps 6 fingers with a shorter load.
+the worst predicted gain is -9.41 dB at ss, 125 C, 1.62 V, so the switch
+has 14. With the per-side gate bias, compression needs less gate swing,
+so the buffer falls to 4 fingers with a longer load.
 
 .. table:: First cut against the hand cut
 
@@ -426,26 +456,25 @@ has 14. The buffer keeps 6 fingers with a shorter load.
    MB1, MB2    10 x 0.42 / 0.15 um  one shared, 0.42 /
                                     0.15 um
    Rbs         xhigh_po 3 um        xhigh_po 30 um
-   Cbp         MIM 12.5 x 12.5 um   none
+   Cbp         MIM 13.5 x 13.5 um   none
    Cs          2 x MIM 30 x 30 um   2 x MIM 30 x 30 um
-   M3, M4      6 x 5 um / 0.15 um   6 x 5 um / 0.15 um
-   RL          high_po 1.41 x 3.5   high_po 1.41 x 4
-   Rbb         xhigh_po 5.5 um      xhigh_po 3 um
-   Cin         MIM 14.5 x 14.5 um   MIM 15 x 15 um
+   M3, M4      4 x 5 um / 0.15 um   6 x 5 um / 0.15 um
+   RL          high_po 1.41 x 4.5   high_po 1.41 x 4
+   Rbb         xhigh_po 8.5 um      xhigh_po 3 um
+   Cin         MIM 12 x 12 um       MIM 15 x 15 um
    Rref, Rt    10 um, 10 um         10 um, 10 um
    ==========  ===================  ===================
 
-The predicted figures at tt are Ron = 11.9 ohm at the peak and 17.0 ohm
-effective, 0.819 V at the gate, 177 ohm for Cc at 915 MHz, 47.3 ohm for Cs
+The predicted figures at tt are Ron = 12.6 ohm at the peak and 17.8 ohm
+effective, 0.765 V at the gate, 177 ohm for Cc at 915 MHz, 47.3 ohm for Cs
 (53.5 ohm at the low capacitor corner), an IF corner of 875 MHz, a noise
-corner of 8.2 MHz and 37.7 dB of one-sided isolation. The longest bias time
-constant is 19.4 ns. At ss, 125 C, 1.62 V the gate swing is 0.717 V against
-the 0.700 V needed. Each gate bias reference gives 45.6 uA at tt and
+corner of 8.2 MHz and 38.3 dB of one-sided isolation. The longest bias time
+constant is 19.4 ns. At ss, 125 C, 1.62 V the gate swing is 0.662 V against
+the 0.558 V needed. Each gate bias reference gives 45.6 uA at tt and
 42.9 uA at ss, 125 C, 1.62 V against the 33.5 uA that the recharge needs
-there, at 0.800 V, and Cbp has 543 ohm at 915 MHz at tt. Eight fingers on
+there, at 0.800 V, and Cbp has 467 ohm at 915 MHz at tt. Eight fingers on
 4 um would give 32.3 uA at ss, 125 C, 1.62 V, short of the need, so the
-reference has ten. The
-first cut was not drawn, so its area is not known.
+reference has ten. The first cut was not drawn, so its area is not known.
 
 Agreement with ngspice
 ^^^^^^^^^^^^^^^^^^^^^^

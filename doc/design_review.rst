@@ -635,8 +635,9 @@ mismatch terms, and takes the sample number as the deck's seed.
        and keep the greatest. The square-law conductance itself is sound.
        ngspice read gm = 0.641 mS for XMB1 at that condition (an operating
        point on conv.sp), against 0.672 mS from the first cut.
-     - ``review-bias-1.1`` and ``review-bias-1.2``, listed misses.
-       ``review-bias-1.3`` holds the conductance against ngspice.
+     - ``review-bias-1.1`` and ``review-bias-1.2``, which pass since the
+       rule takes each condition's own density. ``review-bias-1.3`` holds
+       the conductance against ngspice.
    * - C7
      - The recharge current is worked out at ss, 125 C, 1.62 V alone and
        then required at every condition. At tt the nominal MIM density
@@ -647,9 +648,9 @@ mismatch terms, and takes the sample number as the deck's seed.
      - low
      - Compare each condition's reference current with that condition's
        own need.
-     - ``review-bias-2.2``, a listed miss. ``review-bias-2.1`` holds the
-       committed references, and ``review-bias-2.3`` the order of the
-       needs.
+     - ``review-bias-2.2``, which passes since each condition's current
+       is held to its own need. ``review-bias-2.1`` holds the committed
+       references, and ``review-bias-2.3`` the order of the needs.
    * - C8
      - The rule's statement has the edge reversed. The diode follows a
        falling IF at any rate, and on the rising half the resistor alone
@@ -660,9 +661,17 @@ mismatch terms, and takes the sample number as the deck's seed.
        -20 dBm, 0.752 V at +3.5 dBm and 0.713 V at +6 dBm of IF. The gain
        then fell 0.56 dB and 0.99 dB, so op1db stays near -3.5 dBm.
      - low
-     - Reword the rule's statement. No change to the figure.
+     - Reword the rule's statement. No change to the figure. Done in
+       the first cut's comment and in the design notes.
      - The runs in this row. No short test, because the figure does not
        change.
+
+The project keeps C5's port requirement, as the plan's fix for the IF
+ports' DC current says: the port table and the datasheet state that each
+IF port must return its reference's current to ground. No return is drawn
+inside the cell, so ``review-bias-3.1`` stays a listed miss. The first
+cut's rules took the fixes of C6 and C7 (commit after 092200d), which gave
+the committed bypass 11.5 um of side in place of 11 um.
 
 The runs below found no failing case.
 

@@ -199,16 +199,16 @@ test drive-6.3 {a repeated drive amplitude fails before any run} -body {
 # bench
 
 # Two points of the committed switch core at tt, 27 C, 1.8 V, in one process.
-# The sweep of 0.5 to 0.9 V in steps of 0.05 V read the crossing at
-# 0.7238 V, and the straight line from 0.7 to 0.8 V reads 0.7258 V.
-test drive-7.1 {the committed switch core crosses -8 dBm between 0.7 and 0.8 V of drive at tt} -body {
+# The sweep of 0.5 to 0.75 V in steps of 0.05 V read the crossing at
+# 0.6134 V between 0.6 and 0.65 V.
+test drive-7.1 {the committed switch core crosses -8 dBm between 0.6 and 0.65 V of drive at tt} -body {
     set folder [scratch drive tt]
-    set crossing [::rocsize::drive::swing $committed {process tt temp 27 vdd 1.8} $folder {0.7 0.8} 2]
+    set crossing [::rocsize::drive::swing $committed {process tt temp 27 vdd 1.8} $folder {0.6 0.65} 2]
     set ratio [expr {[dict get $crossing gate_v] / [dict get $crossing adrv]}]
     set stimulus [::rocsize::bench::read_stimulus [file join $folder sweep 2 p1db.stim] adrv]
-    list [dict get $crossing bracket] [near [dict get $crossing adrv] 0.7258 0.01] \
+    list [dict get $crossing bracket] [near [dict get $crossing adrv] 0.6134 0.01] \
         [expr {$ratio > 0.88 && $ratio < 0.94}] [dict get $stimulus adrv] \
         [file exists [file join $folder switch_core.spice]]
-} -result {{0.7 0.8} 1 1 0.8 1}
+} -result {{0.6 0.65} 1 1 0.65 1}
 
 cleanupTests

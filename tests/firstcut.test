@@ -424,33 +424,35 @@ test firstcut-13.6 {a need that no finger count reaches fails} -body {
     ::rocsize::firstcut::reference_pair $fixed [dict merge [dict get $cut sizing] {cc_w 30000.0 cc_l 30000.0}]
 } -returnCodes error -match glob -result {firstcut: no gate bias reference gives * A at every condition}
 
-test firstcut-13.7 {the bypass side is the least on the grid whose reactance at the LO is half the diode's resistance} -body {
+test firstcut-13.7 {the bypass side is the least on the grid whose reactance at the LO is half the diode's resistance at every condition} -body {
     set sizing [dict get $cut sizing]
-    set typical [dict get $fixed tt]
-    set conductances {}
+    set side [dict get $sizing cbp_w]
+    set smaller [expr {$side - 0.5}]
+    set meets 1
+    set short 0
     dict for {name values} $fixed {
         set current [lindex [::rocsize::firstcut::reference_point $values $sizing] 1]
         set beta [::rocsize::firstcut::reference_beta $values [dict get $sizing bsw_nf] 0.42 0.15]
-        lappend conductances [expr {sqrt(2.0 * $beta * $current)}]
+        set limit [expr {0.5 / sqrt(2.0 * $beta * $current)}]
+        if {[::rocsize::firstcut::reactance [::rocsize::firstcut::mim $values $side $side] 915e6] > $limit} {
+            set meets 0
+        }
+        if {[::rocsize::firstcut::reactance [::rocsize::firstcut::mim $values $smaller $smaller] 915e6] > $limit} {
+            set short 1
+        }
     }
-    set limit [expr {0.5 / [tcl::mathfunc::max {*}$conductances]}]
-    set side [::rocsize::firstcut::bypass_side $fixed $sizing]
-    set reactance [::rocsize::firstcut::reactance [::rocsize::firstcut::mim $typical $side $side] 915e6]
-    set smaller [expr {$side - 0.5}]
-    set over [::rocsize::firstcut::reactance [::rocsize::firstcut::mim $typical $smaller $smaller] 915e6]
-    list [expr {$reactance <= $limit}] [expr {$over > $limit}] [expr {$side == [dict get $sizing cbp_w]}]
+    list $meets $short [expr {$side == [::rocsize::firstcut::bypass_side $fixed $sizing]}]
 } -result {1 1 1}
 
-test firstcut-13.8 {the bypass is sized at the condition of the greatest conductance, in either order} -body {
+test firstcut-13.8 {the bypass takes the greatest side that any condition needs, in either order} -body {
     set sizing [dict get $cut sizing]
     set strong [dict get $fixed ff_m40c_1v98]
     set weak [dict get $fixed ss_125c_1v62]
-    set tt [dict get $fixed tt]
-    list [::rocsize::firstcut::bypass_side [dict create tt $tt a $strong b $weak] $sizing] \
-        [::rocsize::firstcut::bypass_side [dict create tt $tt b $weak a $strong] $sizing] \
-        [::rocsize::firstcut::bypass_side [dict create tt $tt a $strong] $sizing] \
-        [::rocsize::firstcut::bypass_side [dict create tt $tt b $weak] $sizing]
-} -result {12.5 12.5 12.5 10.0}
+    list [::rocsize::firstcut::bypass_side [dict create a $strong b $weak] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create b $weak a $strong] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create a $strong] $sizing] \
+        [::rocsize::firstcut::bypass_side [dict create b $weak] $sizing]
+} -result {13.5 13.5 13.5 9.5}
 
 test firstcut-13.9 {a sizing without its coupling cap fails} -body {
     ::rocsize::firstcut::reference_pair $fixed [dict remove [dict get $cut sizing] cc_l]

@@ -26,10 +26,10 @@ proc review_short_of_need {sizing} {
 
 # bypass rule
 
-# The side comes from the tt MIM density, but the greatest conductance is at
-# ff with the capacitors low, where the plate gives 11 percent less.
-# Listed miss: the committed bypass reads 1.85 times under 1/gm at ff.
-test review-bias-1.1 {the committed bypass is half the diode's 1/gm at every condition, at that condition's MIM density} -constraints knownMiss -body {
+# The side came from the tt MIM density, but the greatest conductance is at
+# ff with the capacitors low, where the plate gives 11 percent less. The
+# rule now sizes the side at every condition with its own density.
+test review-bias-1.1 {the committed bypass is half the diode's 1/gm at every condition, at that condition's MIM density} -body {
     set short {}
     dict for {name values} $fixed {
         set capacitance [::rocsize::firstcut::mim $values [dict get $committed cbp_w] [dict get $committed cbp_l]]
@@ -42,8 +42,8 @@ test review-bias-1.1 {the committed bypass is half the diode's 1/gm at every con
     set short
 } -result {}
 
-# Listed miss: the same rule run on the hand cut gives 1.80 at ff.
-test review-bias-1.2 {the bypass that the rule gives the hand cut holds its ratio at ff, capacitors low} -constraints knownMiss -body {
+# the rule at tt's density alone gave the hand cut 1.80 at ff
+test review-bias-1.2 {the bypass that the rule gives the hand cut holds its ratio at ff, capacitors low} -body {
     set sizing [::rocsize::firstcut::reference_pair $fixed \
         [::rocsize::sizing::load [file join $cases handcut.sizing.tcl]]]
     set strong [dict get $fixed ff_m40c_1v98]
@@ -64,10 +64,10 @@ test review-bias-2.1 {the committed references meet each condition's own recharg
     review_short_of_need $committed
 } -result {}
 
-# The need is taken at ss alone, yet tt's nominal MIM density asks 12
-# percent more. Listed miss: a 30.5 um coupling square keeps 14 fingers that
-# give 68.07 uA at tt against tt's own 69.64 uA.
-test review-bias-2.2 {a 30.5 um coupling square gets a reference that meets tt's own recharge current} -constraints knownMiss -body {
+# The need was taken at ss alone, yet tt's nominal MIM density asks 12
+# percent more, and a 30.5 um coupling square kept 14 fingers that gave
+# 68.07 uA at tt against tt's own 69.64 uA. Each condition now meets its own.
+test review-bias-2.2 {a 30.5 um coupling square gets a reference that meets tt's own recharge current} -body {
     set sizing [::rocsize::firstcut::reference_pair $fixed \
         [dict merge $committed {cc_w 30.5 cc_l 30.5}]]
     review_short_of_need $sizing

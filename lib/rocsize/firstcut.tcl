@@ -62,10 +62,11 @@ namespace eval ::rocsize::firstcut {
     # current density of the hand cut's shared reference (one 0.42 um finger
     # on 30 um of xhigh_po), so their bias voltage stays where it was. Each
     # has at least reference_area times the least gate area, because their
-    # threshold mismatch is a bias offset between the switches. The current
-    # must recharge the gate node (Cc and the switch gate) as fast as the IF
-    # at the 1 dB point falls, or the reference holds the negative IF peaks
-    # and its mean bias sinks. The bypass must short the LO that leaks
+    # threshold mismatch is a bias offset between the switches. The diode
+    # follows a falling IF at once, but only its current lifts the gate node
+    # (Cc and the switch gate) as the IF rises, so the current must match
+    # the IF slope at the 1 dB point, or the reference holds the negative
+    # peaks and its mean bias sinks. The bypass must short the LO that leaks
     # through Rb, with bypass_ratio times less reactance than the diode's
     # small-signal resistance.
     variable hand_reference {bsw_w 0.42 rbsw_l 30.0}
@@ -642,6 +643,7 @@ proc ::rocsize::firstcut::reference_point {parameters sizing} {
 
 # Fewest even fingers whose reference, at the hand cut's current density at
 # tt, has the least gate area and gives at least the current need at every
+# condition. The need is one current, or a dict of the need at each
 # condition. Returns {fingers length}, or nothing past the finger limit.
 proc ::rocsize::firstcut::reference_fingers {parameters sizing need} {
     variable hand_reference
@@ -662,7 +664,8 @@ proc ::rocsize::firstcut::reference_fingers {parameters sizing need} {
         dict set sizing rbsw_l [length_for $typical xhigh $resistance]
         set enough 1
         dict for {name values} $parameters {
-            if {[lindex [reference_point $values $sizing] 1] < $need} {
+            set wanted [expr {[llength $need] > 1 ? [dict get $need $name] : $need}]
+            if {[lindex [reference_point $values $sizing] 1] < $wanted} {
                 set enough 0
             }
         }
@@ -674,25 +677,26 @@ proc ::rocsize::firstcut::reference_fingers {parameters sizing need} {
 }
 
 # Bypass side whose reactance at the LO is bypass_ratio times under the
-# diode's small-signal resistance at the condition where that is least.
+# diode's small-signal resistance at every condition, each with its own
+# MIM density.
 proc ::rocsize::firstcut::bypass_side {parameters sizing} {
     variable flo
     variable bypass_ratio
-    set conductances [dict create]
+    set sides [dict create]
     dict for {name values} $parameters {
         lassign [reference_point $values $sizing] voltage current
         set beta [reference_beta $values [dict get $sizing bsw_nf] [dict get $sizing bsw_w] [dict get $sizing sw_l]]
-        dict set conductances $name [expr {sqrt(2.0 * $beta * $current)}]
+        set conductance [expr {sqrt(2.0 * $beta * $current)}]
+        set capacitance [expr {$bypass_ratio * $conductance / (2.0 * acos(-1) * $flo)}]
+        dict set sides $name [mim_side $values $capacitance]
     }
-    set conductance [lindex [worst $conductances greatest] 1]
-    set capacitance [expr {$bypass_ratio * $conductance / (2.0 * acos(-1) * $flo)}]
-    return [mim_side [dict get $parameters tt] $capacitance]
+    return [lindex [worst $sides greatest] 1]
 }
 
 # Both gate bias references and their bypasses for a switch sizing with its
-# coupling caps. The current need is taken at the swing condition.
+# coupling caps. Each condition's reference current must meet the need
+# that its own capacitances set.
 proc ::rocsize::firstcut::reference_pair {parameters sizing} {
-    variable swing_condition
     variable hand_reference
     foreach key {sw_w sw_l sw_nf cc_w cc_l} {
         if {![dict exists $sizing $key] || ![::rocsize::finite [dict get $sizing $key]]
@@ -700,10 +704,14 @@ proc ::rocsize::firstcut::reference_pair {parameters sizing} {
             error "firstcut: the gate bias references need a positive $key"
         }
     }
-    set need [droop_current [dict get $parameters $swing_condition] $sizing]
+    set need [dict create]
+    dict for {name values} $parameters {
+        dict set need $name [droop_current $values $sizing]
+    }
     set chosen [reference_fingers $parameters $sizing $need]
     if {![llength $chosen]} {
-        error [format "firstcut: no gate bias reference gives %.3g A at every condition" $need]
+        error [format "firstcut: no gate bias reference gives up to %.3g A at every condition" \
+            [tcl::mathfunc::max {*}[dict values $need]]]
     }
     lassign $chosen fingers length
     dict set sizing bsw_w [dict get $hand_reference bsw_w]
@@ -713,6 +721,14 @@ proc ::rocsize::firstcut::reference_pair {parameters sizing} {
     dict set sizing cbp_w $side
     dict set sizing cbp_l $side
     return $sizing
+}
+
+# A sizing with its gate bias references and bypasses sized by the rules
+# above and its row of caps filled again, the rest as given. The bias keys
+# of the shared reference are replaced.
+proc ::rocsize::firstcut::rebias {parameters sizing} {
+    set sizing [dict remove $sizing bsw_w bsw_nf rbsw_l cbp_w cbp_l]
+    return [::rocsize::sizing::check [::rocsize::sizing::fill_row [reference_pair $parameters $sizing]]]
 }
 
 # Buffer for a switch sizing. The smallest buffer whose best load gives the
