@@ -670,7 +670,7 @@ The project keeps C5's port requirement, as the plan's fix for the IF
 ports' DC current says: the port table and the datasheet state that each
 IF port must return its reference's current to ground. No return is drawn
 inside the cell, so ``review-bias-3.1`` stays a listed miss. The first
-cut's rules took the fixes of C6 and C7 (commit after 092200d), which gave
+cut's rules took the fixes of C6 and C7 in commit 7f6bae5, which gave
 the committed bypass 11.5 um of side in place of 11 um.
 
 The runs below found no failing case.
