@@ -2,7 +2,7 @@
 
 Rocsize sizes, draws and signs off a 915 MHz passive upconversion mixer with its LO buffer on sky130A, for the least drawn area that meets the client's specification over corners and mismatch. It is a Tcl package (`lib/rocsize`) run from tclsh and from Magic, with the command line `bin/rocsize`.
 
-The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their gate bias, the MIM RF short, and a common-source LO buffer with resistor loads. Its design is described in `doc/design.rst`.
+The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, a gate bias reference for each switch on its own IF node, the MIM RF short, and a common-source LO buffer with resistor loads. Each reference feeds its current (tens of microamperes) into its IF port, so the IF source must give each IF port a DC path to ground. Its design is described in `doc/design.rst`.
 
 ## Commands
 
@@ -18,15 +18,15 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, their
 
 The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build (`make views` also copies the floorplan report to `reports/floorplan.txt`, compared the same way), and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
 
-The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core) and search (the -20 dBm reference and one compression point, for the area search). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
+The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
 Every point of a bench at one process corner (stimulus levels, temperatures and supplies) runs in one ngspice process with one load of the model library, one point after another, with the supply and the temperature set by `alterparam` and `reset`. Different benches at one corner still load it once each (see `signoff/pending`). A transient that passes 60000 time points is stopped by ngspice and fails the run, so a hung run ends by count and not by the clock. `make runner-check` extracts the built layout with `signoff extract` and checks that a point which follows another in one process gives the same figures, to six digits, as a process of its own (conv, p1db, ifbw, search, device and p1db_drive). It needs `make layout` and takes about 15 minutes of one core.
 
-`bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
+`bin/rocsize bias SIZING OUTPUT` sizes the gate bias references and their bypasses of a sizing by the first cut's rules, fills the row of caps again and writes the result; the committed sizing came from the shared-reference sizing `reports/shared_reference.sizing.tcl` that way. `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
 
 `bin/rocsize size [-limit N] [-workers N] [-start SIZING]` runs the area search from the first cut or the given start, on 8 workers and for at most 300 evaluations unless told otherwise. The candidates of a step are drawn and extracted with `signoff extract` side by side, each in its own folder under `build/size`, and each is then simulated in two ngspice processes: ss at 125 C, 1.62 V, and ff at 125 C, 1.62 V followed by -40 C, 1.98 V. The search ends on its convergence criterion or at the evaluation limit, and the least-area candidate that meets every row is written to `build/size/winner.sizing.tcl`. The committed sizing changes only when a winner passes `signoff run` whole. `bin/rocsize evaluate [-folder PATH] [-p1db] SIZING ...` evaluates given sizings the same way, side by side, in `build/evaluate` or the given folder, and prints their figures, margins and times; with `-p1db` it also runs the p1db bench on each extracted netlist where the search compresses it, and fails when a candidate's compression margin and its worst op1db + 8 dBm differ in sign or cannot be compared. Two evaluations at once need folders of their own.
 
-`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. Given a corner and several pairs of temperature and supply (`sim DECK NETLIST ss 125 1.62 -40 1.98`), it runs them in turn in one process and prints the figures of each. Bad input to any command gives one line on stderr and a non-zero exit. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
+`bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. `-set NAME=VALUE` sets a bench parameter at every point (for example `-set pif_dbm=2` for the IF level of settle). Given a corner and several pairs of temperature and supply (`sim DECK NETLIST ss 125 1.62 -40 1.98`), it runs them in turn in one process and prints the figures of each. Bad input to any command gives one line on stderr and a non-zero exit. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
 ## Tools
 
