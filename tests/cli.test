@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
@@ -21,12 +21,12 @@ test cli-1.2 {an unknown command gives the same line} -body {
 
 test cli-1.3 {each command with too few words names its own form} -body {
     set result {}
-    foreach command {netlist post tones sim firstcut} {
+    foreach command {netlist post tones sim firstcut bias} {
         lassign [command_line $command] code lines
         lappend result $code [llength $lines] [lindex [split [lindex $lines 0]] 2]
     }
     set result
-} -result {2 1 netlist 2 1 post 2 1 tones 2 1 sim 2 1 firstcut}
+} -result {2 1 netlist 2 1 post 2 1 tones 2 1 sim 2 1 firstcut 2 1 bias}
 
 test cli-1.4 {firstcut-check with two folders gives its usage} -body {
     command_line firstcut-check one two
@@ -71,5 +71,9 @@ test cli-1.11 {sim with -set and no value, or a garbled setting, gives its usage
         [lindex [command_line sim [file join $root benches settle.sp] x.spice -set pif_dbm] 0] \
         [lindex [command_line sim [file join $root benches settle.sp] x.spice -set 2x=1] 0]
 } -result {2 2 2}
+
+test cli-1.12 {bias of a missing sizing exits 1 before any run} -body {
+    lindex [command_line bias [file join $cases no_such.sizing.tcl] [file join [scratch cli bias] out.tcl]] 0
+} -result 1
 
 cleanupTests
