@@ -937,19 +937,40 @@ The cell is mirrored about its vertical centre line. M1 and M2 share one
 diffusion, with the fingers in units of ABBA and a dummy finger at each end
 whose gate and outer diffusion are on VSS. RF is the centre bus over the
 fingers, so both drain paths are equal, and G1 and G2 leave on mirrored
-sides. M3 and M4 are drawn the same way with VSS as the common strip. Each
-pair sits in its own closed p+ tap ring on VSS, and the two diode references
-have small rings of their own. VSS is the only net that taps the substrate.
+sides. M3 and M4 are drawn the same way with VSS as the common strip.
+
+The gate bias references MB1 and MB2 sit under the switch pair, centred on
+the same axis. Their sources are on different IF nodes, so no diffusion
+holds both. Each device is split into two rows of half its fingers, and
+the four rows are stacked in the order MB1, MB2, MB2, MB1, which puts both
+centroids at the middle of the block. Every row has a dummy finger at each
+end with its gate and outer diffusion on VSS, and every gate is tied to the
+drain strip beside it. Drains rise to a first-metal rail above their row
+and sources fall to one below it. The IF_P and IF_N buses of the switch
+pair come straight down on second metal to the source rails, and each
+side's VB trunk, also on second metal, joins the drain rails of its two rows
+outside the ring. Where half the fingers is an odd count, a row ends on a
+drain beside its dummy, and that drain's gate is tied below the row.
+
+Each matched pair (M1 and M2, M3 and M4, MB1 and MB2) sits in its own closed
+p+ tap ring on VSS. The reference ring reaches VSS through a stack onto the
+RF-short bottom plate, and the buffer mirror M6 keeps a small ring of its own
+strapped to it. VSS is the only net that taps the substrate.
 
 The RF-short banks form one block over the switch pair, with a shared VSS
-bottom plate on the third metal and one top plate per IF side. Cc and Cin
-sit in a row above that block, over the buffer pair. A narrow channel
-between the two capacitor rows carries the vias that bring the plates down
-to the devices. The long bias resistors (Rbsw, Rref) are split into an odd
-number of straight pieces in series.
+bottom plate on the third metal and one top plate per IF side. Each side's
+Cc, bypass cap (Cbp) and Cin sit in that order in a row above that block,
+over the buffer pair. A narrow channel between the two capacitor rows
+carries the vias that bring the plates down to the devices. The Cbp top
+plate drops to second metal and runs down to its side's VB rail, which also
+takes the lower end of Rb. The Cbp bottom plate drops onto the IF top plate
+of the bank on its side. The feed resistors (Rbs) hang from the VB trunks
+in the bias resistor field under the references, with Rref beside Rbs of
+the IF_N side. Long bias resistors are split into an odd number of straight
+pieces in series.
 
-The searched sizing draws Cc and Cin of one side at one common height, with
-widths that make their row end where the bank's plates end
+The searched sizing draws Cc, Cbp and Cin of one side at one common height,
+with widths that make their row end where the bank's plates end
 (``::rocsize::sizing::fill_row``). Each keeps at least the capacitance of
 the square that the search chose for it. Where the row would stand taller
 than the 30 um bound of a plate, it stops at 30 um and grows wider instead.

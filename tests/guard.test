@@ -46,12 +46,13 @@ quit -noprompt
 proc check_guard {args} {
     global root
     lassign [magic_run [file join $root bin check-guard.tcl] {*}$args] status output
-    set lines [lsearch -all -inline -regexp [split $output \n] {^(M\d/M\d |guard: |check-guard: )}]
+    set lines [lsearch -all -inline -regexp [split $output \n] {^(MB?\d/MB?\d |guard: |check-guard: )}]
     return [list $status $lines]
 }
 
 # Copy of the real cell with body run on it, in NAME/mixer.gds. The body
-# sees ring, the switch ring's outer box in um, and drawn, its width.
+# sees ring, the switch ring's outer box in um, reference, that of the
+# reference pair, and drawn, the width of both.
 proc faulted {name body} {
     global work
     file mkdir [file join $work $name]
@@ -80,8 +81,9 @@ proc faulted {name body} {
         }
         gds read real/mixer.gds
         load mixer
-        set switch [lsearch -inline -index 1 [::rocsize::guard::survey mixer] M1/M2]
-        set ring [dict get $switch ring]
+        set found [::rocsize::guard::survey mixer]
+        set ring [dict get [lsearch -inline -index 1 $found M1/M2] ring]
+        set reference [dict get [lsearch -inline -index 1 $found MB1/MB2] ring]
         set drawn $::rocsize::layout::ring_width
         units internal
         @BODY@
@@ -113,16 +115,19 @@ proc um {value} {
 set wide [string map {. \\.} [um $drawn]]
 set ring_line "^M1/M2 \\(G1 G2\\): ring \\S+ \\S+ \\S+ \\S+ um, $wide um wide, net VSS\$"
 set buffer_line "^M3/M4 \\(GB_P GB_N\\): ring \\S+ \\S+ \\S+ \\S+ um, $wide um wide, net VSS\$"
+set reference_line "^MB1/MB2 \\(VB1 VB2\\): ring \\S+ \\S+ \\S+ \\S+ um, $wide um wide, net VSS\$"
 
-test guard-1.1 {the real cell passes, naming both pairs} -body {
+test guard-1.1 {the real cell passes, naming every pair} -body {
     lassign [check_guard $real] status lines
-    list $status [llength $lines] [regexp $ring_line [lindex $lines 0]] [regexp $buffer_line [lindex $lines 1]]
-} -result {0 2 1 1}
+    list $status [llength $lines] [regexp $ring_line [lindex $lines 0]] [regexp $buffer_line [lindex $lines 1]] \
+        [regexp $reference_line [lindex $lines 2]]
+} -result {0 3 1 1 1}
 
 test guard-1.2 {the real cell passes read from its .mag} -body {
     lassign [check_guard [file join $work real mag mixer.mag]] status lines
-    list $status [llength $lines] [regexp $ring_line [lindex $lines 0]] [regexp $buffer_line [lindex $lines 1]]
-} -result {0 2 1 1}
+    list $status [llength $lines] [regexp $ring_line [lindex $lines 0]] [regexp $buffer_line [lindex $lines 1]] \
+        [regexp $reference_line [lindex $lines 2]]
+} -result {0 3 1 1 1}
 
 test guard-1.3 {the layout can come from ROCSIZE_LAYOUT} -body {
     set env(ROCSIZE_LAYOUT) $real
@@ -132,13 +137,13 @@ test guard-1.3 {the layout can come from ROCSIZE_LAYOUT} -body {
         unset env(ROCSIZE_LAYOUT)
     }
     list $status [llength $lines]
-} -result {0 2}
+} -result {0 3}
 
 test guard-2.1 {the switch ring removed fails} -body {
     check_guard [faulted removed {
         frame erase allpactivetap,li $ring $drawn
     }]
-} -match glob -result {1 {{M1/M2 (G1 G2): no closed ring} {M3/M4 *} {guard: M1/M2: no p+ tap ring around it}}}
+} -match glob -result {1 {{M1/M2 (G1 G2): no closed ring} {M3/M4 *} {MB1/MB2 *} {guard: M1/M2: no p+ tap ring around it}}}
 
 test guard-2.2 {the switch ring cut on its left side fails} -body {
     check_guard [faulted cut {
@@ -146,7 +151,7 @@ test guard-2.2 {the switch ring cut on its left side fails} -body {
         set middle [expr {($y0 + $y1) / 2.0}]
         edit erase allpactivetap,li $x0 [expr {$middle - 0.25}] [expr {$x0 + $drawn}] [expr {$middle + 0.25}]
     }]
-} -match glob -result {1 {{M1/M2 (G1 G2): no closed ring} {M3/M4 *} {guard: M1/M2: tap ring is open on the left side}}}
+} -match glob -result {1 {{M1/M2 (G1 G2): no closed ring} {M3/M4 *} {MB1/MB2 *} {guard: M1/M2: tap ring is open on the left side}}}
 
 test guard-2.3 {the switch ring taken off VSS and labelled as another net fails} -body {
     check_guard [faulted net {
@@ -157,8 +162,16 @@ test guard-2.3 {the switch ring taken off VSS and labelled as another net fails}
         box values $x $y $x $y
         label VGUARD center li
     }]
-} -match glob -result [list 1 [list "M1/M2 (G1 G2): ring * um, [um $drawn] um wide, net VGUARD" {M3/M4 *} \
+} -match glob -result [list 1 [list "M1/M2 (G1 G2): ring * um, [um $drawn] um wide, net VGUARD" {M3/M4 *} {MB1/MB2 *} \
     {guard: M1/M2: tap ring is on VGUARD, not VSS}]]
+
+test guard-2.4 {the reference pair's ring cut on its bottom side fails} -body {
+    check_guard [faulted reference {
+        lassign $reference x0 y0 x1 y1
+        set middle [expr {($x0 + $x1) / 2.0}]
+        edit erase allpactivetap,li [expr {$middle - 0.25}] $y0 [expr {$middle + 0.25}] [expr {$y0 + $drawn}]
+    }]
+} -match glob -result {1 {{M1/M2 *} {M3/M4 *} {MB1/MB2 (VB1 VB2): no closed ring} {guard: MB1/MB2: tap ring is open on the bottom side}}}
 
 # The ring's outer 0.05 um comes off and goes back to leave the width
 # asked for, so that both widths take the same path.
@@ -171,13 +184,13 @@ proc narrowed {name width} {
 
 test guard-3.1 {a switch ring 0.01 um under the drawn width fails} -body {
     check_guard [narrowed narrow $narrow]
-} -match glob -result [list 1 [list "M1/M2 (G1 G2): ring * um, [um $narrow] um wide, net VSS" {M3/M4 *} \
+} -match glob -result [list 1 [list "M1/M2 (G1 G2): ring * um, [um $narrow] um wide, net VSS" {M3/M4 *} {MB1/MB2 *} \
     "guard: M1/M2: tap ring is [um $narrow] um wide, under [um $drawn] um"]]
 
 test guard-3.2 {a switch ring redrawn at the drawn width passes} -body {
     lassign [check_guard [narrowed full $drawn]] status lines
     list $status [llength $lines] [regexp $ring_line [lindex $lines 0]]
-} -result {0 2 1}
+} -result {0 3 1}
 
 test guard-4.1 {a missing layout file fails} -body {
     check_guard [file join $work nowhere mixer.gds]

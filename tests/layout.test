@@ -121,12 +121,62 @@ test layout-parts "the drawing lists its plates, ringed devices and resistors" -
     }]] status output
     # the bias field splits each long resistor into an odd count of pieces
     set pieces 8
-    foreach length [list [dict get $sizing rbsw_l] [dict get $sizing rref_l]] {
-        set count [expr {int(ceil($length / 12.0))}]
+    foreach key {rbsw_l rbsw_l rref_l} {
+        set count [expr {int(ceil([dict get $sizing $key] / 12.0))}]
         incr pieces [expr {$count % 2 ? $count : $count + 1}]
     }
-    set wanted [list "mim [expr {2 * [dict get $sizing cs_n] + 4}]" "device 4" "resistor $pieces"]
+    set wanted [list "mim [expr {2 * [dict get $sizing cs_n] + 6}]" "device 4" "resistor $pieces"]
     expr {[regexp -inline -all -line {^(?:mim|device|resistor) \d+$} $output] eq $wanted ? "ok" : $output}
 } -result ok
+
+# Transistor fingers of a SPICE file as sorted {drain-source gate w l},
+# one entry per finger, with widths and lengths in um.
+proc fingers_of {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![string match -nocase x* $line] || ![string match *nfet_01v8* $line]} continue
+        set words {}
+        set values [dict create nf 1]
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word - name value]} {
+                dict set values [string tolower $name] $value
+            } else {
+                lappend words [string toupper $word]
+            }
+        }
+        lassign $words drain gate source
+        set count [dict get $values nf]
+        set width [format %.3f [expr {[dict get $values w] / $count}]]
+        set length [format %.3f [dict get $values l]]
+        for {set k 0} {$k < $count} {incr k} {
+            lappend found [list [lsort [list $drain $source]] $gate $width $length]
+        }
+    }
+    return [lsort $found]
+}
+
+# The reference rows hold half the fingers of a device each, so a half of
+# odd count ends on a drain beside its dummy.
+foreach fingers {8 6} {
+    test layout-references-$fingers "with $fingers reference fingers every drawn finger is one the netlist writes" -body {
+        set other [dict replace $sizing bsw_nf $fingers]
+        set cell references$fingers
+        lassign [in_magic $cell [string map [list @SIZING@ [list $other] @CELL@ $cell] {
+            ::rocsize::layout::draw @SIZING@ @CELL@
+            extract all
+            ext2spice lvs
+            ext2spice hierarchy off
+            ext2spice -o @CELL@.spice
+        }]] status output
+        if {$status != 0} {
+            error "magic exited with $status: $output"
+        }
+        set channel [open [file join $scratch $cell.spice] r]
+        set drawn [fingers_of [read $channel]]
+        close $channel
+        set wanted [fingers_of [::rocsize::netlist::text $other]]
+        expr {$drawn eq $wanted ? "same" : "drawn $drawn\nnetlist $wanted"}
+    } -result same
+}
 
 cleanupTests

@@ -20,23 +20,25 @@ proc drawn {rows} {
     return $result
 }
 
-# mixer drawn and extracted once per run, as the layout build does it
-proc drawn_mixer {} {
+# Mixer drawn and extracted as the layout build does it, once per run for
+# each variant. A variant's lines run in Magic before the draw.
+proc drawn_mixer {{variant plain} {prelude ""}} {
     global root env extracted
-    if {[info exists extracted]} {
-        return $extracted
+    if {[info exists extracted($variant)]} {
+        return $extracted($variant)
     }
     if {[auto_execok magic] eq ""} {
         error "magic is not on the path"
     }
-    set folder [scratch resistors mixer]
+    set folder [scratch resistors mixer_$variant]
     set netlist [file join $folder mixer.spice]
     set script [file join $folder draw.tcl]
-    write_file $script [string map [list @ROOT@ [list $root] @FOLDER@ [list $folder]] {
+    write_file $script [string map [list @ROOT@ [list $root] @FOLDER@ [list $folder] @PRELUDE@ $prelude] {
         if {[catch {
             lappend auto_path [file join @ROOT@ lib]
             package require rocsize
             source [file join @ROOT@ lib rocsize layout.tcl]
+            @PRELUDE@
             ::rocsize::layout::draw [::rocsize::sizing::load [file join @ROOT@ tests cases handcut.sizing.tcl]] mixer
             cd @FOLDER@
             gds write mixer.gds
@@ -60,7 +62,7 @@ proc drawn_mixer {} {
     if {![file exists $netlist]} {
         error "magic wrote no netlist: $output"
     }
-    set extracted $netlist
+    set extracted($variant) $netlist
     return $netlist
 }
 
@@ -202,16 +204,20 @@ test resistors-3.8 {a resistor between unlabelled nets fails and names them} -bo
 
 test resistors-4.1 {the drawn mixer matches the schematic of its sizing} -body {
     drawn [::rocsize::resistors::check [schematic sized $sizing] [drawn_mixer]]
-} -result {XRB1 2.5 XRB2 2.5 XRBSW 30 XRT1 10 XRT2 10 XRBB1 3 XRBB2 3 XRL1 4 XRL2 4 XRREF 10}
+} -result {XRB1 2.5 XRB2 2.5 XRBS1 30 XRBS2 30 XRT1 10 XRT2 10 XRBB1 3 XRBB2 3 XRL1 4 XRL2 4 XRREF 10}
 
-test resistors-4.2 {the drawn mixer fails a schematic with a longer RBSW} -body {
+test resistors-4.2 {the drawn mixer fails a schematic with longer feed resistors} -body {
     ::rocsize::resistors::check [schematic longer [dict replace $sizing rbsw_l 30.6]] [drawn_mixer]
-} -returnCodes error -match glob -result {resistors: XRBSW between VDD and VBSW: length 30.6 um in the schematic, 30 um drawn as *+*+* between * and *}
+} -returnCodes error -match glob -result [join {
+    {resistors: XRBS1 between VDD and VB1: length 30.6 um in the schematic, 30 um drawn as *+*+* between * and *}
+    {resistors: XRBS2 between VDD and VB2: length 30.6 um in the schematic, 30 um drawn as *+*+* between * and *}
+} \n]
 
 # Each resistor of a mirror-image pair, made long in the schematic alone,
 # must be reported under its own nets.
 foreach {resistor key nets} {
-    XRB1 rb_l {G1 and VBSW} XRB2 rb_l {G2 and VBSW}
+    XRB1 rb_l {G1 and VB1} XRB2 rb_l {G2 and VB2}
+    XRBS1 rbsw_l {VDD and VB1} XRBS2 rbsw_l {VDD and VB2}
     XRBB1 rbb_l {GB_P and VBBUF} XRBB2 rbb_l {GB_N and VBBUF}
     XRL1 rl_l {VDD and BUF_P} XRL2 rl_l {VDD and BUF_N}
 } {
@@ -228,6 +234,24 @@ foreach {resistor key nets} {
         set message
     } -match glob -result "resistors: $resistor between $nets: length * um in the schematic, * um drawn as * between *"
 }
+
+# The two sides' bias rails labelled each with the other's name, so that
+# each Rb runs from its gate to the other side's net. The feed resistors
+# both come from VDD and pair either way.
+test resistors-4.4 {the drawn mixer with its VB1 and VB2 labels crossed fails} -body {
+    set crossed [drawn_mixer crossed {
+        rename ::rocsize::layout::label ::rocsize::layout::label_as_drawn
+        proc ::rocsize::layout::label {name type x y} {
+            ::rocsize::layout::label_as_drawn [string map {VB1 VB2 VB2 VB1} $name] $type $x $y
+        }
+    }]
+    ::rocsize::resistors::check [schematic crossed $sizing] $crossed
+} -returnCodes error -match glob -result [join {
+    {resistors: XRB1 sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between G1 and VB1 has no drawn partner}
+    {resistors: XRB2 sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between G2 and VB2 has no drawn partner}
+    {resistors: drawn X* sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between G1 and VB2 is not in the schematic}
+    {resistors: drawn X* sky130_fd_pr__res_xhigh_po_0p35 L=2.5 between G2 and VB1 is not in the schematic}
+} \n]
 
 # Transistors, capacitors and resistor chains on a net, each as model, the
 # net's roles and the other nets, for telling whether a label sits on its
@@ -266,7 +290,7 @@ proc neighbours {path net} {
 test resistors-5.1 {every inner label of the drawn mixer sits on its schematic net} -body {
     set path [schematic labels $sizing]
     set result {}
-    foreach net {G1 G2 VBSW GB_P GB_N BUF_P BUF_N VBBUF} {
+    foreach net {G1 G2 VB1 VB2 GB_P GB_N BUF_P BUF_N VBBUF} {
         set wanted [neighbours $path $net]
         set drawn [neighbours [drawn_mixer] $net]
         if {![llength $wanted] || $drawn ne $wanted} {
@@ -279,12 +303,12 @@ test resistors-5.1 {every inner label of the drawn mixer sits on its schematic n
 test resistors-5.2 {twin labels swapped in the drawn netlist are told apart} -body {
     set path [schematic labels $sizing]
     set result {}
-    foreach {a b} {G1 G2 GB_P GB_N BUF_P BUF_N VBSW VBBUF} {
+    foreach {a b} {G1 G2 VB1 VB2 GB_P GB_N BUF_P BUF_N} {
         set swapped [file join [scratch resistors swap_$a] mixer.spice]
         write_file $swapped [string map [list " $a " " $b " " $b " " $a "] [contents [drawn_mixer]]]
         lappend result $a [expr {[neighbours $swapped $a] ne [neighbours $path $a]}]
     }
     set result
-} -result {G1 1 GB_P 1 BUF_P 1 VBSW 1}
+} -result {G1 1 VB1 1 GB_P 1 BUF_P 1}
 
 cleanupTests

@@ -1,7 +1,21 @@
 source [file join [file dirname [file normalize [info script]]] support.tcl]
 
 set design [::rocsize::sizing::load [file join $root tests cases handcut.sizing.tcl]]
-set second [::rocsize::sizing::load [file join $root reports size_second_start.sizing.tcl]]
+
+# The second run's start was written before each side had a reference of its
+# own, so the keys of those references are taken from the committed sizing.
+proc review_with_references {path} {
+    set committed [::rocsize::sizing::load [file join $::root design mixer.sizing.tcl]]
+    set text [contents $path]
+    foreach key {bsw_nf cbp_w cbp_l} {
+        append text "$key [dict get $committed $key]\n"
+    }
+    set copy [file join [scratch review second] [file tail $path]]
+    write_file $copy $text
+    return [::rocsize::sizing::load $copy]
+}
+
+set second [review_with_references [file join $root reports size_second_start.sizing.tcl]]
 
 proc review_caps {args} {
     return [dict merge {cc_w 20.93 cc_l 20.93 cin_w 14.5 cin_l 14.5 cs_w 30.0} $args]
@@ -186,11 +200,10 @@ proc review_case {name field} {
 }
 
 # the IF stack's second metal is kept from the third metal at x = 0 only,
-# not from the 0.4 um VSS wire there
-# Listed miss: at 2.2 um a first-metal space in the bias references fails,
-# from before the change.
-foreach {width name constraints} {1.5 narrow_1_5 {} 2.2 narrow_2_2 knownMiss} {
-    test review-layout-3.$name "switch fingers of $width um draw without a DRC error" -constraints $constraints -body {
+# not from the 0.4 um VSS wire there, and at 2.2 um a first-metal space in
+# the shared bias reference failed until each side had its own
+foreach {width name} {1.5 narrow_1_5 2.2 narrow_2_2} {
+    test review-layout-3.$name "switch fingers of $width um draw without a DRC error" -body {
         review_case $name errors
     } -result 0
 }

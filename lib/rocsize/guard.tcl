@@ -6,7 +6,7 @@ namespace eval ::rocsize::guard {
     namespace export check survey line failures
 
     # pairs by their gate nets
-    variable pairs {M1/M2 {G1 G2} M3/M4 {GB_P GB_N}}
+    variable pairs {M1/M2 {G1 G2} M3/M4 {GB_P GB_N} MB1/MB2 {VB1 VB2}}
     variable supply VSS
 
     # search margin, um

@@ -119,7 +119,19 @@ proc ::rocsize::layout::fingers {nets gates width length top} {
         set y0 [expr {-$gate_extension}]
         set y1 [expr {$width + $gate_extension}]
         set tie [lsearch -exact [lrange $nets $i [expr {$i + 1}]] $net]
-        if {$tie >= 0} {
+        set other [expr {$tie ? $i + 1 : $i - 1}]
+        set neighbour [lindex $gates $other]
+        if {$tie >= 0 && $neighbour ni [list "" $net]
+                && [lsearch -exact [lrange $nets $other [expr {$other + 1}]] $neighbour] >= 0} {
+
+            # A pad above would reach into the next gate, itself tied above
+            # on another net, so this one ties below the row.
+            set c [expr {($i + $tie) * $pitch}]
+            set y0 [expr {$down - $bar_height}]
+            rect poly [expr {min($c - 0.165, $x0)}] $y0 [expr {max($c + 0.165, $x1)}] $down
+            rect pc [expr {$c - $half}] [expr {$down - 0.22}] [expr {$c + $half}] [expr {$down - 0.05}]
+            rect li [expr {$c - $half}] [expr {$down - 0.3}] [expr {$c + $half}] -0.02
+        } elseif {$tie >= 0} {
             set c [expr {($i + $tie) * $pitch}]
             set y1 [expr {$up + $bar_height}]
             rect poly [expr {min($c - 0.165, $x0)}] $up [expr {max($c + 0.165, $x1)}] $y1
@@ -432,19 +444,21 @@ proc ::rocsize::layout::draw {sizing {cell mixer}} {
     return [dict create sw [dict get $at sw] buf [dict get $at buf] parts $parts]
 }
 
-# coupling caps and LO input caps
+# coupling caps, bypass caps and LO input caps, in that order outward
 proc ::rocsize::layout::coupling_caps {sizing at} {
     dict with sizing {}
     dict with at {}
     set cc [list [expr {-$inner - $cc_w}] $row1 [expr {-$inner}] [expr {$row1 + $cc_l}]]
-    set ci_x1 [expr {-$inner - $cc_w - 1.6}]
+    set bypass_x1 [expr {-$inner - $cc_w - 1.6}]
+    set bypass [list [expr {$bypass_x1 - $cbp_w}] $row1 $bypass_x1 [expr {$row1 + $cbp_l}]]
+    set ci_x1 [expr {$bypass_x1 - $cbp_w - 1.6}]
     set ci [list [expr {$ci_x1 - $cin_w}] $row1 $ci_x1 [expr {$row1 + $cin_l}]]
-    foreach box [list $cc $ci] {
+    foreach box [list $cc $bypass $ci] {
         mim {*}$box
         mim {*}[mirror {*}$box]
     }
     return [dict replace $at ci_x1 $ci_x1 x_gb [expr {$ci_x1 - 0.7}] \
-        x_lo [expr {$ci_x1 - $cin_w + 3.3}]]
+        x_lo [expr {$ci_x1 - $cin_w + 3.3}] x_vbp [expr {$bypass_x1 - 0.5}] x_ifp [expr {$bypass_x1 - 1.5}]]
 }
 
 # RF short bank with its shared bottom plate
@@ -517,6 +531,20 @@ proc ::rocsize::layout::channel_drops {at} {
             stack $x $island m1 m4
             rect m4 [expr {$x - 0.2}] $island [expr {$x + 0.2}] [expr {$row1 + 0.6}]
         }
+
+        # Bypass top plate down to second metal, which passes over Rb and
+        # the gate wire to the side rail, and bottom plate onto the bank's
+        # top plate of its side.
+        set x [expr {$s * $x_vbp}]
+        stack $x $island m2 m4
+        rect m4 [expr {$x - 0.2}] $island [expr {$x + 0.2}] [expr {$row1 + 0.6}]
+        set x [expr {$s * $x_ifp}]
+        set land [expr {$s * max($x_ifp, $bank_x0 + 0.6)}]
+        rect m3 [expr {$x - 0.2}] $island [expr {$x + 0.2}] $row1
+        stack $x $island m3 m4
+        wire m4 $x 0.7 $x $island 0.4
+        wire m4 $x 0.7 $land 0.7 0.4
+        wire m4 $land -0.4 $land 0.7 0.4
         set x [expr {$s * $x_if}]
         stack $x $island m2 m4 $if_width
         rect m4 [expr {$x - $if_width / 2.0}] -0.6 [expr {$x + $if_width / 2.0}] $island
@@ -535,6 +563,7 @@ proc ::rocsize::layout::switch_wiring {at} {
         lassign [dict get $sw bus $bus] x0 y0 x1 y1
         rect m2 $x0 $y1 $x1 [expr {$island + 0.2}]
         stack [expr {$s * $x_trunk}] -1.7 li m2
+        wire m2 [expr {$s * $x_trunk}] $drop_low [expr {$s * $x_trunk}] -1.7 0.4
     }
 }
 
@@ -556,55 +585,150 @@ proc ::rocsize::layout::gate_bias {sizing at} {
     return [dict replace $at rb_low $rb_low rbb_low $rbb_low]
 }
 
-# switch replica and buffer mirror on the gate bias rails
+# Gate bias reference pair under the switch pair, with the buffer mirror
+# under it. Each side's bias rail joins Rb, the bypass top plate and the
+# reference drains, and goes down to its feed resistor at x_vb.
 proc ::rocsize::layout::bias_references {sizing at} {
+    variable ring_width
     dict with sizing {}
     dict with at {}
-    set rail_vbsw [expr {min([dict get $sw bottom] - 0.6, $rb_low)}]
-    foreach s {1 -1} {
-        wire m1 [expr {$s * $x_rb}] $rb_low [expr {$s * $x_rb}] $rail_vbsw
-    }
-    wire m1 $x_rb $rail_vbsw [expr {-$x_rb}] $rail_vbsw
-    set replica [bias_reference VBSW 1 $bsw_w $sw_l $x_trunk $rail_vbsw $drop_low]
+    set rail_vb [expr {min([dict get $sw bottom] - 0.6, $rb_low)}]
+    set pair [reference_pair $bsw_nf $bsw_w $sw_l $x_if [expr {$rail_vb - 0.5}]]
+    set x_vb [dict get $pair x_vb]
+    lassign [dict get $pair ring] - ring_bottom - ring_top
 
-    set rail_vbbuf [expr {[dict get $replica bottom] - 0.5}]
+    # side rails
+    foreach s {1 -1} {
+        set xs [list [expr {$s * $x_vbp}] [expr {$s * $x_rb}] [expr {-$s * $x_vb}]]
+        wire m1 [tcl::mathfunc::min {*}$xs] $rail_vb [tcl::mathfunc::max {*}$xs] $rail_vb 0.4
+        wire m1 [expr {$s * $x_rb}] $rb_low [expr {$s * $x_rb}] $rail_vb
+        wire m2 [expr {$s * $x_vbp}] $island [expr {$s * $x_vbp}] $rail_vb 0.4
+        stack [expr {$s * $x_vbp}] $rail_vb m1 m2
+        stack [expr {-$s * $x_vb}] $rail_vb m1 m2
+    }
+
+    # IF buses down to the sources
+    foreach s {1 -1} bus {IF_P IF_N} {
+        lassign [dict get $sw bus $bus] x0 y0 x1 y1
+        set x [expr {$s * $x_if}]
+        wire m2 $x $y0 $x [dict get $pair source_low] [expr {min(0.4, $x1 - $x0)}]
+    }
+
+    # ring to the bank's VSS plate, or up to the switch ring below the bank
+    set y [expr {$ring_top - $ring_width / 2.0}]
+    if {$y - 0.25 > $bank_y0} {
+        stack 0 $y li m3
+    } else {
+        rect li -0.145 $ring_top 0.145 [dict get $sw bottom]
+    }
+
+    # buffer mirror, its ring strapped to the pair's
+    set rail_vbbuf [expr {$ring_bottom - 0.5}]
     foreach s {1 -1} {
         wire m1 [expr {$s * $x_gb}] $rbb_low [expr {$s * $x_gb}] $rail_vbbuf
     }
     wire m1 $x_gb $rail_vbbuf [expr {-$x_gb}] $rail_vbbuf
-    set mirror [bias_reference VBBUF $ref_nf $ref_w $buf_l [expr {-$x_trunk}] $rail_vbbuf $drop_low]
-
-    set bottom [expr {min([dict get $mirror bottom], [dict get $replica bottom])}]
-    return [dict replace $at rail_vbsw $rail_vbsw rail_vbbuf $rail_vbbuf references_bottom $bottom]
-}
-
-# diode block under its rail, ring taken up the trunk at x to VSS
-proc ::rocsize::layout::bias_reference {net fingers width length x rail drop} {
-    set block [diode_block $net $fingers $width $length $x [expr {$rail - 0.5}]]
+    set x [expr {-$ref_nf * ($buf_l + 0.29) / 2.0 - 0.59}]
+    set block [diode_block VBBUF $ref_nf $ref_w $buf_l $x [expr {$rail_vbbuf - 0.5}]]
     foreach drain [dict get $block drains] {
-        wire m1 $drain [dict get $block top] $drain $rail 0.23
+        wire m1 $drain [dict get $block top] $drain $rail_vbbuf 0.23
     }
-    stack $x [dict get $block middle] li m2
-    wire m2 $x $drop $x [dict get $block middle] 0.4
-    return $block
+    rect li -0.145 [expr {$rail_vbbuf - 0.5}] 0.145 $ring_bottom
+
+    # The VDD trunk runs the height of the cell on second metal, so it moves
+    # out past the VB1 trunk and the bypass drop where it would meet them.
+    set x_vdd [expr {min($x_vdd, -$x_vb - 0.9)}]
+    if {abs($x_vdd - $x_vbp) < 0.8} {
+        set x_vdd [expr {$x_vbp - 0.8}]
+    }
+    return [dict replace $at rail_vb $rail_vb x_vb $x_vb rail_vbbuf $rail_vbbuf \
+        references_bottom [dict get $block bottom] x_vdd $x_vdd]
 }
 
-# bias resistor field, odd pieces so that VDD ends at the bottom
+# Both references in one p+ ring, four rows of half a device each in the
+# order of reference_rows, centred on x = 0 with the ring's outer top at top.
+# Drains rise to a rail above each row and sources fall to one below it.
+# The VB1 rows reach out to x = -x_vb and the VB2 rows to x_vb, where the
+# side's second-metal trunk joins them, and the IF_P and IF_N rows reach the
+# IF buses that come down at x_if and -x_if.
+proc ::rocsize::layout::reference_pair {fingers width length x_if top} {
+    variable contact_gate
+    variable bar_gap
+    variable bar_height
+    variable ring_width
+    variable ring_gap
+    set pitch [expr {$length + 2 * $contact_gate}]
+    set gates [expr {$fingers / 2 + 2}]
+    set span [expr {$gates * $pitch}]
+    set ox [expr {-$span / 2.0}]
+    set pads [expr {$bar_gap + $bar_height}]
+    set step [expr {$width + 1.5}]
+    set rows [::rocsize::netlist::reference_rows]
+
+    # ring
+    set half [expr {$span / 2.0 + $contact_gate + $ring_gap}]
+    set inner_top [expr {$top - $ring_width}]
+    set first [expr {$inner_top - $ring_gap - $pads - $width}]
+    set last [expr {$first - ([llength $rows] - 1) * $step}]
+    set ring [tap_ring [expr {-$half}] [expr {$last - $pads - $ring_gap}] $half $inner_top]
+    part device {*}$ring
+
+    # VB trunks outside the ring and clear of the IF buses
+    set x_vb [expr {max($half + $ring_width + 0.5, abs($x_if) + 0.75)}]
+
+    set oy $first
+    foreach side $rows {
+        set drain VB$side
+        set source [dict get {1 IF_P 2 IF_N} $side]
+        set nets [::rocsize::netlist::reference_strips $fingers $drain $source]
+        set gate_nets [list VSS {*}[lrepeat [expr {$fingers / 2}] $drain] VSS]
+        within $ox $oy north {
+            fingers $nets $gate_nets $width $length {}
+        }
+        rect li [expr {-$half}] [expr {$oy - 0.02}] [expr {$ox + 0.085}] [expr {$oy + $width + 0.02}]
+        rect li [expr {$ox + $span - 0.085}] [expr {$oy - 0.02}] $half [expr {$oy + $width + 0.02}]
+
+        # strips to the rails
+        set high [expr {$oy + $width + 0.45}]
+        set low [expr {$oy - 0.45}]
+        set s [expr {$side == 1 ? 1 : -1}]
+        set drains [list [expr {-$s * $x_vb}]]
+        set sources [list [expr {$s * $x_if}]]
+        for {set k 0} {$k < [llength $nets]} {incr k} {
+            set x [expr {$ox + $k * $pitch}]
+            if {[lindex $nets $k] eq $drain} {
+                rect m1 [expr {$x - 0.115}] [expr {$oy + $width}] [expr {$x + 0.115}] $high
+                lappend drains $x
+            } elseif {[lindex $nets $k] eq $source} {
+                rect m1 [expr {$x - 0.115}] $low [expr {$x + 0.115}] $oy
+                lappend sources $x
+            }
+        }
+        wire m1 [tcl::mathfunc::min {*}$drains] $high [tcl::mathfunc::max {*}$drains] $high 0.4
+        wire m1 [tcl::mathfunc::min {*}$sources] $low [tcl::mathfunc::max {*}$sources] $low 0.4
+        stack [lindex $drains 0] $high m1 m2
+        stack [lindex $sources 0] $low m1 m2
+        set oy [expr {$oy - $step}]
+    }
+    return [dict create ring $ring x_vb $x_vb source_low [expr {$last - 0.45}]]
+}
+
+# The feed resistors hang from the VB trunks at x_vb in the bias field, and
+# Rref follows the VB2 one outward. Odd piece counts put VDD at the bottom.
 proc ::rocsize::layout::bias_field {sizing at} {
     dict with sizing {}
     dict with at {}
     set field [expr {min($references_bottom, $rb_low - 1.1, $rbb_low - 1.1) - 0.8}]
     set lowest $field
     set ends {}
-    foreach {length s rail} [list $rbsw_l -1 $rail_vbsw $rref_l 1 $rail_vbbuf] {
-        set count [expr {int(ceil($length / 12.0))}]
-        if {$count % 2 == 0} {
-            incr count
-        }
+    set feed [pieces $rbsw_l]
+    foreach {length s start rail} [list $rbsw_l -1 $x_vb $rail_vb $rbsw_l 1 $x_vb $rail_vb \
+            $rref_l 1 [expr {$x_vb + 1.6 * $feed}] $rail_vbbuf] {
+        set count [pieces $length]
         set part [piece $length $count]
         set y [expr {$field - $part / 2.0 - 2.05}]
         for {set j 0} {$j < $count} {incr j} {
-            set x [expr {$s * (0.8 + 1.6 * $j)}]
+            set x [expr {$s * ($start + 1.6 * $j)}]
             lassign [resistor res_xhigh_po_0p35 $part $x $y] low high
             if {$j == 0} {
                 stack $x $high m1 m2
@@ -629,6 +753,12 @@ proc ::rocsize::layout::bias_field {sizing at} {
     wire m1 [tcl::mathfunc::min {*}$xs] $rail_vdd [tcl::mathfunc::max {*}$xs] $rail_vdd
     stack $x_vdd $rail_vdd m1 m2
     return [dict replace $at rail_vdd $rail_vdd]
+}
+
+# odd number of pieces of at most 12 um
+proc ::rocsize::layout::pieces {length} {
+    set count [expr {int(ceil($length / 12.0))}]
+    return [expr {$count % 2 ? $count : $count + 1}]
 }
 
 # buffer gates, VSS bus and drains down to the coupling caps
@@ -705,7 +835,7 @@ proc ::rocsize::layout::ports {sizing at} {
 
 # Inner nets are labelled so that extraction keeps the schematic's names,
 # which the resistor check matches by and benches probe. The left half
-# carries G1, GB_P and BUF_N, the right half their twins.
+# carries G1, VB1, GB_P and BUF_N, the right half their twins.
 proc ::rocsize::layout::labels {at} {
     dict with at {}
     foreach s {1 -1} gate {G1 G2} buffer_gate {GB_P GB_N} drain {BUF_N BUF_P} {
@@ -714,7 +844,8 @@ proc ::rocsize::layout::labels {at} {
         lassign [dict get $buf bus $drain] x0 - x1 -
         label $drain m2 [expr {($x0 + $x1) / 2.0}] $drop_high
     }
-    label VBSW m1 $x_rb $rail_vbsw
+    label VB1 m1 $x_rb $rail_vb
+    label VB2 m1 [expr {-$x_rb}] $rail_vb
     label VBBUF m1 $x_gb $rail_vbbuf
 }
 

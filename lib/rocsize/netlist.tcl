@@ -9,7 +9,7 @@ namespace eval ::rocsize::netlist {
     variable term_res sky130_fd_pr__res_high_po_5p73
 
     # devices of the switch core, as the mixer netlist names them
-    variable core_devices {^X(M1|M2|MD1|MD2|RB1|RB2|RBS1|RBS2|MB1|MB2|CBP1|CBP2|CC1|CC2|CSP\d+|CSN\d+)$}
+    variable core_devices {^X(M1|M2|MD1|MD2|RB1|RB2|RBS1|RBS2|MB1|MB2|MDB\d+|CBP1|CBP2|CC1|CC2|CSP\d+|CSN\d+)$}
 }
 
 proc ::rocsize::netlist::ports {} {
@@ -26,6 +26,25 @@ proc ::rocsize::netlist::strips {fingers outer_a common outer_b} {
         lappend order $outer_a $common $outer_b $common
     }
     lappend order $outer_a
+    return $order
+}
+
+# Rows of the gate bias reference pair, top to bottom, as the side of each
+# (1 for MB1 on IF_P, 2 for MB2 on IF_N). Every row holds half the fingers of
+# its device in a diffusion of its own, so the order ABBA puts both centroids
+# at the middle of the block.
+proc ::rocsize::netlist::reference_rows {} {
+    return {1 2 2 1}
+}
+
+# Diffusion strips of one reference row, left to right: a VSS strip for each
+# end dummy, then source and drain in turn from the source.
+proc ::rocsize::netlist::reference_strips {fingers drain source} {
+    set order [list VSS]
+    for {set strip 0} {$strip <= $fingers / 2} {incr strip} {
+        lappend order [expr {$strip % 2 ? $drain : $source}]
+    }
+    lappend order VSS
     return $order
 }
 
@@ -63,6 +82,17 @@ proc ::rocsize::netlist::text {sizing {command ""}} {
     lappend lines "XRBS2 VDD VB2 VSS $xhigh L=$rbsw_l"
     lappend lines "XMB1 VB1 VB1 IF_P VSS $nfet L=$sw_l W=$width nf=$bsw_nf"
     lappend lines "XMB2 VB2 VB2 IF_N VSS $nfet L=$sw_l W=$width nf=$bsw_nf"
+    set dummies {}
+    foreach side [reference_rows] {
+        set strips [reference_strips $bsw_nf VB$side [dict get {1 IF_P 2 IF_N} $side]]
+        dict lappend dummies $side [lindex $strips 1] [lindex $strips end-1]
+    }
+    set count 0
+    foreach side {1 2} {
+        foreach net [dict get $dummies $side] {
+            lappend lines "XMDB[incr count] $net VSS VSS VSS $nfet L=$sw_l W=$bsw_w nf=1"
+        }
+    }
     lappend lines "XCBP1 VB1 IF_P $mim W=$cbp_w L=$cbp_l"
     lappend lines "XCBP2 VB2 IF_N $mim W=$cbp_w L=$cbp_l"
 
