@@ -950,12 +950,14 @@ and sources fall to one below it. The IF_P and IF_N buses of the switch
 pair come straight down on second metal to the source rails, and each
 side's VB trunk, also on second metal, joins the drain rails of its two rows
 outside the ring. Where half the fingers is an odd count, a row ends on a
-drain beside its dummy, and that drain's gate is tied below the row.
+drain beside its dummy, and the gate next to that drain is tied to it below
+the row, because a pad above would meet the dummy's.
 
 Each matched pair (M1 and M2, M3 and M4, MB1 and MB2) sits in its own closed
 p+ tap ring on VSS. The reference ring reaches VSS through a stack onto the
-RF-short bottom plate, and the buffer mirror M6 keeps a small ring of its own
-strapped to it. VSS is the only net that taps the substrate.
+RF-short bottom plate, or through a strap to the switch ring where the bank
+does not reach that far down. The buffer mirror M6 keeps a small ring of its
+own, strapped to the reference ring. VSS is the only net that taps the substrate.
 
 The RF-short banks form one block over the switch pair, with a shared VSS
 bottom plate on the third metal and one top plate per IF side. Each side's
@@ -986,16 +988,17 @@ copy of the cell, takes all diffusion joined to those devices, dummies
 included, and requires a p+ tap ring that closes around it, is at least the
 drawn 0.29 um wide at its narrowest crossing and reaches the VSS port. It
 prints one line per pair and fails with ``guard: PAIR: REASON``. On the
-hand cut it printed::
+committed sizing, ``make layout`` at commit f74b574 printed::
 
-   M1/M2 (G1 G2): ring -3.7 -14.11 3.7 -1.2 um, 0.29 um wide, net VSS
-   M3/M4 (GB_P GB_N): ring -3.7 3.89 3.7 11.52 um, 0.29 um wide, net VSS
+   M1/M2 (G1 G2): ring -3.795 -16.17 3.795 -1.2 um, 0.29 um wide, net VSS
+   M3/M4 (GB_P GB_N): ring -4.25 3.89 4.25 11.52 um, 0.29 um wide, net VSS
+   MB1/MB2 (VB1 VB2): ring -2.085 -25.85 2.085 -17.27 um, 0.29 um wide, net VSS
 
 ``tests/guard.test`` removes the switch ring, cuts one side, moves the ring
-to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), and
-gives a missing file and bad arguments. Each faulted copy fails. The check
-judges closure on the p+ tap alone, so a cut in the local-interconnect
-strap over an intact tap passes. In a GDS, which carries no ports, a ring
+to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), cuts
+the reference pair's ring, and gives a missing file and bad arguments. Each
+faulted copy fails. The check judges closure on the p+ tap alone, so a cut
+in the local-interconnect strap over an intact tap passes. In a GDS, which carries no ports, a ring
 cut off from VSS but carrying a VSS label of its own would pass; that case
 is not tested.
 
@@ -1013,14 +1016,19 @@ is not tested.
    RF      met2    centre bus of the switch pair
    ======  ======  ==================================
 
-The committed sizing draws a bounding box of 59.56 um x 85.09 um,
-5068 um^2, against the 12000 um^2 limit. The hand cut drew 75.08 um x
-84.42 um, 6338 um^2.
+The committed sizing draws a bounding box of 59.58 um x 91.10 um,
+5427.7 um^2, against the 12000 um^2 limit (``make layout`` at commit
+f74b574). With the shared reference the committed sizing of commit ed6fa37
+drew 59.56 um x 85.09 um, 5068 um^2. The bypass caps share the cap row, which
+therefore stands 28.24 um tall instead of 22.23 um, and the references and
+the feed resistors still fit under the RF-short bank. Each row ends 0.01 um
+past the bank, within the rounding of ``fill_row``, which makes the cell
+0.02 um wider. The hand cut drew 75.08 um x 84.42 um, 6338 um^2.
 
 Every inner net of the schematic is labelled in the top cell, so Magic's
 extraction keeps the schematic's names and a bench can probe them on the
-extracted netlist (``v(xdut.g1)``). The left half of the cell carries G1,
-GB_P and BUF_N, and the right half their twins.
+extracted netlist (``v(xdut.g1)``, ``v(xdut.vb1)``). The left half of the
+cell carries G1, VB1, GB_P and BUF_N, and the right half their twins.
 
 .. table:: Inner net labels
 
@@ -1032,7 +1040,8 @@ GB_P and BUF_N, and the right half their twins.
    GB_N
    BUF_P,  met2    drain bus drop to the coupling capacitor
    BUF_N
-   VBSW    met1    gate bias rail of the switches
+   VB1,    met1    bias rail of its side, joining Rb, Cbp and MB
+   VB2
    VBBUF   met1    gate bias rail of the buffer
    ======  ======  ===========================================
 
@@ -1048,11 +1057,13 @@ and requires each schematic resistor to have exactly one drawn chain of the
 same type between the same named nets, with a length within 1 percent. A
 chain that ends on a net the schematic does not name fails the check with
 that net's name, because the label is then missing. A wrong length on one
-resistor of a mirror-image pair (G1 and G2, GB_P and GB_N, BUF_P and BUF_N)
-is reported under its own nets, which ``tests/resistors.test`` shows for each
-of the six. The same tests check that every inner label sits on its
-schematic net, by comparing the devices on each labelled net with the
-schematic's, and that swapping twin labels is seen.
+resistor of a mirror-image pair (Rb, Rbs, Rbb and RL) is reported under its
+own nets, which ``tests/resistors.test`` shows for each of the eight. The
+same tests check that every inner label sits on its schematic net, by
+comparing the devices on each labelled net with the schematic's, and that
+swapping twin labels is seen. A layout drawn with the VB1 and VB2 labels
+crossed fails the check, because each Rb then ends on the other side's net.
+The two Rbs both come from VDD, so they pair either way there.
 
 Views
 -----
