@@ -134,9 +134,11 @@ test review-start-2.2a {a winner with a narrow coupling cap on the least bank st
 # layout
 
 # every drawing below in one magic run under build/review, with its DRC
-# errors and, where asked, the ports of the extracted cell
+# errors and, where asked, the ports of the extracted cell and whether G1
+# reaches the top plate of its coupling cap
 proc review_drawings {} {
     global root design env
+    set committed [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
     if {[info exists ::review_output]} {
         return $::review_output
     }
@@ -147,7 +149,9 @@ proc review_drawings {} {
         narrow_1_6 [dict replace $design sw_w 1.6] 1 \
         coupling_2_4 [dict replace $design cc_w 2.4 cc_l 2.4] 0 \
         coupling_4_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 4.0 cc_l 4.0]] 0 \
-        input_8_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 25.0 cc_l 25.0 cin_w 8.0 cin_l 8.0]] 0]
+        input_8_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 25.0 cc_l 25.0 cin_w 8.0 cin_l 8.0]] 0 \
+        wide_28_5 [dict replace $committed sw_w 28.5] 1 \
+        wide_30 [dict replace $committed sw_w 30.0] 1]
     set folder [file join $root build review drawings]
     file delete -force $folder
     file mkdir $folder
@@ -172,9 +176,11 @@ proc review_drawings {} {
                     ext2spice lvs
                     ext2spice -o $name.spice
                     set file [open $name.spice r]
-                    regexp -line "^\\.subckt $name (.*)$" [read $file] - ports
+                    set text [read $file]
                     close $file
+                    regexp -line "^\\.subckt $name (.*)$" $text - ports
                     puts "case $name ports [lsort $ports]"
+                    puts "case $name coupled [regexp -line {^X\S* G1 BUF_N \S*cap_mim} $text]"
                 }
             }
         } message]} {
@@ -230,6 +236,16 @@ test review-layout-5.2 {the search's 4 um coupling square, drawn to the row, has
 test review-layout-5.3 {an 8 um input square beside a 25 um coupling square, drawn to the row, has no DRC error} -body {
     review_case input_8_0 errors
 } -result 0
+
+# Listed miss: from about 29 um the gate stack, kept outside the IF_P bus
+# that rises to the channel over its whole width, lands past the edge of
+# the committed 14.01 um Cc, and G1 loses its coupling cap. The cause lies
+# in the switch wiring, not in the bias references.
+foreach {width name constraints} {28.5 wide_28_5 {} 30 wide_30 knownMiss} {
+    test review-layout-7.$name "switch fingers of $width um keep G1 on its coupling cap" -constraints $constraints -body {
+        review_case $name coupled
+    } -result 1
+}
 
 # floorplan report and project files
 
