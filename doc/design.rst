@@ -115,8 +115,10 @@ tt, 27 C, 1.8 V on the schematic at commit 806f8b0. A MIM capacitor of side w an
 
 The hand cut had one shared reference on VSS (Rbsw and MBSW above). The
 fixture now carries in its place the per-side references that the first
-cut's rules give the hand cut: two 8 x 0.42 um / 0.15 um diodes, each on
-4 um of xhigh_po, with 11 x 11 um bypasses.
+cut's rules give the hand cut, two 8 x 0.42 um / 0.15 um diodes with
+11 x 11 um bypasses, but keeps the hand cut's 30 um of xhigh_po for each
+feed (the rules give 4 um), so that the resistor tests draw a chain of
+three pieces.
 
 First cut
 ---------
@@ -1031,19 +1033,42 @@ The cell is mirrored about its vertical centre line. M1 and M2 share one
 diffusion, with the fingers in units of ABBA and a dummy finger at each end
 whose gate and outer diffusion are on VSS. RF is the centre bus over the
 fingers, so both drain paths are equal, and G1 and G2 leave on mirrored
-sides. M3 and M4 are drawn the same way with VSS as the common strip. Each
-pair sits in its own closed p+ tap ring on VSS, and the two diode references
-have small rings of their own. VSS is the only net that taps the substrate.
+sides. M3 and M4 are drawn the same way with VSS as the common strip.
+
+The gate bias references MB1 and MB2 sit under the switch pair, centred on
+the same axis. Their sources are on different IF nodes, so no diffusion
+holds both. Each device is split into two rows of half its fingers, and
+the four rows are stacked in the order MB1, MB2, MB2, MB1, which puts both
+centroids at the middle of the block. Every row has a dummy finger at each
+end with its gate and outer diffusion on VSS, and every gate is tied to the
+drain strip beside it. Drains rise to a first-metal rail above their row
+and sources fall to one below it. The IF_P and IF_N buses of the switch
+pair come straight down on second metal to the source rails, and each
+side's VB trunk, also on second metal, joins the drain rails of its two rows
+outside the ring. Where half the fingers is an odd count, a row ends on a
+drain beside its dummy, and the gate next to that drain is tied to it below
+the row, because a pad above would meet the dummy's.
+
+Each matched pair (M1 and M2, M3 and M4, MB1 and MB2) sits in its own closed
+p+ tap ring on VSS. The reference ring reaches VSS through a stack onto the
+RF-short bottom plate, or through a strap to the switch ring where the bank
+does not reach that far down. The buffer mirror M6 keeps a small ring of its
+own, strapped to the reference ring. VSS is the only net that taps the substrate.
 
 The RF-short banks form one block over the switch pair, with a shared VSS
-bottom plate on the third metal and one top plate per IF side. Cc and Cin
-sit in a row above that block, over the buffer pair. A narrow channel
-between the two capacitor rows carries the vias that bring the plates down
-to the devices. The long bias resistors (Rbsw, Rref) are split into an odd
-number of straight pieces in series.
+bottom plate on the third metal and one top plate per IF side. Each side's
+Cc, bypass cap (Cbp) and Cin sit in that order in a row above that block,
+over the buffer pair. A narrow channel between the two capacitor rows
+carries the vias that bring the plates down to the devices. The Cbp top
+plate drops to second metal and runs down to its side's VB rail, which also
+takes the lower end of Rb. The Cbp bottom plate drops onto the IF top plate
+of the bank on its side. The feed resistors (Rbs) hang from the VB trunks
+in the bias resistor field under the references, with Rref beside Rbs of
+the IF_N side. Long bias resistors are split into an odd number of straight
+pieces in series.
 
-The searched sizing draws Cc and Cin of one side at one common height, with
-widths that make their row end where the bank's plates end
+The searched sizing draws Cc, Cbp and Cin of one side at one common height,
+with widths that make their row end where the bank's plates end
 (``::rocsize::sizing::fill_row``). Each keeps at least the capacitance of
 the square that the search chose for it. Where the row would stand taller
 than the 30 um bound of a plate, it stops at 30 um and grows wider instead.
@@ -1059,16 +1084,17 @@ copy of the cell, takes all diffusion joined to those devices, dummies
 included, and requires a p+ tap ring that closes around it, is at least the
 drawn 0.29 um wide at its narrowest crossing and reaches the VSS port. It
 prints one line per pair and fails with ``guard: PAIR: REASON``. On the
-hand cut it printed::
+committed sizing, ``make layout`` at commit f74b574 printed::
 
-   M1/M2 (G1 G2): ring -3.7 -14.11 3.7 -1.2 um, 0.29 um wide, net VSS
-   M3/M4 (GB_P GB_N): ring -3.7 3.89 3.7 11.52 um, 0.29 um wide, net VSS
+   M1/M2 (G1 G2): ring -3.795 -16.17 3.795 -1.2 um, 0.29 um wide, net VSS
+   M3/M4 (GB_P GB_N): ring -4.25 3.89 4.25 11.52 um, 0.29 um wide, net VSS
+   MB1/MB2 (VB1 VB2): ring -2.085 -25.85 2.085 -17.27 um, 0.29 um wide, net VSS
 
 ``tests/guard.test`` removes the switch ring, cuts one side, moves the ring
-to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), and
-gives a missing file and bad arguments. Each faulted copy fails. The check
-judges closure on the p+ tap alone, so a cut in the local-interconnect
-strap over an intact tap passes. In a GDS, which carries no ports, a ring
+to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), cuts
+the reference pair's ring, and gives a missing file and bad arguments. Each
+faulted copy fails. The check judges closure on the p+ tap alone, so a cut
+in the local-interconnect strap over an intact tap passes. In a GDS, which carries no ports, a ring
 cut off from VSS but carrying a VSS label of its own would pass; that case
 is not tested.
 
@@ -1086,14 +1112,19 @@ is not tested.
    RF      met2    centre bus of the switch pair
    ======  ======  ==================================
 
-The committed sizing draws a bounding box of 59.56 um x 85.09 um,
-5068 um^2, against the 12000 um^2 limit. The hand cut drew 75.08 um x
-84.42 um, 6338 um^2.
+The committed sizing draws a bounding box of 59.58 um x 91.10 um,
+5427.7 um^2, against the 12000 um^2 limit (``make layout`` at commit
+f74b574). With the shared reference the committed sizing of commit ed6fa37
+drew 59.56 um x 85.09 um, 5068 um^2. The bypass caps share the cap row, which
+therefore stands 28.24 um tall instead of 22.23 um, and the references and
+the feed resistors still fit under the RF-short bank. Each row ends 0.01 um
+past the bank, within the rounding of ``fill_row``, which makes the cell
+0.02 um wider. The hand cut drew 75.08 um x 84.42 um, 6338 um^2.
 
 Every inner net of the schematic is labelled in the top cell, so Magic's
 extraction keeps the schematic's names and a bench can probe them on the
-extracted netlist (``v(xdut.g1)``). The left half of the cell carries G1,
-GB_P and BUF_N, and the right half their twins.
+extracted netlist (``v(xdut.g1)``, ``v(xdut.vb1)``). The left half of the
+cell carries G1, VB1, GB_P and BUF_N, and the right half their twins.
 
 .. table:: Inner net labels
 
@@ -1105,7 +1136,8 @@ GB_P and BUF_N, and the right half their twins.
    GB_N
    BUF_P,  met2    drain bus drop to the coupling capacitor
    BUF_N
-   VBSW    met1    gate bias rail of the switches
+   VB1,    met1    bias rail of its side, joining Rb, Cbp and MB
+   VB2
    VBBUF   met1    gate bias rail of the buffer
    ======  ======  ===========================================
 
@@ -1121,11 +1153,13 @@ and requires each schematic resistor to have exactly one drawn chain of the
 same type between the same named nets, with a length within 1 percent. A
 chain that ends on a net the schematic does not name fails the check with
 that net's name, because the label is then missing. A wrong length on one
-resistor of a mirror-image pair (G1 and G2, GB_P and GB_N, BUF_P and BUF_N)
-is reported under its own nets, which ``tests/resistors.test`` shows for each
-of the six. The same tests check that every inner label sits on its
-schematic net, by comparing the devices on each labelled net with the
-schematic's, and that swapping twin labels is seen.
+resistor of a mirror-image pair (Rb, Rbs, Rbb and RL) is reported under its
+own nets, which ``tests/resistors.test`` shows for each of the eight. The
+same tests check that every inner label sits on its schematic net, by
+comparing the devices on each labelled net with the schematic's, and that
+swapping twin labels is seen. A layout drawn with the VB1 and VB2 labels
+crossed fails the check, because each Rb then ends on the other side's net.
+The two Rbs both come from VDD, so they pair either way there.
 
 Views
 -----

@@ -101,9 +101,9 @@ test netlist-3.1 {the switch core of the ideal-drive case is the hand cut's netl
             lappend missing $line
         }
     }
-    set switch_lines [lsearch -all -inline -regexp $netlist {^X(M1|M2|MD1|MD2|RB1|RB2|RBSW|MBSW|CC1|CC2|CSP\d+|CSN\d+) }]
+    set switch_lines [lsearch -all -inline -regexp $netlist {^X(M1|M2|MD1|MD2|RB1|RB2|RBS1|RBS2|MB1|MB2|MDB\d+|CBP1|CBP2|CC1|CC2|CSP\d+|CSN\d+) }]
     list [llength $lines] [llength $switch_lines] $missing
-} -result {14 14 {}}
+} -result {26 26 {}}
 
 # switch core
 
@@ -122,7 +122,7 @@ test netlist-4.1 {the switch core of the hand cut is the ideal-drive case's, lin
         }
     }
     list [expr {$core eq $case}] [llength $core] $missing
-} -result {1 16 {}}
+} -result {1 28 {}}
 
 test netlist-4.2 {the switch core takes the mixer's ports with the buffer outputs for the LO} -body {
     lindex [split [::rocsize::netlist::core $sizing] \n] 0
@@ -141,7 +141,7 @@ test netlist-4.3 {three Cs units a side and a new switch width reach the core, a
         }
     }
     list $names [device [join $core \n] XM2] $missing
-} -result {{XM1 XM2 XMD1 XMD2 XRB1 XRB2 XRBSW XMBSW XCC1 XCC2 XCSP1 XCSN1 XCSP2 XCSN2 XCSP3 XCSN3} {75 10} 0}
+} -result {{XM1 XM2 XMD1 XMD2 XRB1 XRB2 XRBS1 XRBS2 XMB1 XMB2 XMDB1 XMDB2 XMDB3 XMDB4 XMDB5 XMDB6 XMDB7 XMDB8 XCBP1 XCBP2 XCC1 XCC2 XCSP1 XCSN1 XCSP2 XCSN2 XCSP3 XCSN3} {75 10} 0}
 
 test netlist-4.4 {a command puts its note above the switch core} -body {
     lrange [split [::rocsize::netlist::core $sizing "bin/rocsize test"] \n] 0 1

@@ -124,9 +124,11 @@ test review-start-2.2a {a winner with a narrow coupling cap on the least bank st
 # layout
 
 # every drawing below in one magic run under build/review, with its DRC
-# errors and, where asked, the ports of the extracted cell
+# errors and, where asked, the ports of the extracted cell and whether G1
+# reaches the top plate of its coupling cap
 proc review_drawings {} {
     global root design env
+    set committed [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
     if {[info exists ::review_output]} {
         return $::review_output
     }
@@ -137,7 +139,9 @@ proc review_drawings {} {
         narrow_1_6 [dict replace $design sw_w 1.6] 1 \
         coupling_2_4 [dict replace $design cc_w 2.4 cc_l 2.4] 0 \
         coupling_4_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 4.0 cc_l 4.0]] 0 \
-        input_8_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 25.0 cc_l 25.0 cin_w 8.0 cin_l 8.0]] 0]
+        input_8_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 25.0 cc_l 25.0 cin_w 8.0 cin_l 8.0]] 0 \
+        wide_28_5 [dict replace $committed sw_w 28.5] 1 \
+        wide_30 [dict replace $committed sw_w 30.0] 1]
     set folder [file join $root build review drawings]
     file delete -force $folder
     file mkdir $folder
@@ -162,9 +166,11 @@ proc review_drawings {} {
                     ext2spice lvs
                     ext2spice -o $name.spice
                     set file [open $name.spice r]
-                    regexp -line "^\\.subckt $name (.*)$" [read $file] - ports
+                    set text [read $file]
                     close $file
+                    regexp -line "^\\.subckt $name (.*)$" $text - ports
                     puts "case $name ports [lsort $ports]"
+                    puts "case $name coupled [regexp -line {^X\S* G1 BUF_N \S*cap_mim} $text]"
                 }
             }
         } message]} {
@@ -190,11 +196,10 @@ proc review_case {name field} {
 }
 
 # the IF stack's second metal is kept from the third metal at x = 0 only,
-# not from the 0.4 um VSS wire there
-# Listed miss: at 2.2 um a first-metal space in the bias references fails,
-# from before the change.
-foreach {width name constraints} {1.5 narrow_1_5 {} 2.2 narrow_2_2 knownMiss} {
-    test review-layout-3.$name "switch fingers of $width um draw without a DRC error" -constraints $constraints -body {
+# not from the 0.4 um VSS wire there, and at 2.2 um a first-metal space in
+# the shared bias reference failed until each side had its own
+foreach {width name} {1.5 narrow_1_5 2.2 narrow_2_2} {
+    test review-layout-3.$name "switch fingers of $width um draw without a DRC error" -body {
         review_case $name errors
     } -result 0
 }
@@ -221,6 +226,16 @@ test review-layout-5.2 {the search's 4 um coupling square, drawn to the row, has
 test review-layout-5.3 {an 8 um input square beside a 25 um coupling square, drawn to the row, has no DRC error} -body {
     review_case input_8_0 errors
 } -result 0
+
+# Listed miss: from about 29 um the gate stack, kept outside the IF_P bus
+# that rises to the channel over its whole width, lands past the edge of
+# the committed 14.01 um Cc, and G1 loses its coupling cap. The cause lies
+# in the switch wiring, not in the bias references.
+foreach {width name constraints} {28.5 wide_28_5 {} 30 wide_30 knownMiss} {
+    test review-layout-7.$name "switch fingers of $width um keep G1 on its coupling cap" -constraints $constraints -body {
+        review_case $name coupled
+    } -result 1
+}
 
 # floorplan report and project files
 

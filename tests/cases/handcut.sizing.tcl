@@ -1,5 +1,4 @@
-# the hand first cut, kept as the fixture of tests worked on its values, with
-# the per-side gate bias that the first cut's rules give it
+# the hand first cut, kept as the fixture of tests worked on its values
 # lengths and widths in um, finger counts per device
 
 # switch pair M1 M2
@@ -7,11 +6,12 @@ sw_w      5.0
 sw_l      0.15
 sw_nf     12
 
-# switch gate bias, per side
+# switch gate bias, per side: the fingers and the bypass by the first cut's
+# rules, Rbsw at the hand cut's length
 rb_l      2.5
 bsw_w     0.42
 bsw_nf    8
-rbsw_l    4.0
+rbsw_l    30.0
 
 # MIM capacitors, side in um
 cc_w      20.0
