@@ -262,8 +262,8 @@ test bench-10.3 {a figure of one run alone differs, and a garbled one fails} -bo
 proc settle_run {} {
     global settled
     if {![info exists settled]} {
-        set output [exec -ignorestderr tclsh $::rocsize sim [file join $::root benches settle.sp] \
-            [file join $::cases settle_mixer.spice] tt 27 1.8 -set pif_dbm=-14]
+        set output [exec tclsh $::rocsize sim [file join $::root benches settle.sp] \
+            [file join $::cases settle_mixer.spice] tt 27 1.8 -set pif_dbm=-14 2>@1]
         set settled [dict create]
         foreach line [split [string trim $output] \n] {
             if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
