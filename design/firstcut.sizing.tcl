@@ -8,8 +8,8 @@ sw_nf     14
 
 # switch gate bias, per side
 rb_l      2.5
-bsw_w     0.42
-bsw_nf    10
+bsw_w     0.5
+bsw_nf    8
 rbsw_l    3.0
 
 # MIM capacitors, side in um

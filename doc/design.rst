@@ -115,8 +115,8 @@ tt, 27 C, 1.8 V on the schematic at commit 806f8b0. A MIM capacitor of side w an
 
 The hand cut had one shared reference on VSS (Rbsw and MBSW above). The
 fixture now carries in its place the per-side references that the first
-cut's rules give the hand cut, two 8 x 0.42 um / 0.15 um diodes with
-11 x 11 um bypasses, but keeps the hand cut's 30 um of xhigh_po for each
+cut's rules give the hand cut, two 6 x 0.5 um / 0.15 um diodes with
+11.5 x 11.5 um bypasses, but keeps the hand cut's 30 um of xhigh_po for each
 feed (the rules give 4 um), so that the resistor tests draw a chain of
 three pieces.
 

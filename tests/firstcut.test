@@ -237,16 +237,16 @@ proc scaled_loads {factor} {
     return $low
 }
 
-test firstcut-9.4 {with the ff loads at 0.1175 the first cut would draw 4.003 mA, so the next load is taken} -body {
-    set low [scaled_loads 0.1175]
+test firstcut-9.4 {with the ff loads at 0.1174 the first cut would draw 4.003 mA, so the next load is taken} -body {
+    set low [scaled_loads 0.1174]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [format %.3f [dict get $before idd_ma]] [dict get $first sizing rl_l] \
         [dict get $result sizing rl_l] [expr {[dict get $result figures idd_ma_ff_m40c_1v98] < 4.0}]
 } -result {4.003 4.5 5.0 1}
 
-test firstcut-9.4a {with the ff loads at 0.1185 the first cut draws 3.998 mA and keeps its load} -body {
-    set low [scaled_loads 0.1185]
+test firstcut-9.4a {with the ff loads at 0.1184 the first cut draws 3.998 mA and keeps its load} -body {
+    set low [scaled_loads 0.1184]
     set before [::rocsize::firstcut::predict [dict get $first sizing] [dict get $low ff_m40c_1v98]]
     set result [::rocsize::firstcut::size $low]
     list [expr {[dict get $before idd_ma] < 4.0 && [dict get $before idd_ma] > 3.98}] [dict get $result sizing rl_l]
@@ -391,19 +391,22 @@ test firstcut-13.1 {the recharge current by hand, 2 pi 10 MHz x 0.5630 V x (865.
     near [expr {1e6 * $need}] 33.534 0.005
 } -result 1
 
-test firstcut-13.2 {two fingers are under four times the least gate area, so four are taken} -body {
+test firstcut-13.2 {two 0.5 um fingers are under four times the least gate area, so four are taken} -body {
     fingers_for 1e-12
 } -result 4
 
-test firstcut-13.3 {just over four times the least gate area takes six fingers} -body {
+# four fingers of 0.5 x 0.15 um hold 4.762 times the least 0.42 x 0.15 um
+test firstcut-13.3 {just over the area of four fingers takes six, just under keeps four} -body {
     set saved $::rocsize::firstcut::reference_area
-    set ::rocsize::firstcut::reference_area 4.01
     try {
-        fingers_for 1e-12
+        set ::rocsize::firstcut::reference_area 4.77
+        set over [fingers_for 1e-12]
+        set ::rocsize::firstcut::reference_area 4.76
+        list $over [fingers_for 1e-12]
     } finally {
         set ::rocsize::firstcut::reference_area $saved
     }
-} -result 6
+} -result {6 4}
 
 test firstcut-13.4 {a need just over the four-finger reference's least current takes six fingers, just under keeps four} -body {
     set sizing [dict get $cut sizing]
@@ -432,7 +435,8 @@ test firstcut-13.7 {the bypass side is the least on the grid whose reactance at 
     set short 0
     dict for {name values} $fixed {
         set current [lindex [::rocsize::firstcut::reference_point $values $sizing] 1]
-        set beta [::rocsize::firstcut::reference_beta $values [dict get $sizing bsw_nf] 0.42 0.15]
+        set beta [::rocsize::firstcut::reference_beta $values [dict get $sizing bsw_nf] \
+            [dict get $sizing bsw_w] 0.15]
         set limit [expr {0.5 / sqrt(2.0 * $beta * $current)}]
         if {[::rocsize::firstcut::reactance [::rocsize::firstcut::mim $values $side $side] 915e6] > $limit} {
             set meets 0

@@ -70,6 +70,12 @@ namespace eval ::rocsize::firstcut {
     # through Rb, with bypass_ratio times less reactance than the diode's
     # small-signal resistance.
     variable hand_reference {bsw_w 0.42 rbsw_l 30.0}
+
+    # The references' fingers are wider than the least 0.42 um, because
+    # ngspice divides the total width by nf and can land just under the
+    # kit's 0.42 um bin (10 x 0.42 um reads "could not find a valid
+    # modelname").
+    variable reference_finger 0.5
     variable reference_area 4.0
     variable least_gate {0.42 0.15}
     variable fif 10e6
@@ -647,14 +653,15 @@ proc ::rocsize::firstcut::reference_point {parameters sizing} {
 # condition. Returns {fingers length}, or nothing past the finger limit.
 proc ::rocsize::firstcut::reference_fingers {parameters sizing need} {
     variable hand_reference
+    variable reference_finger
     variable reference_area
     variable least_gate
     variable most_fingers
     set typical [dict get $parameters tt]
-    set width [dict get $hand_reference bsw_w]
     set hand [dict merge $sizing $hand_reference [dict create bsw_nf 1]]
     lassign [reference_point $typical $hand] voltage current
-    set density [expr {$current / $width}]
+    set density [expr {$current / [dict get $hand_reference bsw_w]}]
+    set width $reference_finger
     set least [expr {$reference_area * [lindex $least_gate 0] * [lindex $least_gate 1]}]
     for {set fingers 2} {$fingers <= $most_fingers} {incr fingers 2} {
         if {$fingers * $width * [dict get $sizing sw_l] < $least - 1e-12} continue
@@ -714,7 +721,7 @@ proc ::rocsize::firstcut::reference_pair {parameters sizing} {
             [tcl::mathfunc::max {*}[dict values $need]]]
     }
     lassign $chosen fingers length
-    dict set sizing bsw_w [dict get $hand_reference bsw_w]
+    dict set sizing bsw_w $::rocsize::firstcut::reference_finger
     dict set sizing bsw_nf $fingers
     dict set sizing rbsw_l $length
     set side [bypass_side $parameters $sizing]

@@ -9,15 +9,15 @@ sw_nf     12
 # switch gate bias, per side: the fingers and the bypass by the first cut's
 # rules, Rbsw at the hand cut's length
 rb_l      2.5
-bsw_w     0.42
-bsw_nf    8
+bsw_w     0.5
+bsw_nf    6
 rbsw_l    30.0
 
 # MIM capacitors, side in um
 cc_w      20.0
 cc_l      20.0
-cbp_w     11.0
-cbp_l     11.0
+cbp_w     11.5
+cbp_l     11.5
 cs_w      30.0
 cs_l      30.0
 cs_n      2
