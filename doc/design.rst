@@ -487,16 +487,19 @@ first cut's over the simulation's, and passes within its bound either way.
 A ratio outside its bound must stand in the pending list as
 ``rocsize:firstcut:NAME``, and a listed ratio that passes fails the check.
 
-.. table:: First cut against ngspice (make firstcut-check, working tree of commit 601a4d5)
+.. table:: First cut against ngspice (make firstcut-check, commit 5540917)
 
    =========  ================================  ==========  ==========  ======  ======
    ratio      simulation                        first cut   ngspice     ratio   bound
    =========  ================================  ==========  ==========  ======  ======
-   ron        device bench, tt, Vgs 1.618 V     11.92 ohm   12.00 ohm   0.994   1.5
-   gain       conv, tt, 27 C, 1.8 V             -8.29 dB    -7.70 dB    0.873   1.5
-   swing      ideal drive, ss, 125 C, 1.62 V    0.700 V     0.686 V     1.021   1.1
-   idd        conv, ff, -40 C, 1.98 V, low      2.07 mA     2.16 mA     0.960   1.5
+   ron        device bench, tt, Vgs 1.569 V     12.54 ohm   12.41 ohm   1.011   1.5
+   gain       conv, tt, 27 C, 1.8 V             -8.35 dB    -7.99 dB    0.921   1.5
+   swing      ideal drive, ss, 125 C, 1.62 V    0.554 V     0.557 V     0.994   1.1
+   idd        conv, ff, -40 C, 1.98 V, low      1.75 mA     1.84 mA     0.953   1.5
    =========  ================================  ==========  ==========  ======  ======
+
+With the shared reference (working tree of commit 601a4d5) the ratios were
+0.994, 0.873, 1.021 and 0.960.
 
 Ron is compared at the first cut's own peak gate voltage, just above the
 fit's upper point of 1.6 V, so that ratio tests the device fit and not the
