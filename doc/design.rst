@@ -992,7 +992,7 @@ buffer fingers grew by 22 percent while Cc shrank. A smaller Cc passes less
 of the buffer's swing to the switch gates and a wider buffer gives more, and
 the gate swing sets compression, the row that binds.
 
-.. table:: Extracted netlist, worst of twelve conditions, CI run at commit ed6fa37
+.. table:: Extracted netlist with the shared reference, worst of twelve conditions, CI run at commit ed6fa37
 
    =============  ===============  ==========================  ===========  ==========
    row            worst            condition                   limit        margin
@@ -1018,6 +1018,111 @@ search read 0.062 dB on its own extraction of the same candidate. The gain
 has 0.81 dB to spare at the same condition, and every other row much more.
 The 40 mismatch samples ranged from 61.86 dB over a median of 69.40 dB to
 79.26 dB of isolation.
+
+Per-side gate bias
+------------------
+
+The committed sizing is the searched sizing above with a gate bias
+reference on each IF node in place of the shared one, written by
+``bin/rocsize bias reports/shared_reference.sizing.tcl
+design/mixer.sizing.tcl``. Each reference is 6 x 0.5 um / 0.16 um on 4 um
+of xhigh_po, and each bypass holds the capacitance of an 11.5 um square,
+drawn 4.56 x 28.67 um in the row of caps. The row takes the bypass at its
+own height, so Cc becomes 13.79 x 28.67 um and Cin 7.3 x 28.67 um with
+their capacitances kept, and the cell grows from 59.56 x 85.09 um to
+59.58 x 91.53 um.
+
+.. table:: Extracted netlist, worst of twelve conditions and of the 40 samples
+
+   ==============  =======================  =======================  ===========
+   row             shared reference         per-side references      limit
+   ==============  =======================  =======================  ===========
+   gain            -9.19 dB (ss, 125 C,     -9.12 dB (ss, 125 C,     -10 dB
+                   1.62 V)                  1.62 V)
+   op1db           -7.94 dBm (ss, 125 C,    -5.61 dBm (ff, 125 C,    -8 dBm
+                   1.62 V)                  1.62 V)
+   ifbw            1070 MHz or more         1070 MHz or more         50 MHz
+   isolation       67.20 dB (ss, -40 C,     66.89 dB (ss, 125 C,     25 dB
+                   1.98 V)                  1.98 V)
+   isolation_mc    61.86 dB (sample 1),     57.88 dB (sample 32),    25 dB
+                   median 69.40 dB          median 65.48 dB
+   idd             2.23 mA (ff, -40 C,      2.33 mA (ff, -40 C,      4 mA
+                   1.98 V)                  1.98 V)
+   area            5068 um^2                5453 um^2                12000 um^2
+   gain_choke      -8.73 dB (ss)            -8.66 dB (ss)            -10 dB
+   lo2 (stretch)   -7.24 dBc (ff, 125 C,    -7.20 dBc (ff, 125 C,    -30 dBc
+                   1.98 V)                  1.98 V)
+   op1db_bound     1 at four conditions     0 at every condition     0
+   ==============  =======================  =======================  ===========
+
+The shared reference's column is ``signoff run signoff/mixer.toml`` in the
+CI run on a clean clone of commit c0aeff5, and the per-side column is
+``signoff run signoff/mixer.toml`` on the working tree of commit 5540917,
+whose spec check passed every binding row. The shared reference's op1db
+came from the earlier p1db sweep, which ended below 1 dB at four
+conditions. The same extracted netlist was run again with the present
+sweep (``bin/rocsize sim benches/p1db.sp`` at each corner with its four
+temperature and supply pairs), which reads op1db at all twelve conditions
+and agrees with sign-off at ss, 125 C, 1.62 V (-7.938 dBm both).
+
+.. table:: op1db on the extracted netlist, dBm
+
+   ==================  ================  ===================  ======
+   condition           shared reference  per-side references  change
+   ==================  ================  ===================  ======
+   tt, -40 C, 1.62 V   -6.19             -3.72                +2.47
+   tt, -40 C, 1.98 V   -4.52             -2.36                +2.16
+   tt, 125 C, 1.62 V   -7.55             -5.23                +2.32
+   tt, 125 C, 1.98 V   -5.63             -3.58                +2.05
+   ss, -40 C, 1.62 V   -6.53             -4.03                +2.50
+   ss, -40 C, 1.98 V   -4.92             -2.77                +2.15
+   ss, 125 C, 1.62 V   -7.94             -5.53                +2.41
+   ss, 125 C, 1.98 V   -6.13             -4.06                +2.07
+   ff, -40 C, 1.62 V   -6.04             -3.91                +2.14
+   ff, -40 C, 1.98 V   -4.44             -2.87                +1.57
+   ff, 125 C, 1.62 V   -7.77             -5.61                +2.15
+   ff, 125 C, 1.98 V   -5.96             -4.26                +1.70
+   ==================  ================  ===================  ======
+
+The least op1db rose by 2.33 dB, from -7.94 dBm at ss, 125 C, 1.62 V to
+-5.61 dBm at ff, 125 C, 1.62 V, and compression is no longer the row with
+the least margin. The gain rose slightly everywhere. The worst isolation
+over the 40 mismatch samples fell by 4.0 dB, because the two references'
+threshold mismatch is a gate-bias offset between the switches, and stays
+2.9 dB above the 55 dB that the change had to keep. The references add
+0.10 mA to the supply current. The change is kept.
+
+At the top p1db step at ss, 125 C, 1.62 V (+6.18 dBm of IF) the mean of VB1
+over the window is 0.750 V against 0.810 V at -20 dBm (``bin/rocsize sim
+benches/settle.sp build/extracted/mixer.spice ss 125 1.62 -res low -cap low
+-set pif_dbm=6.17819`` and ``-set pif_dbm=-20``, on the netlist that
+``signoff extract`` wrote at commit 5540917). The reference recharges fast
+enough that the bias sinks by 60 mV, not by the 260 mV that a minimum
+reference showed in the plan's design review (DR21). Over 300 to 500 ns the same run
+reads the gain 0.001 dB and the isolation 0.03 dB away from 100 to 300 ns,
+and VB1 the same to 0.1 mV, so the 300 ns runs have settled.
+
+.. table:: IF port current, extracted netlist, -20 dBm of IF
+
+   ====================  ==========  ==========  ==========  =============
+   condition             out of      out of      into the    per reference
+                         IF_P, uA    IF_N, uA    RF load, uA uA
+   ====================  ==========  ==========  ==========  =============
+   tt, 27 C, 1.8 V       7.9         9.7         50.5        34.0
+   ss, 125 C, 1.62 V     10.5        11.8        42.6        32.4
+   ff, -40 C, 1.98 V     10.6        12.7        70.2        46.8
+   ====================  ==========  ==========  ==========  =============
+
+Each reference puts its whole current into its IF node. The conv bench
+prints the mean current out of each IF port (iif_p_ua, iif_n_ua), and the
+rest leaves through the switches into the RF load, read as the mean of
+v(rf) over 50 ohm. The RF output therefore sits 2 to 3.5 mV above ground.
+Half the sum is the current of one reference, which the first cut predicts
+within 2 percent (33.9, 31.7 and 47.2 uA). The ss and ff rows are sign-off's
+conv runs at commit 5540917 and the tt row a ``bin/rocsize sim
+benches/conv.sp`` run on the same extracted netlist. The IF source must
+take these currents to ground, and with DC-blocked IF ports and RF load the
+IF nodes float up and the gain fails (finding C5 of the design review).
 
 Layout
 ------

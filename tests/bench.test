@@ -290,6 +290,11 @@ test bench-5.2 {a steady mixer reads the same gain in both windows, at the level
         [near [dict get $figures gain_db] -6.93 0.05]
 } -result {1 1}
 
+test bench-5.2a {a run with a setting has a folder named by it, so two levels never share one} -body {
+    settle_run
+    file isdirectory [file join $::root build sim settle_settle_mixer_tt_27_1.8_pif_dbm_-14]
+} -result 1
+
 test bench-5.3 {a settle run that ends before 500 ns fails} -body {
     set folder [scratch settle short]
     write_file [file join $folder settle.dat] " time v(rf) i(vdd) i(vifp) i(vifn) v(xdut.vb1) v(xdut.vb2)\n 0 0 0 0 0 0 0\n 3e-07 0 0 0 0 0 0\n"

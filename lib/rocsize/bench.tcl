@@ -185,6 +185,9 @@ proc ::rocsize::bench::simulate {deck netlist corner pairs {res ""} {cap ""} {se
     if {[llength $points] > 1} {
         append where _and_[expr {[llength $points] - 1}]_more
     }
+    dict for {name value} $settings {
+        append where _${name}_$value
+    }
     set folder [file join $::rocsize::root build sim [join [list $bench $cell $where] _]]
 
     set start [clock milliseconds]
