@@ -1,4 +1,5 @@
 # written by bin/rocsize size -limit 200 -workers 7 -start reports/size_second_start.sizing.tcl at commit 59928d2, evaluation 117, the least area that met every searched row when the run was stopped by hand after 119 evaluations; do not edit
+# the committed sizing of commit c0aeff5, kept as the sizing that bin/rocsize bias gave its per-side gate bias
 # lengths and widths in um, finger counts per device
 
 # switch pair M1 M2
