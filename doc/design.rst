@@ -1192,11 +1192,11 @@ copy of the cell, takes all diffusion joined to those devices, dummies
 included, and requires a p+ tap ring that closes around it, is at least the
 drawn 0.29 um wide at its narrowest crossing and reaches the VSS port. It
 prints one line per pair and fails with ``guard: PAIR: REASON``. On the
-committed sizing, ``make layout`` at commit f74b574 printed::
+committed sizing, ``make layout`` at commit 5540917 printed::
 
    M1/M2 (G1 G2): ring -3.795 -16.17 3.795 -1.2 um, 0.29 um wide, net VSS
    M3/M4 (GB_P GB_N): ring -4.25 3.89 4.25 11.52 um, 0.29 um wide, net VSS
-   MB1/MB2 (VB1 VB2): ring -2.085 -25.85 2.085 -17.27 um, 0.29 um wide, net VSS
+   MB1/MB2 (VB1 VB2): ring -1.86 -26.17 1.86 -17.27 um, 0.29 um wide, net VSS
 
 ``tests/guard.test`` removes the switch ring, cuts one side, moves the ring
 to another net, narrows it to 0.28 um (and keeps 0.29 um as a pass), cuts
@@ -1220,11 +1220,11 @@ is not tested.
    RF      met2    centre bus of the switch pair
    ======  ======  ==================================
 
-The committed sizing draws a bounding box of 59.58 um x 91.10 um,
-5427.7 um^2, against the 12000 um^2 limit (``make layout`` at commit
-f74b574). With the shared reference the committed sizing of commit ed6fa37
+The committed sizing draws a bounding box of 59.58 um x 91.53 um,
+5453.4 um^2, against the 12000 um^2 limit (``make layout`` at commit
+5540917). With the shared reference the committed sizing of commit ed6fa37
 drew 59.56 um x 85.09 um, 5068 um^2. The bypass caps share the cap row, which
-therefore stands 28.24 um tall instead of 22.23 um, and the references and
+therefore stands 28.67 um tall instead of 22.23 um, and the references and
 the feed resistors still fit under the RF-short bank. Each row ends 0.01 um
 past the bank, within the rounding of ``fill_row``, which makes the cell
 0.02 um wider. The hand cut drew 75.08 um x 84.42 um, 6338 um^2.
