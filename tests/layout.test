@@ -146,7 +146,7 @@ proc fingers_of {text} {
         }
         lassign $words drain gate source
         set count [dict get $values nf]
-        set width [format %.3f [expr {[dict get $values w] / $count}]]
+        set width [format %.3f [expr {double([dict get $values w]) / $count}]]
         set length [format %.3f [dict get $values l]]
         for {set k 0} {$k < $count} {incr k} {
             lappend found [list [lsort [list $drain $source]] $gate $width $length]
