@@ -939,9 +939,11 @@ the drawn area is 1.10 times its plates and 1.47 times the bound.
 Searched sizing
 ---------------
 
-The committed sizing is evaluation 117 of the second search run. Every
-device and resistor is drawn as below, and a MIM capacitor of sides w and l
-is 2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
+The searched sizing is evaluation 117 of the second search run, with the
+shared reference. The committed sizing is this one with the per-side gate
+bias added (section "Per-side gate bias"). Every device and resistor of the
+searched sizing is drawn as below, and a MIM capacitor of sides w and l is
+2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
 
 .. table:: Searched sizing
 
