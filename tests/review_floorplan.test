@@ -127,7 +127,7 @@ test review-start-2.2a {a winner with a narrow coupling cap on the least bank st
 # errors and, where asked, the ports of the extracted cell and whether G1
 # reaches the top plate of its coupling cap
 proc review_drawings {} {
-    global root design env
+    global root design
     set committed [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
     if {[info exists ::review_output]} {
         return $::review_output
@@ -142,7 +142,15 @@ proc review_drawings {} {
         input_8_0 [::rocsize::sizing::fill_row [dict replace $design cc_w 25.0 cc_l 25.0 cin_w 8.0 cin_l 8.0]] 0 \
         wide_28_5 [dict replace $committed sw_w 28.5] 1 \
         wide_30 [dict replace $committed sw_w 30.0] 1]
-    set folder [file join $root build review drawings]
+    set ::review_output [review_draw drawings $cases]
+    return $::review_output
+}
+
+# Draw each case in one magic session in build/review/folder. A case whose
+# drawing stops in an error prints a build line and the session goes on.
+proc review_draw {name cases} {
+    global root env
+    set folder [file join $root build review $name]
     file delete -force $folder
     file mkdir $folder
     set script [file join $folder drawings.tcl]
@@ -154,7 +162,10 @@ proc review_drawings {} {
     puts $channel [string map [list @CASES@ [list $cases]] {
         if {[catch {
             foreach {name sizing extract} @CASES@ {
-                ::rocsize::layout::draw $sizing $name
+                if {[catch {::rocsize::layout::draw $sizing $name} message]} {
+                    puts "case $name build [string map {\n { }} $message]"
+                    continue
+                }
                 select top cell
                 drc euclidean on
                 drc style drc(full)
@@ -184,7 +195,6 @@ proc review_drawings {} {
     if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]} {
         error "magic failed: $output"
     }
-    set ::review_output $output
     return $output
 }
 
@@ -237,6 +247,110 @@ foreach {width name constraints} {28.5 wide_28_5 knownMiss 30 wide_30 knownMiss}
         review_case $name coupled
     } -result 1
 }
+
+# drawable widths
+
+# The search's bounds on a fixed list: every 0.1 um from the least finger
+# up to 3 um, then every 0.5 um up to its 10 um bound.
+proc drawable_widths {} {
+    set widths {}
+    for {set step 0} {$step <= 25} {incr step} {
+        lappend widths [format %.2f [expr {0.42 + 0.1 * $step}]]
+    }
+    for {set step 0} {$step <= 14} {incr step} {
+        lappend widths [format %.1f [expr {3.0 + 0.5 * $step}]]
+    }
+    return $widths
+}
+
+proc drawable_name {key width} {
+    return [string map {. _} ${key}_$width]
+}
+
+# the committed sizing with one finger width changed, all in one magic run
+proc drawable_drawings {} {
+    global root
+    if {[info exists ::drawable_output]} {
+        return $::drawable_output
+    }
+    set committed [::rocsize::sizing::load [file join $root design mixer.sizing.tcl]]
+    set cases {}
+    foreach key {sw_w buf_w} {
+        foreach width [drawable_widths] {
+            lappend cases [drawable_name $key $width] [dict replace $committed $key $width] 0
+        }
+        lappend cases [drawable_name $key 1.11] [dict replace $committed $key 1.11] 0
+    }
+    set ::drawable_output [review_draw drawable $cases]
+    return $::drawable_output
+}
+
+proc drawable_outcome {name {output ""}} {
+    if {$output eq ""} {
+        set output [drawable_drawings]
+    }
+    if {[regexp -line "^case $name build (.*)$" $output - message]} {
+        return "build: $message"
+    }
+    if {![regexp -line "^case $name errors (\\d+)$" $output - count]} {
+        error "no DRC count for $name"
+    }
+    return "$count DRC errors"
+}
+
+# Listed misses: fingers under 1.12 um leave no room for three buses of a
+# via's width at the plain second-metal space, so the pair stops the build.
+# The search's lower bound for both widths is 1.12 um.
+foreach key {sw_w buf_w} {
+    foreach width [drawable_widths] {
+        set constraints [expr {$width < 1.12 ? "knownMiss" : ""}]
+        set name [drawable_name $key $width]
+        test review-drawable-8.$name "the committed sizing with $key = $width um draws without a DRC error" \
+            -constraints $constraints -body {
+            drawable_outcome $name
+        } -result {0 DRC errors}
+    }
+}
+
+# the search's own lower bound, and 10 nm under it
+foreach key {sw_w buf_w} {
+    test review-drawable-8.${key}_bound "the search's lower bound on $key is the least width of the list that draws clean" -body {
+        set bound [lindex [lsearch -inline -index 0 $::rocsize::evaluate::variables $key] 1]
+        set least {}
+        foreach width [drawable_widths] {
+            if {[drawable_outcome [drawable_name $key $width]] eq "0 DRC errors"} {
+                set least $width
+                break
+            }
+        }
+        expr {$least == $bound ? "same" : "bound $bound, least clean $least"}
+    } -result same
+
+    test review-drawable-8.${key}_1_11 "$key = 1.11 um stops the build" -body {
+        drawable_outcome [drawable_name $key 1.11]
+    } -result {build: layout: finger width 1.11 is too small for 3 buses}
+}
+
+test review-drawable-9.1 {the list runs from the least finger to the search's upper bound} -body {
+    set widths [drawable_widths]
+    list [llength $widths] [lindex $widths 0] [lindex $widths 25] [lindex $widths 26] [lindex $widths end]
+} -result {41 0.42 2.92 3.0 10.0}
+
+test review-drawable-9.2 {a case missing from the drawings fails} -body {
+    drawable_outcome sw_w_1_12 "case buf_w_1_12 errors 0\n"
+} -returnCodes error -result {no DRC count for sw_w_1_12}
+
+test review-drawable-9.3 {a garbled DRC count fails} -body {
+    drawable_outcome sw_w_1_12 "case sw_w_1_12 errors many\n"
+} -returnCodes error -result {no DRC count for sw_w_1_12}
+
+test review-drawable-9.4 {a drawing that stops in an error reports it} -body {
+    drawable_outcome sw_w_1_02 "case sw_w_1_02 build layout: finger width 1.02 is too small for 3 buses\n"
+} -result {build: layout: finger width 1.02 is too small for 3 buses}
+
+test review-drawable-9.5 {one DRC error is seen} -body {
+    drawable_outcome sw_w_1_12 "case sw_w_1_12 errors 1\n"
+} -result {1 DRC errors}
 
 # floorplan report and project files
 

@@ -396,14 +396,15 @@ proc ::rocsize::evaluate::signs {margin readings} {
 # area search
 
 namespace eval ::rocsize::evaluate {
-    # searched variables with their bounds; the search keeps the MIM caps
-    # square, and each step draws them to the floorplan's row
+    # Searched variables with their bounds. The search keeps the MIM caps
+    # square, and each step draws them to the floorplan's row. Fingers
+    # under 1.12 um have no room for the three buses of their pair.
     variable variables {
-        {sw_w 0.42 10.0}
+        {sw_w 1.12 10.0}
         {sw_nf 2 40}
         {sw_l 0.15 0.5}
         {cc_w 2.0 30.0}
-        {buf_w 0.42 10.0}
+        {buf_w 1.12 10.0}
         {buf_nf 2 20}
         {rl_l 1.0 12.0}
     }

@@ -181,8 +181,16 @@ proc ::rocsize::layout::pair {nets gates width length top buses} {
     set row [fingers $nets $gates $width $length $top]
     set pitch [dict get $row pitch]
     set count [llength $buses]
+
+    # Buses keep the wide-metal space of 0.28 um, since they pass 3 um wide
+    # on wide fingers. Where that leaves a bus narrower than a via, they
+    # close to the plain 0.14 um, as none can then be wide.
     set space 0.28
     set size [expr {($width - 0.06 - ($count - 1) * $space) / $count}]
+    if {$size < 0.26} {
+        set space 0.14
+        set size [expr {($width - 0.06 - ($count - 1) * $space) / $count}]
+    }
     if {$size < 0.26} {
         error "layout: finger width $width is too small for $count buses"
     }
@@ -486,16 +494,20 @@ proc ::rocsize::layout::switch_pair {sizing at} {
     set half [expr {$sw_w / 2.0}]
     lassign [dict get $sw bus IF_P] a - b -
     set x_if [expr {($a + $b) / 2.0}]
+
     # The IF stacks keep their second metal 0.14 um from the VSS wire at
-    # x = 0, and so their third metal 0.3 um apart.
-    set if_width [expr {min(1.2, floor(200 * (-$x_if - 0.29)) / 100.0)}]
+    # x = 0, and so their third metal 0.3 um apart. A stack has pads at
+    # least 0.4 um wide on second metal, so on buses closer in than that
+    # allows it moves out to x_stack and the bus jogs to it.
+    set x_stack [expr {min($x_if, -0.54)}]
+    set if_width [expr {min(1.2, floor(200 * (-$x_stack - 0.29)) / 100.0)}]
 
     # The gate stack keeps its third metal 0.3 um from the IF stack's, so
     # that narrow fingers move it out beside the ring.
-    set x_g1 [expr {min(-$half - 0.475, $x_if - $if_width / 2.0 - 0.55)}]
+    set x_g1 [expr {min(-$half - 0.475, $x_stack - max($if_width / 2.0, 0.25) - 0.55)}]
     return [dict replace $at sw $sw half $half x_g1 $x_g1 \
         x_trunk [expr {-$half - 1.055}] x_rb [expr {min(-$half - 2.2, $x_g1 - 1.725)}] \
-        x_if $x_if if_width $if_width]
+        x_if $x_if x_stack $x_stack if_width $if_width]
 }
 
 proc ::rocsize::layout::buffer_pair {sizing at} {
@@ -510,8 +522,12 @@ proc ::rocsize::layout::buffer_pair {sizing at} {
     lassign [dict get $buf bus BUF_N] a - b -
     set x_bn [expr {($a + $b) / 2.0}]
     set buf_half [expr {$buf_w / 2.0}]
+
+    # Side wires leave the drain buses 0.4 um wide, so on a narrower bus
+    # they start far enough out to keep their end off the VSS bus.
+    set x_bn_wire [expr {min($x_bn, $b - 0.2)}]
     return [dict replace $at buf $buf buf_bottom $buf_bottom \
-        buf_top [expr {$buf_bottom + $height}] x_bn $x_bn \
+        buf_top [expr {$buf_bottom + $height}] x_bn $x_bn x_bn_wire $x_bn_wire \
         x_bnd [expr {min($x_bn, -$inner - 0.6)}] \
         x_vdd [expr {-max($half, $buf_half) - 3.0}]]
 }
@@ -545,7 +561,7 @@ proc ::rocsize::layout::channel_drops {at} {
         wire m4 $x 0.7 $x $island 0.4
         wire m4 $x 0.7 $land 0.7 0.4
         wire m4 $land -0.4 $land 0.7 0.4
-        set x [expr {$s * $x_if}]
+        set x [expr {$s * $x_stack}]
         stack $x $island m2 m4 $if_width
         rect m4 [expr {$x - $if_width / 2.0}] -0.6 [expr {$x + $if_width / 2.0}] $island
     }
@@ -561,7 +577,17 @@ proc ::rocsize::layout::switch_wiring {at} {
         rect m1 $x0 $y0 $x1 $island
         wire m1 [expr {($x0 + $x1) / 2.0}] $island [expr {$s * $x_g1}] $island 0.4
         lassign [dict get $sw bus $bus] x0 y0 x1 y1
-        rect m2 $x0 $y1 $x1 [expr {$island + 0.2}]
+        set reach [expr {$island + 0.2}]
+        if {$x_stack != $x_if} {
+            set size [expr {$x1 - $x0}]
+            set y [expr {$y1 + $size}]
+            rect m2 [expr {min($x0, $s * $x_stack - $size / 2.0)}] $y1 \
+                [expr {max($x1, $s * $x_stack + $size / 2.0)}] $y
+            set x0 [expr {$s * $x_stack - $size / 2.0}]
+            set x1 [expr {$s * $x_stack + $size / 2.0}]
+            set y1 $y
+        }
+        rect m2 $x0 $y1 $x1 $reach
         stack [expr {$s * $x_trunk}] -1.7 li m2
         wire m2 [expr {$s * $x_trunk}] $drop_low [expr {$s * $x_trunk}] -1.7 0.4
     }
@@ -593,7 +619,7 @@ proc ::rocsize::layout::bias_references {sizing at} {
     dict with sizing {}
     dict with at {}
     set rail_vb [expr {min([dict get $sw bottom] - 0.6, $rb_low)}]
-    set pair [reference_pair $bsw_nf $bsw_w $sw_l $x_if [expr {$rail_vb - 0.5}]]
+    set pair [reference_pair $bsw_nf $bsw_w $sw_l $x_stack [expr {$rail_vb - 0.5}]]
     set x_vb [dict get $pair x_vb]
     lassign [dict get $pair ring] - ring_bottom - ring_top
 
@@ -610,8 +636,14 @@ proc ::rocsize::layout::bias_references {sizing at} {
     # IF buses down to the sources
     foreach s {1 -1} bus {IF_P IF_N} {
         lassign [dict get $sw bus $bus] x0 y0 x1 y1
-        set x [expr {$s * $x_if}]
-        wire m2 $x $y0 $x [dict get $pair source_low] [expr {min(0.4, $x1 - $x0)}]
+        set x [expr {$s * $x_stack}]
+        set size [expr {$x1 - $x0}]
+        if {$x_stack != $x_if} {
+            rect m2 [expr {min($x0, $x - $size / 2.0)}] [expr {$y0 - $size}] \
+                [expr {max($x1, $x + $size / 2.0)}] $y0
+            set y0 [expr {$y0 - $size / 2.0}]
+        }
+        wire m2 $x $y0 $x [dict get $pair source_low] [expr {min(0.4, $size)}]
     }
 
     # ring to the bank's VSS plate, or up to the switch ring below the bank
@@ -771,13 +803,25 @@ proc ::rocsize::layout::buffer_wiring {at} {
         wire m1 $x $gate_track [expr {($x0 + $x1) / 2.0}] $gate_track
         wire m1 $x $island $x $gate_track
     }
-    lassign [dict get $buf bus VSS] - y0 - y1
-    wire m2 0 $drop_low 0 $y0 0.4
-    stack 0 [expr {$buf_bottom + 0.145}] li m2
+    lassign [dict get $buf bus VSS] x0 y0 x1 y1
+    set width [expr {min(0.4, $x1 - $x0)}]
+    wire m2 0 $drop_low 0 $y0 $width
+    set y [expr {$buf_bottom + 0.145}]
+    if {$width < 0.4} {
+
+        # A bus narrower than the stack's pads has the BUF buses within
+        # 0.14 um on both sides, so the ring tap takes its width.
+        rect li -0.13 [expr {$y - 0.145}] 0.13 [expr {$y + 0.145}]
+        rect mcon -0.085 [expr {$y - 0.085}] 0.085 [expr {$y + 0.085}]
+        rect m1 -0.13 [expr {$y - 0.16}] 0.13 [expr {$y + 0.16}]
+        rect via1 -0.13 [expr {$y - 0.13}] 0.13 [expr {$y + 0.13}]
+    } else {
+        stack 0 $y li m2
+    }
     foreach s {1 -1} bus {BUF_N BUF_P} {
         lassign [dict get $buf bus $bus] x0 y0 x1 y1
         rect m2 $x0 [expr {$drop_high - 0.2}] $x1 $y0
-        wire m2 [expr {$s * $x_bn}] $drop_high [expr {$s * $x_bnd}] $drop_high 0.4
+        wire m2 [expr {$s * $x_bn_wire}] $drop_high [expr {$s * $x_bnd}] $drop_high 0.4
     }
 }
 
@@ -791,7 +835,7 @@ proc ::rocsize::layout::loads {sizing at} {
         lassign [dict get $buf bus $bus] x0 y0 x1 y1
         lassign [resistor res_high_po_1p41 $rl_l [expr {$s * $x_rl}] $y] low high
         rect m2 $x0 $y1 $x1 $low
-        wire m2 [expr {$s * $x_bn}] $low [expr {$s * $x_rl}] $low 0.4
+        wire m2 [expr {$s * $x_bn_wire}] $low [expr {$s * $x_rl}] $low 0.4
         stack [expr {$s * $x_rl}] $low m1 m2
     }
     set rail_high_vdd $high
@@ -816,8 +860,8 @@ proc ::rocsize::layout::lo_terminations {sizing at} {
         wire m1 [expr {$s * $x_lo}] $top_end [expr {$s * $x_lo}] $rail_high_vss
     }
     wire m1 $x_lo $rail_high_vss [expr {-$x_lo}] $rail_high_vss
-    lassign [dict get $buf bus VSS] - - - vss_top
-    wire m2 0 $vss_top 0 $rail_high_vss 0.4
+    lassign [dict get $buf bus VSS] x0 - x1 vss_top
+    wire m2 0 $vss_top 0 $rail_high_vss [expr {min(0.4, $x1 - $x0)}]
     stack 0 $rail_high_vss m1 m2
 }
 
