@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout resistors views test runner-check firstcut-check signoff clean
+.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff clean
 
 all: netlist layout resistors
 
@@ -29,6 +29,10 @@ views: layout
 
 test:
 	tclsh tests/all.tcl
+
+# the committed sizing drawn at every finger width of the drawable list
+drawable:
+	tclsh tests/all.tcl -file review_floorplan.test -constraints drawable
 
 # the runner's points against processes of their own, on the extracted cell
 runner-check: netlist layout

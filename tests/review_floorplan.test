@@ -298,12 +298,14 @@ proc drawable_outcome {name {output ""}} {
     return "$count DRC errors"
 }
 
+# The list takes about four minutes on one core, so it runs under the
+# drawable constraint, which make drawable sets and make test does not.
 # Listed misses: fingers under 1.12 um leave no room for three buses of a
 # via's width at the plain second-metal space, so the pair stops the build.
 # The search's lower bound for both widths is 1.12 um.
 foreach key {sw_w buf_w} {
     foreach width [drawable_widths] {
-        set constraints [expr {$width < 1.12 ? "knownMiss" : ""}]
+        set constraints [expr {$width < 1.12 ? "drawable knownMiss" : "drawable"}]
         set name [drawable_name $key $width]
         test review-drawable-8.$name "the committed sizing with $key = $width um draws without a DRC error" \
             -constraints $constraints -body {
@@ -314,7 +316,7 @@ foreach key {sw_w buf_w} {
 
 # the search's own lower bound, and 10 nm under it
 foreach key {sw_w buf_w} {
-    test review-drawable-8.${key}_bound "the search's lower bound on $key is the least width of the list that draws clean" -body {
+    test review-drawable-8.${key}_bound "the search's lower bound on $key is the least width of the list that draws clean" -constraints drawable -body {
         set bound [lindex [lsearch -inline -index 0 $::rocsize::evaluate::variables $key] 1]
         set least {}
         foreach width [drawable_widths] {
@@ -326,7 +328,7 @@ foreach key {sw_w buf_w} {
         expr {$least == $bound ? "same" : "bound $bound, least clean $least"}
     } -result same
 
-    test review-drawable-8.${key}_1_11 "$key = 1.11 um stops the build" -body {
+    test review-drawable-8.${key}_1_11 "$key = 1.11 um stops the build" -constraints drawable -body {
         drawable_outcome [drawable_name $key 1.11]
     } -result {build: layout: finger width 1.11 is too small for 3 buses}
 }
