@@ -553,14 +553,33 @@ a rerun gives the same sizing.
    ===========  ==============  ===========================================
    variable     bounds          drawn as
    ===========  ==============  ===========================================
-   sw_w         0.42 to 10 um   10 nm grid
+   sw_w         1.12 to 10 um   10 nm grid
    sw_nf        2 to 40         2 round(x/2)
    sw_l         0.15 to 0.5 um  10 nm grid
    cc_w         2 to 30 um      10 nm grid, square, then to the row
-   buf_w        0.42 to 10 um   10 nm grid
+   buf_w        1.12 to 10 um   10 nm grid
    buf_nf       2 to 20         2 round(x/2)
    rl_l         1 to 12 um      10 nm grid
    ===========  ==============  ===========================================
+
+The finger widths of the switch pair and the buffer pair start at 1.12 um
+rather than at the kit's 0.42 um. A pair carries three second-metal buses
+across its fingers, each at least a via wide (0.26 um), and under 1.12 um
+they do not fit at the 0.14 um space of met2.2, so the layout module stops
+with "finger width is too small for 3 buses" (see "Layout"). The bound is
+the least width of the drawable-width list that draws clean.
+
+``make drawable`` draws the committed sizing in one Magic session with the
+switch finger, and then the buffer finger, set to each width of the list
+(0.42 um to 2.92 um in steps of 0.1 um, then 3 um to 10 um in steps of
+0.5 um) and runs Magic's full DRC on each. CI runs it after ``make test``.
+Every width from 1.12 um to 10 um draws clean for both pairs, and the seven
+widths under 1.12 um stop the build (``make drawable`` at commit fb44735).
+Those widths stay in the list as listed misses. The same list drawn in
+Magic with the layout module of commit 80871f7, before the bus space
+changed, was clean from 1.42 um up for both pairs, and its ten widths up to
+1.32 um stopped the build. No met1.2 error was left between 2.2 um and
+2.4 um.
 
 The search works on the logarithm of each variable and clips every proposed
 point into its bounds. Each point is made drawable before it is evaluated:
@@ -1185,6 +1204,28 @@ Narrow switch fingers bring the IF stack at the centre of the pair close to
 the gate stack beside it. The gate stack therefore moves out to keep 0.3 um
 of third-metal space, and the IF stacks narrow to keep 0.3 um between the
 two sides. Fingers from 2 um up draw clean (``tests/layout.test``).
+
+The buses of a pair are spaced 0.28 um apart, the met2.3b space of metal
+wider than 3 um, which they reach on fingers of about 9.6 um and more.
+Below 1.40 um that space leaves a bus narrower than a via, and the buses
+close to the 0.14 um of met2.2 instead. The committed sizing keeps the
+wider space. With the narrower space, the wiring at the centre of each pair
+changes as follows:
+
+* The IF stacks of the switch pair keep their centres at least 0.54 um from
+  x = 0, so that their 0.4 um second-metal pads clear the VSS wire there,
+  and each IF bus jogs outward to its stack above the row and again below
+  it, where it goes down to the reference sources.
+* The VSS wires of the buffer pair take the width of the VSS bus where it
+  is narrower than 0.4 um, and the tap from the buffer ring to that bus is
+  drawn at the bus width.
+* The wires from the buffer drain buses to the coupling caps and the loads
+  start far enough out that their squared-off ends stay 0.14 um from the
+  VSS bus.
+
+Under 1.12 um the three buses do not fit even at 0.14 um, and the module
+stops with "finger width is too small for 3 buses". The area search
+therefore bounds both finger widths at 1.12 um (see "Area search").
 
 The guard check (``lib/rocsize/guard.tcl``, run by ``bin/check-guard.tcl``)
 finds each matched pair by its gate nets in Magic's extraction of a scratch
