@@ -32,7 +32,7 @@ test:
 
 # the committed sizing drawn at every finger width of the drawable list
 drawable:
-	tclsh tests/all.tcl -file review_floorplan.test -constraints drawable
+	tclsh tests/all.tcl -file review_floorplan.test -constraints drawable -match 'review-drawable-*'
 
 # the runner's points against processes of their own, on the extracted cell
 runner-check: netlist layout
