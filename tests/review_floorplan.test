@@ -298,7 +298,7 @@ proc drawable_outcome {name {output ""}} {
     return "$count DRC errors"
 }
 
-# The list takes about four minutes on one core, so it runs under the
+# The list takes about six minutes on one core, so it runs under the
 # drawable constraint, which make drawable sets and make test does not.
 # Listed misses: fingers under 1.12 um leave no room for three buses of a
 # via's width at the plain second-metal space, so the pair stops the build.
