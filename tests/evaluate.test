@@ -178,4 +178,55 @@ test evaluate-8.3 {a missing or garbled reading or margin fails} -body {
         [catch {::rocsize::evaluate::signs nan {{-7.9 0}}} three] $three
 } -result {1 {evaluate: no p1db reading} 1 {evaluate: a p1db reading is not {op1db bound}: -7.9 maybe} 1 {evaluate: the compression margin is not a finite number: nan}}
 
+# A search step gives each candidate the references and bypasses that the
+# first cut's rules set for its switches and coupling caps. The drawing and
+# simulation are replaced here by a stand-in that records what it was given.
+set fixed [regsub -all -line {^#.*$} [contents [file join $cases firstcut_parameters.tcl]] ""]
+set searchstart [::rocsize::sizing::load [file join $root design firstcut.sizing.tcl]]
+set searchdrawn [::rocsize::sizing::fill_row $searchstart]
+
+proc step_with_stand_in {candidates} {
+    rename ::rocsize::evaluate::candidates ::rocsize::evaluate::candidates_drawn
+    proc ::rocsize::evaluate::candidates {sizings folder parameters workers} {
+        set ::given $sizings
+        set ::rocsize::evaluate::seconds [dict create build 1.0 simulate 2.0 runs 1 transients 5]
+        return [lmap sizing $sizings {dict create area [dict get $sizing cbp_w]}]
+    }
+    set ::given {}
+    set ::rocsize::evaluate::counter 0
+    set ::rocsize::evaluate::steps {}
+    set ::rocsize::evaluate::evaluated {}
+    try {
+        set results [::rocsize::evaluate::step [file join $::root build test_step] $::fixed "" "" $candidates]
+    } finally {
+        rename ::rocsize::evaluate::candidates ""
+        rename ::rocsize::evaluate::candidates_drawn ::rocsize::evaluate::candidates
+    }
+    return $results
+}
+
+test evaluate-9.1 {the first cut keeps its own references in a step, its caps drawn to the row} -body {
+    step_with_stand_in [list $searchstart]
+    set sizing [lindex $::given 0]
+    lmap key {bsw_w bsw_nf rbsw_l cbp_w cbp_l cc_w} {dict get $sizing $key}
+} -result [lmap key {bsw_w bsw_nf rbsw_l cbp_w cbp_l cc_w} {dict get $searchdrawn $key}]
+
+test evaluate-9.2 {smaller coupling caps get fewer reference fingers, larger ones more} -body {
+    step_with_stand_in [list [dict merge $searchstart {cc_w 8.0 cc_l 8.0}] [dict merge $searchstart {cc_w 30.0 cc_l 30.0}]]
+    lassign $::given small large
+    list [expr {[dict get $small bsw_nf] < [dict get $searchstart bsw_nf]}] \
+        [expr {[dict get $large bsw_nf] > [dict get $searchstart bsw_nf]}]
+} -result {1 1}
+
+test evaluate-9.3 {a candidate that no reference can bias fails alone, in its place} -body {
+    set results [step_with_stand_in [list [dict merge $searchstart {cc_w 30000.0 cc_l 30000.0}] $searchstart]]
+    list [llength $::given] [string match "firstcut: no gate bias reference*" [dict get [lindex $results 0] error]] \
+        [dict get [lindex $results 1] area] [llength $::rocsize::evaluate::evaluated]
+} -result [list 1 1 [dict get $searchdrawn cbp_w] 2]
+
+test evaluate-9.4 {a step where no candidate can be biased draws nothing and records zero time} -body {
+    set results [step_with_stand_in [list [dict merge $searchstart {cc_w 30000.0 cc_l 30000.0}]]]
+    list [llength $::given] [llength $results] [dict get [lindex $::rocsize::evaluate::steps 0] build]
+} -result {0 1 0.0}
+
 cleanupTests

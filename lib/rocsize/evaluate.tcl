@@ -444,12 +444,44 @@ proc ::rocsize::evaluate::step {folder parameters workers log candidates} {
     variable steps
     variable evaluated
 
-    # the search keeps the caps square; each is drawn to the floorplan's row
-    set candidates [lmap sizing $candidates {::rocsize::sizing::fill_row $sizing}]
-    set results [candidates $candidates $place $parameters $workers]
-    foreach sizing $candidates result $results {
+    # each candidate gets the gate bias references and bypasses that the
+    # first cut's rules give for its switches and coupling caps, and its caps
+    # drawn to the floorplan's row; one with no such reference fails alone
+    set sized {}
+    set failed {}
+    foreach sizing $candidates {
+        if {[catch {::rocsize::firstcut::rebias $parameters $sizing} rebiased]} {
+            lappend sized [::rocsize::sizing::fill_row $sizing]
+            lappend failed [dict create error $rebiased]
+        } else {
+            lappend sized $rebiased
+            lappend failed ""
+        }
+    }
+    set drawn {}
+    foreach sizing $sized failure $failed {
+        if {$failure eq ""} {
+            lappend drawn $sizing
+        }
+    }
+    if {[llength $drawn]} {
+        set answers [candidates $drawn $place $parameters $workers]
+    } else {
+        set seconds [dict create build 0.0 simulate 0.0 runs 0 transients 0]
+        set answers {}
+    }
+    set results {}
+    foreach sizing $sized failure $failed {
+        if {$failure eq ""} {
+            set result [lindex $answers 0]
+            set answers [lrange $answers 1 end]
+        } else {
+            set result $failure
+        }
+        lappend results $result
         lappend evaluated [list $counter $sizing $result]
     }
+    set candidates $sized
     lappend steps [dict merge [dict create step $counter candidates [llength $candidates]] $seconds]
     if {$log ne ""} {
         puts $log [format "step %d: %d candidates, drawn and extracted in %.0f s, %d runs of %d transients in %.0f s" \
