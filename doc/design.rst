@@ -600,8 +600,12 @@ f417b0a, stopped by hand after 22 evaluations), four of 22
 candidates (fingers of 5.065 to 5.255 um) failed the layout build's DRC with
 168 to 331 errors each (li.5, licon.8, met1.4), and the same sizing drawn
 on the 10 nm grid was clean. The simplex keeps the
-drawable values, so the sizing holds exactly what was drawn. Rb, Rbb, Cin,
-Rt and the bias references stay at the first cut's values. From the second
+drawable values, so the sizing holds exactly what was drawn. Rb, Rbb, Cin
+and Rt stay at the start's values. Each step sizes the gate bias references
+and their bypasses of every candidate by the first cut's rules (see "Per-side
+gate bias"), because the current that a reference must give grows with the
+candidate's Cc and switch gate, and a candidate that no reference can bias
+fails alone with that reason. From the second
 run on, each candidate's Cc and Cin are drawn to the row above the bank
 (see "Where the area goes"), and the search keeps the side of the square of
 the same capacitance as its coordinate.
