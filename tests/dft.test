@@ -77,6 +77,21 @@ test dft-1.6 {no samples fail} -body {
     ::rocsize::dft::amplitude {} 925e6 $duration
 } -returnCodes error -result {dft: no samples}
 
+# phasor
+
+test dft-1.7 {the phasor of a shifted cosine gives its real and imaginary parts} -body {
+    lassign [::rocsize::dft::phasor [tone 8192 {0.3 915e6 0.7 0.1 925e6 0}] 915e6 $duration] real imaginary
+    list [near $real [expr {0.3 * cos(0.7)}] 1e-9] [near $imaginary [expr {0.3 * sin(0.7)}] 1e-9]
+} -result {1 1}
+
+test dft-1.8 {a phasor at zero frequency fails} -body {
+    ::rocsize::dft::phasor [tone 16 {0.3 0 0}] 0 $duration
+} -returnCodes error -result {dft: a phasor needs a frequency above zero, not 0}
+
+test dft-1.9 {a phasor 10 Hz off the grid fails} -body {
+    ::rocsize::dft::phasor [tone 16 {0.3 915e6 0}] 915000010 $duration
+} -returnCodes error -match glob -result {dft: 915000010 Hz does not fit*}
+
 # power
 
 test dft-2.1 {a sine of sqrt(0.1) V peak delivers 0 dBm into 50 ohm} -body {

@@ -144,6 +144,32 @@ proc ::rocsize::dft::amplitude {samples frequency duration} {
     return [expr {2.0 * hypot($real, $imaginary) / $count}]
 }
 
+# Complex amplitude of one tone as {real imaginary}, of cos(2 pi f t) at the
+# window's start, from uniform samples over a whole number of periods.
+proc ::rocsize::dft::phasor {samples frequency duration} {
+    set count [llength $samples]
+    if {$count == 0} {
+        error "dft: no samples"
+    }
+    if {!($frequency > 0)} {
+        error "dft: a phasor needs a frequency above zero, not $frequency"
+    }
+    set periods [expr {$frequency * $duration}]
+    if {abs($periods - round($periods)) > 1e-6 || round($periods) == 0} {
+        error "dft: $frequency Hz does not fit a whole number of periods in $duration s"
+    }
+    set phase [expr {2.0 * acos(-1) * round($periods) / $count}]
+    set real 0.0
+    set imaginary 0.0
+    set k 0
+    foreach value $samples {
+        set real [expr {$real + $value * cos($phase * $k)}]
+        set imaginary [expr {$imaginary - $value * sin($phase * $k)}]
+        incr k
+    }
+    return [list [expr {2.0 * $real / $count}] [expr {2.0 * $imaginary / $count}]]
+}
+
 # Power in dBm of a sine of peak amplitude into a resistance.
 proc ::rocsize::dft::dbm {amplitude resistance} {
     if {!($amplitude > 0)} {
