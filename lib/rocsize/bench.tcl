@@ -144,6 +144,9 @@ proc ::rocsize::bench::figures {name folder} {
         ifbw {
             return [::rocsize::ifbw::figures $folder]
         }
+        ports {
+            return [::rocsize::ports::figures $folder]
+        }
         search {
             return [::rocsize::p1db::point $folder]
         }
