@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff clean
+.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff datasheet clean
 
 all: netlist layout resistors
 
@@ -43,6 +43,10 @@ firstcut-check:
 
 signoff: netlist layout resistors
 	signoff run signoff/mixer.toml
+
+# datasheet and its plots from the sign-off run in build/signoff/mixer
+datasheet:
+	tclsh bin/rocsize datasheet build/signoff/mixer "the sign-off run in build/signoff/mixer at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

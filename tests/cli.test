@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias|datasheet|datasheet-check *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
