@@ -76,4 +76,16 @@ test cli-1.12 {bias of a missing sizing exits 1 before any run} -body {
     lindex [command_line bias [file join $cases no_such.sizing.tcl] [file join [scratch cli bias] out.tcl]] 0
 } -result 1
 
+test cli-1.13 {datasheet with a run and no label, or an unknown option, gives its usage} -body {
+    list [lindex [command_line datasheet build/signoff/mixer] 0] [lindex [command_line datasheet -pages x run label] 0]
+} -result {2 2}
+
+test cli-1.14 {datasheet-check of two datasheets whose figures differ prints the line and exits 1} -body {
+    set folder [scratch cli datasheet]
+    write_file [file join $folder a.rst] "Made from run a.\ngain -9.119\n"
+    write_file [file join $folder b.rst] "Made from run b.\ngain -9.2\n"
+    set status [catch {exec tclsh $rocsize datasheet-check [file join $folder a.rst] [file join $folder b.rst]} message]
+    list $status [lindex [split $message \n] 0] [lindex [split $message \n] end]
+} -result {1 {1: gain -9.119 | gain -9.2} {rocsize: datasheet: the figures differ from the committed datasheet on 1 lines}}
+
 cleanupTests
