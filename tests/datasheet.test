@@ -123,12 +123,12 @@ test datasheet-3.2 {the greatest of two unequal values, in both orders} -body {
 test datasheet-3.3 {the gain row takes its worst at ss, 125 C, 1.62 V and its best at ff} -body {
     lassign [line_of gain [found_with gain $gain_lines]] label limit typical worst where best
     list $limit $typical $worst $where $best
-} -result {{≥ -10} -8.2 -9.119 {ss, 125 C, 1.62 V} -7.79}
+} -result {{≥ -10} -8.2 -9.1194 {ss, 125 C, 1.62 V} -7.7904}
 
 test datasheet-3.4 {the gain row read in reverse order gives the same worst and best} -body {
     lassign [line_of gain [found_with reverse [lreverse $gain_lines]]] label limit typical worst where best
     list $worst $where $best
-} -result {-9.119 {ss, 125 C, 1.62 V} -7.79}
+} -result {-9.1194 {ss, 125 C, 1.62 V} -7.7904}
 
 test datasheet-3.5 {the current row, with an upper limit, takes the greatest as its worst} -body {
     lassign [line_of idd [found_with idd {
@@ -137,7 +137,7 @@ test datasheet-3.5 {the current row, with an upper limit, takes the greatest as 
         "idd_typical,tt temp=27.0 vdd=1.8,1.8,mA,layout"
     }]] label limit typical worst where best
     list $limit $typical $worst $where $best
-} -result {{≤ 4} 1.8 2.332 {ff, -40 C, 1.98 V} 1.522}
+} -result {{≤ 4} 1.8 2.3323 {ff, -40 C, 1.98 V} 1.522}
 
 test datasheet-3.6 {the isolation samples give their worst, median and best} -body {
     set lines {}
@@ -214,6 +214,10 @@ test datasheet-4.9 {a row taken whole from the first run that holds it} -body {
     set found [::rocsize::datasheet::gather [list [list $first a] [list $second b]] $corners]
     list [llength [::rocsize::datasheet::values $found gain]] [dict get $found gain_typical run]
 } -result {3 1}
+
+test datasheet-4.10 {a large limit is printed whole and a figure to five digits} -body {
+    list [::rocsize::datasheet::number 12000] [::rocsize::datasheet::number 5453.3574] [::rocsize::datasheet::number -9.11939 1]
+} -result {12000 5453.4 {≥ -9.1194}}
 
 # comparison with the committed datasheet
 

@@ -31,7 +31,7 @@ namespace eval ::rocsize::datasheet {
     # the one line of the datasheet that names its runs
     variable run_mark "Made from "
 
-    variable digits 4
+    variable digits 5
 }
 
 proc ::rocsize::datasheet::contents {path what} {
@@ -291,7 +291,7 @@ proc ::rocsize::datasheet::number {value {bound 0}} {
     variable digits
     set text [format %.${digits}g $value]
     if {[string first e $text] >= 0} {
-        set text [format %.${digits}f $value]
+        set text [format [expr {abs($value) >= 1 ? "%.0f" : "%.${digits}f"}] $value]
     }
     if {$bound} {
         return "≥ $text"
@@ -622,7 +622,7 @@ proc ::rocsize::datasheet::write {runs options} {
 
     # plots
     set conditions [plot_conditions $corners]
-    set gain_rows {}
+    set gain_columns {}
     set gain_files {}
     set compression_rows {}
     set compression_files {}
@@ -630,11 +630,16 @@ proc ::rocsize::datasheet::write {runs options} {
     foreach condition $conditions {
         set row [expr {$index == 0 ? "ifbw_typical" : "ifbw"}]
         set measured [::rocsize::ifbw::gains [place $runs $found $row ifbw $condition]]
-        set lines {}
-        foreach tone [dict get $measured tones] gain [dict get $measured gains] {
-            lappend lines "[expr {$tone / 1e6}] $gain"
-            lappend gain_rows [list [corner_words $condition] [number [expr {$tone / 1e6}]] [number $gain]]
+        if {$index == 0} {
+            set tones [dict get $measured tones]
+        } elseif {[dict get $measured tones] ne $tones} {
+            error "datasheet: the ifbw runs at [describe $condition] and at tt, 27 C, 1.8 V have different tones"
         }
+        set lines {}
+        foreach tone $tones gain [dict get $measured gains] {
+            lappend lines "[expr {$tone / 1e6}] $gain"
+        }
+        lappend gain_columns [dict get $measured gains]
         lappend gain_files [data $scratch gain_$index.dat $lines]
 
         set row [expr {$index == 0 ? "op1db_typical" : "op1db"}]
@@ -650,9 +655,15 @@ proc ::rocsize::datasheet::write {runs options} {
         incr index
     }
     set titles [lmap condition $conditions {corner_words $condition}]
+    set gain_rows {}
+    set k 0
+    foreach tone $tones {
+        lappend gain_rows [concat [number [expr {$tone / 1e6}]] [lmap column $gain_columns {number [lindex $column $k]}]]
+        incr k
+    }
 
     set script [terminal [file join $plots gain_if.png]]
-    append script "set logscale x\nset xlabel 'IF frequency (MHz)'\nset ylabel 'conversion gain (dB)'\nset key bottom left\n"
+    append script "set logscale x\nset xrange \[5:2000\]\nset xlabel 'IF frequency (MHz)'\nset ylabel 'conversion gain (dB)'\nset key bottom left\n"
     append script "plot " [join [lmap file $gain_files title $titles {format "'%s' using 1:2 with linespoints title '%s'" $file $title}] ", "] \n
     gnuplot $script $scratch
 
@@ -704,7 +715,7 @@ proc ::rocsize::datasheet::write {runs options} {
 
     lappend lines "Behaviour around the operating point" "------------------------------------" ""
     lappend lines {*}[figure gain_if.png "Conversion gain against IF frequency, bench ifbw with -30 dBm tones, at [join $titles {; }]."]
-    lappend lines {*}[table "Conversion gain against IF frequency, bench ifbw" {Condition "IF (MHz)" "Gain (dB)"} $gain_rows]
+    lappend lines {*}[table "Conversion gain (dB) against IF frequency, bench ifbw" [concat [list "IF (MHz)"] $titles] $gain_rows]
     lappend lines {*}[figure compression.png "Output power at 925 MHz against available IF power, bench p1db, at [join $titles {; }]."]
     lappend lines {*}[table "Compression steps, bench p1db" {Condition "Pin (dBm)" "Pout (dBm)" "Gain (dB)"} $compression_rows]
     lappend lines {*}[figure isolation.png "LO-to-RF isolation of the [llength $samples] fixed-seed mismatch samples, bench conv, at tt, 27 C, 1.8 V, with the specification's limit."]
@@ -713,7 +724,7 @@ proc ::rocsize::datasheet::write {runs options} {
     lappend lines "Model" "-----" ""
     lappend lines "No comparison of the Verilog-A model with the extracted netlist is part of this datasheet, because the model is not built yet." ""
     lappend lines "Sign-off" "--------" ""
-    lappend lines "The sign-off verdict of the run is $verdict. Open items are listed in the project's pending list." ""
+    lappend lines "The verdict of the sign-off run is $verdict. Its open items are listed in the project's pending list." ""
 
     ::rocsize::replace [dict get $options doc] [join $lines \n] datasheet
     return [dict get $options doc]
@@ -721,7 +732,7 @@ proc ::rocsize::datasheet::write {runs options} {
 
 proc ::rocsize::datasheet::description {} {
     return [list \
-        "The mixer is a passive upconversion mixer for 915 MHz on sky130A with its LO buffer. Two nfet_01v8 switches, pumped in antiphase by the common-source LO buffer, commutate the differential IF onto the single-ended RF output, where the LO cancels. It draws no bias current in its signal path." ""]
+        "The mixer is a passive upconversion mixer for 915 MHz on sky130A with its LO buffer. Two nfet_01v8 switches, pumped in antiphase by a common-source LO buffer, commutate the differential IF onto the single-ended RF output, where the LO cancels. Each switch gate is biased from a reference on its own IF node. Only the LO buffer and the bias references draw supply current." ""]
 }
 
 proc ::rocsize::datasheet::corner_table {corners} {
