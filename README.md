@@ -12,15 +12,18 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, a gat
 | tests | `make test` |
 | the runner's points against processes of their own, on the extracted cell | `make runner-check` |
 | first cut against ngspice | `make firstcut-check` |
+| datasheet from the sign-off run in `build/signoff/mixer` | `make datasheet` |
 | continuous integration | `bash .ci/run` |
 
 `make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, runs Magic's full DRC, writes the LEF to `build/lef/mixer.lef` and the floorplan report to `build/floorplan.txt`, and then runs the guard check (`bin/check-guard.tcl`), which fails the build when a matched pair has no closed tap ring on VSS. `make resistors` checks every drawn resistor against the schematic. It runs apart from the layout build, so that a short drawn into the layout still reaches sign-off's LVS. Nothing under `build/` is committed.
 
 The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build (`make views` also copies the floorplan report to `reports/floorplan.txt`, compared the same way), and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
 
-The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
+The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression), ifbw (IF bandwidth) and ports (port impedances). The ports bench runs the LO at 0 dBm and reads R and X of the LO input at 915 MHz (each side and across the pair), of the RF output at 925 MHz with a -30 dBm probe and of the IF input at 10 MHz with a -30 dBm differential probe. Its rows, and the typical rows of conv, p1db and ifbw at tt, 27 C, 1.8 V, are stretch rows without a bound, so they are printed and gate nothing. Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
 Every point of a bench at one process corner (stimulus levels, temperatures and supplies) runs in one ngspice process with one load of the model library, one point after another, with the supply and the temperature set by `alterparam` and `reset`. Different benches at one corner still load it once each (see `signoff/pending`). A transient that passes 60000 time points is stopped by ngspice and fails the run, so a hung run ends by count and not by the clock. `make runner-check` extracts the built layout with `signoff extract` and checks that a point which follows another in one process gives the same figures, to six digits, as a process of its own (conv, p1db, ifbw, search, device and p1db_drive). It needs `make layout` and takes about 15 minutes of one core.
+
+`make datasheet` writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from `build/signoff/mixer/spec/values.csv`, `report.json` and the run folders of that sign-off run, `reports/floorplan.txt` and `build/gds/mixer.gds`, so it follows `make signoff`. `bin/rocsize datasheet [-doc PATH] [-plots FOLDER] [-floorplan PATH] [-gds PATH] RUN LABEL [RUN LABEL ...]` does the same from given runs, each row taken whole from the first run that holds it, and the labels name the runs in the datasheet. It fails when a row, a typical figure or a port figure is missing. CI runs `make datasheet` after sign-off and `bin/rocsize datasheet-check`, which fails when any line of the new datasheet differs from the committed one, the line that names the runs aside.
 
 `bin/rocsize bias SIZING OUTPUT` sizes the gate bias references and their bypasses of a sizing by the first cut's rules, fills the row of caps again and writes the result; the committed sizing came from the shared-reference sizing `reports/shared_reference.sizing.tcl` that way. `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
 
@@ -37,6 +40,8 @@ Every point of a bench at one process corner (stimulus levels, temperatures and 
 | Magic | layout, DRC and extraction, with the kit's `sky130A.magicrc` |
 | sky130A under `$PDK_ROOT` | device models and layout rules |
 | `signoff` | the project's sign-off command, installed on the machine |
+| gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
+| KLayout's Python module under `$PYTHON_EXE` | the datasheet's layout picture |
 
 Sign-off is the command `signoff run signoff/mixer.toml`. It runs the kit's DRC and LVS, extracts parasitics, simulates the benches on the extracted netlist at every corner and mismatch sample of `signoff/mixer.limits.toml`, and holds each figure against the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, view and fault of the specification that is not met or not built yet, with its reason.
 
