@@ -1575,6 +1575,101 @@ the open-circuit IF voltage through an RC of 1 kohm and 0.6 pF
 reads 260.87 MHz, 1.7 percent low. Between tones about 2.2 times apart,
 log interpolation of a first-order roll-off can read up to 7.5 percent low.
 
+Ports
+^^^^^
+
+``benches/ports.sp`` reads the port impedances with the LO running at
+0 dBm from its two antiphase 50 ohm sources. It runs two transients in one
+process. In the first, a -30 dBm probe at 925 MHz (20 mV open-circuit
+amplitude) drives RF through the 50 ohm that stands for the load, and the
+IF sources sit at 0 V. In the second, the RF probe is off and a -30 dBm
+differential probe at 10 MHz drives the IF sources. The probes run apart
+because the RF probe lands at 10 MHz on the IF ports. ``bin/rocsize post
+ports`` takes the complex single-bin DFT of each port voltage and of the
+source voltage behind its 50 ohm over the usual window, forms the port
+current as their difference over 50 ohm, and prints R and X of V/I. A
+differential figure is the voltage across the pair over half the
+difference of the two currents. The LO input is read at the LO tone
+itself, because a probe at 915 MHz cannot be told apart from the LO, so
+it is the impedance that the 0 dBm LO sees.
+
+.. table:: ports figures
+
+   ================================  ===========================================
+   figure                            definition
+   ================================  ===========================================
+   lo_p_r_ohm, lo_p_x_ohm            LO_P at 915 MHz, LO_N driven in antiphase
+   lo_n_r_ohm, lo_n_x_ohm            LO_N at 915 MHz
+   lo_diff_r_ohm, lo_diff_x_ohm      across LO_P and LO_N at 915 MHz
+   rf_r_ohm, rf_x_ohm                RF at 925 MHz, IF ports in 50 ohm
+   if_diff_r_ohm, if_diff_x_ohm      across IF_P and IF_N at 10 MHz, RF in 50 ohm
+   ================================  ===========================================
+
+The method was checked on ``tests/cases/ports_rc.spice``, which puts a
+resistor in series with a capacitor from each port to ground, unequal on
+the two LO sides. ``tests/ports.test`` holds each R and X within 2 percent
+of the network, and the LO pair against the differential impedance that
+the two networks give with antiphase 50 ohm sources.
+
+.. table:: Ports bench on the series RC case
+
+   ============  ========================================  ====================
+   port          network                                   read
+   ============  ========================================  ====================
+   LO_P          120 ohm, 2 pF: 120 - j86.97               120.00 - j86.37
+   LO_N          80 ohm, 3 pF: 80 - j57.98                 80.00 - j57.58
+   LO pair       both sides: 194.92 - j139.67              194.92 - j138.71
+   RF            30 ohm, 5 pF: 30 - j34.41                 30.00 - j34.17
+   IF pair       200 ohm, 100 pF each side: 400 - j318.31  400.66 - j318.73
+   ============  ========================================  ====================
+
+The reactances at 915 MHz and 925 MHz read 0.7 percent low. That is the
+frequency warping of the trapezoidal integration at the 50 ps step,
+(omega h)^2 / 12 = 0.69 percent at 915 MHz, and it applies to the mixer's
+figures too.
+
+The hand value of one LO side (``::rocsize::ports::hand``) is Rt in
+parallel with Cin in series with the buffer gate, whose load is the first
+cut's gate capacitance plus its overlap times one plus the buffer gain, with
+Rbb across it. With the first cut's tt parameters of
+``tests/cases/firstcut_parameters.tcl`` and the committed sizing, Rt is
+639.2 ohm, Cin 429.4 fF, the gate load 75.3 fF at a buffer gain of 2.52 and
+Rbb 40.4 kohm. The ports runs below were made at commit 5c851c2, on the
+schematic with ``bin/rocsize sim benches/ports.sp cells/mixer.spice`` and on
+the extracted netlist of the sign-off run at a624cca (the same netlist,
+byte for byte, as a fresh extraction at 5c851c2) with ``signoff sim
+signoff/mixer.toml conv p1db ifbw ports -j 1 --corner tt --samples 0 --at
+temp=27 --at vdd=1.8``.
+
+.. table:: LO input at 915 MHz, tt, 27 C, 1.8 V
+
+   ===========================  ==================  ==================
+   source                       one side (ohm)      pair (ohm)
+   ===========================  ==================  ==================
+   hand value                   599.4 - j139.6      1198.9 - j279.2
+   schematic                    587.5 - j129.5      1175.3 - j259.4
+   extracted                    587.4 - j155.6      1174.9 - j311.2
+   ===========================  ==================  ==================
+
+R agrees with the hand value within 2 percent. X is 7 percent under it on
+the schematic and 11 percent over it after extraction, where the wiring adds
+capacitance to the gate node. ``tests/ports.test`` runs the schematic case
+and holds each side within 5 percent in R and 15 percent in X of the hand
+value. The extracted run also read 46.49 - j18.64 ohm at RF and
+285.9 - j9.62 ohm across the IF pair (the schematic read 39.11 - j17.98 and
+261.8 - j6.91 ohm). The ports rows of ``signoff/mixer.toml`` run at tt
+alone, without a bound.
+
+Typical rows
+^^^^^^^^^^^^
+
+The locked rows run only at -40 C and 125 C and at 1.62 V and 1.98 V. The
+project's stretch rows gain_typical, isolation_typical, idd_typical,
+lo2_typical, op1db_typical, op1db_bound_typical, ifbw_typical and
+bw_bound_typical run conv, p1db and ifbw at tt with no temperature or supply
+given, so at the corner's own 27 C and 1.8 V. They have no bound and give
+the datasheet its typical column (DR18 of the design review).
+
 Mismatch
 ^^^^^^^^
 
@@ -1744,6 +1839,65 @@ the switches. The rest needs the LO ripple that the gates couple onto the
 IF nodes (4 to 6 mV at 915 MHz) and most likely reaches RF through the
 channel. These runs do not separate that part further. Raising the gate
 bias lowers the tone by 6.7 dB but costs 3.4 dB of gain.
+
+Datasheet
+---------
+
+``bin/rocsize datasheet`` (``lib/rocsize/datasheet.tcl``) writes
+``doc/datasheet.rst`` and its plots in ``doc/datasheet/`` from one or more
+sign-off run folders, the first a whole ``signoff run`` with its
+``report.json``. ``make datasheet`` gives it ``build/signoff/mixer`` and the
+commit at HEAD. Each row is taken whole from the first run that holds it,
+and the run labels are printed in the one line that starts with "Made
+from". The limits come from the locked limits and the project's
+configuration, and the corners' own temperatures and supplies from the
+locked limits.
+
+Per row the table gives the limit, the typical figure (tt, 27 C, 1.8 V) from
+the row's typical row, the worst figure with its corner, temperature and
+supply, the best, the unit and the bench. The worst is the least figure of
+a row with a lower limit and the greatest of one with an upper limit. A
+figure whose bound row (op1db_bound, bw_bound and their typical rows) reads
+1 at the same condition is printed as a lower bound (≥). The isolation_mc
+row gives the worst, median and best of its 40 samples, and gain_choke takes
+its typical figure from its tt run, which is at 27 C and 1.8 V. An unmeasured
+stretch row is printed as not measured only when the run's report says so.
+The generator fails on a missing or garbled values file or report, a figure
+of the schematic, a row that no run holds, a missing typical figure, a
+typical figure at another condition, a figure without a condition and a
+sample count other than the row's.
+
+Beyond the rows it gives the ports with the IF ports' DC current from the
+typical conv run's post log, the port impedances of the ports rows, the
+floorplan report, and four plots from gnuplot and KLayout: the gain against
+IF frequency from the ifbw runs, the output power against the available IF
+power from the p1db steps, both at tt, 27 C, 1.8 V and at ss and ff at
+their own conditions, the 40 isolation samples against the limit, and the
+layout drawn from the GDS by ``bin/layout-picture.py``. The data of the
+first two plots is also printed as tables, so that every plotted figure is
+in the text.
+
+After sign-off, ``.ci/run`` runs ``make datasheet`` and ``bin/rocsize
+datasheet-check``, which fails when any line of the new datasheet differs
+from the committed one, the "Made from" line aside. The PNG files are not
+compared. Two runs of the generator on the same runs gave identical PNG
+files with gnuplot 6.0.
+
+The typical and ports runs add four ngspice processes with nine
+transients to a sign-off run. In the ``signoff sim`` run named under
+"Ports", one at a time on one core under ``nice`` while eight other
+simulations shared the machine, p1db took 181 s, conv 34 s, ifbw 43 s and
+ports 92 s, 362 s with the extraction. The generator itself took 4.5 s.
+No CI run with them has been timed.
+
+The committed datasheet was made from the sign-off run of commit a624cca
+(the same sizing and drawn geometry as commit 5c851c2) and, for the typical
+and ports rows that it lacks, from the ``signoff sim`` run named under
+"Ports", on the same extracted netlist. A whole ``signoff run`` of the
+branch that holds these rows has not been made, so the committed datasheet
+is not yet what ``make datasheet`` gives after one. Only such a run can
+show that the typical and ports runs of ``signoff run`` name their folders
+as ``signoff sim`` does.
 
 Simulation runner
 -----------------
