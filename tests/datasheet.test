@@ -219,6 +219,25 @@ test datasheet-4.10 {a large limit is printed whole and a figure to five digits}
     list [::rocsize::datasheet::number 12000] [::rocsize::datasheet::number 5453.3574] [::rocsize::datasheet::number -9.11939 1]
 } -result {12000 5453.4 {≥ -9.1194}}
 
+test datasheet-4.11 {a gain figure given for the bounding box, without a condition, fails} -body {
+    line_of gain [found_with box [list {*}$gain_lines "gain,the bounding box of mixer,-9.5,dB,layout"]]
+} -returnCodes error -result {datasheet: gain has a figure without a condition}
+
+test datasheet-4.12 {the run folder of a row at the corner's own condition is named by the corner alone} -body {
+    set folder [run_with place {"gain_typical,tt,-8.2,dB,layout"}]
+    file mkdir [file join $folder spec conv tt]
+    set found [::rocsize::datasheet::gather [list [list $folder place]] $corners]
+    file tail [::rocsize::datasheet::place [list [list $folder place]] $found gain_typical conv \
+        [dict create corner tt sample "" temp 27 vdd 1.8]]
+} -result tt
+
+test datasheet-4.13 {a run folder that is not there fails} -body {
+    set folder [run_with noplace {"gain_typical,tt temp=27.0 vdd=1.8,-8.2,dB,layout"}]
+    set found [::rocsize::datasheet::gather [list [list $folder place]] $corners]
+    ::rocsize::datasheet::place [list [list $folder place]] $found gain_typical conv \
+        [dict create corner tt sample "" temp 27 vdd 1.8]
+} -returnCodes error -match glob -result {datasheet: no run folder */spec/conv/tt_temp_27.0_vdd_1.8}
+
 # comparison with the committed datasheet
 
 proc sheet {name lines} {
