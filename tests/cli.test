@@ -86,6 +86,6 @@ test cli-1.14 {datasheet-check of two datasheets whose figures differ prints the
     write_file [file join $folder b.rst] "Made from run b.\ngain -9.2\n"
     set status [catch {exec tclsh $rocsize datasheet-check [file join $folder a.rst] [file join $folder b.rst]} message]
     list $status [lindex [split $message \n] 0] [lindex [split $message \n] end]
-} -result {1 {1: gain -9.119 | gain -9.2} {rocsize: datasheet: the figures differ from the committed datasheet on 1 lines}}
+} -result {1 {2: gain -9.119 | gain -9.2} {rocsize: datasheet: the figures differ from the committed datasheet on 1 lines}}
 
 cleanupTests

@@ -252,7 +252,7 @@ test datasheet-5.1 {two datasheets that differ only in the line naming the runs 
 
 test datasheet-5.2 {a changed figure is a difference} -body {
     ::rocsize::datasheet::compare [sheet c {title "Made from run a." "gain -9.119"}] [sheet d {title "Made from run a." "gain -9.120"}]
-} -result {{2: gain -9.119 | gain -9.120}}
+} -result {{3: gain -9.119 | gain -9.120}}
 
 test datasheet-5.3 {a generated datasheet with a line more differs} -body {
     llength [::rocsize::datasheet::compare [sheet e {title "Made from run a."}] [sheet f {title "Made from run a." "op1db -5.6"}]]

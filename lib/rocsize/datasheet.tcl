@@ -745,7 +745,8 @@ proc ::rocsize::datasheet::corner_table {corners} {
         [table "Corners" {Corner Process "Resistors and capacitors"} $rows]]
 }
 
-# Lines where two datasheets differ, the line that names the runs aside.
+# Lines where two datasheets differ, the line that names the runs aside,
+# each as its number in the generated one and both texts.
 proc ::rocsize::datasheet::compare {committed generated} {
     variable run_mark
     set texts {}
@@ -755,14 +756,16 @@ proc ::rocsize::datasheet::compare {committed generated} {
         if {[llength $marks] != 1} {
             error "datasheet: $path has [llength $marks] lines that name the runs, not one"
         }
-        lappend texts [lreplace $lines [lindex $marks 0] [lindex $marks 0]]
+        set mark [lindex $marks 0]
+        lappend texts [lreplace $lines $mark $mark]
     }
     lassign $texts first second
     set differences {}
     set count [expr {max([llength $first], [llength $second])}]
     for {set k 0} {$k < $count} {incr k} {
         if {[lindex $first $k] ne [lindex $second $k] || $k >= [llength $first] || $k >= [llength $second]} {
-            lappend differences "[expr {$k + 1}]: [lindex $first $k] | [lindex $second $k]"
+            set number [expr {$k < $mark ? $k + 1 : $k + 2}]
+            lappend differences "$number: [lindex $first $k] | [lindex $second $k]"
         }
     }
     return $differences
