@@ -1868,8 +1868,8 @@ typical figure at another condition, a figure without a condition and a
 sample count other than the row's.
 
 Beyond the rows it gives the ports with the IF ports' DC current from the
-typical conv run's post log, the port impedances of the ports rows, the
-floorplan report, and four plots from gnuplot and KLayout: the gain against
+typical conv run's post log, the port impedances of the ports rows with the
+LO input's hand value beside them, the floorplan report, and four plots from gnuplot and KLayout: the gain against
 IF frequency from the ifbw runs, the output power against the available IF
 power from the p1db steps, both at tt, 27 C, 1.8 V and at ss and ff at
 their own conditions, the 40 isolation samples against the limit, and the
@@ -1887,7 +1887,8 @@ The typical and ports runs add four ngspice processes with nine
 transients to a sign-off run. In the ``signoff sim`` run named under
 "Ports", one at a time on one core under ``nice`` while eight other
 simulations shared the machine, p1db took 181 s, conv 34 s, ifbw 43 s and
-ports 92 s, 362 s with the extraction. The generator itself took 4.5 s.
+ports 92 s, 362 s with the extraction. The generator took 4.5 s before it measured the device parameters for the
+hand value itself, with ``benches/device.sp`` at tt, which adds about 6 s.
 No CI run with them has been timed.
 
 The committed datasheet was made from the sign-off run of commit a624cca

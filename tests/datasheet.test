@@ -298,4 +298,9 @@ test datasheet-6.4 {the committed floorplan report reads into rows} -body {
     lindex [::rocsize::datasheet::floorplan [file join $root reports floorplan.txt]] 0
 } -result {{drawn area} 5453.4 um2 {(59.58 x 91.53 um)}}
 
+test datasheet-6.5 {a datasheet without runs, or without the sizing option, fails} -body {
+    list [catch {::rocsize::datasheet::write {} {}} first] $first \
+        [catch {::rocsize::datasheet::write {{build/signoff/mixer run}} {limits a config b floorplan c gds d doc e plots f scratch g}} second] $second
+} -result {1 {datasheet: no run is given} 1 {datasheet: the option sizing is missing}}
+
 cleanupTests

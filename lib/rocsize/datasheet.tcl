@@ -568,7 +568,7 @@ proc ::rocsize::datasheet::layout_picture {gds png} {
 
 # Write the datasheet and its plots. Runs are {folder label} pairs, the
 # first a whole sign-off run with its report. Options: limits, config,
-# floorplan, gds, doc, plots, scratch.
+# sizing, floorplan, gds, doc, plots, scratch.
 proc ::rocsize::datasheet::write {runs options} {
     variable rows
     variable ports
@@ -576,7 +576,7 @@ proc ::rocsize::datasheet::write {runs options} {
     if {[llength $runs] == 0} {
         error "datasheet: no run is given"
     }
-    foreach key {limits config floorplan gds doc plots scratch} {
+    foreach key {limits config sizing floorplan gds doc plots scratch} {
         if {![dict exists $options $key]} {
             error "datasheet: the option $key is missing"
         }
@@ -603,12 +603,23 @@ proc ::rocsize::datasheet::write {runs options} {
         lappend table [row_line $found [dict get $limits $name] $name $label $typical $bound $typical_bound $report]
     }
 
-    # port impedances
+    # port impedances, with the hand value of the LO input from the first
+    # cut's device parameters at tt
+    set parameters [::rocsize::firstcut::measure {process tt temp 27 vdd 1.8 res "" cap ""} [file join $scratch device]]
+    set hand [::rocsize::ports::hand [::rocsize::sizing::load [dict get $options sizing]] $parameters]
+    set side [list [number [dict get $hand r_ohm]] [number [dict get $hand x_ohm]]]
+    set pair [list [number [expr {2 * [dict get $hand r_ohm]}]] [number [expr {2 * [dict get $hand x_ohm]}]]]
     set port_rows {}
     foreach {label frequency row} $ports {
         set r [typical_value $found ${row}_r]
         set x [typical_value $found ${row}_x]
-        lappend port_rows [list $label $frequency [number $r] [number $x]]
+        set line [list $label $frequency [number $r] [number $x]]
+        switch -- $row {
+            port_lo_p - port_lo_n {lappend line {*}$side}
+            port_lo_diff {lappend line {*}$pair}
+            default {lappend line "" ""}
+        }
+        lappend port_rows $line
     }
 
     # IF port current of the references, from the typical conv run
@@ -707,7 +718,8 @@ proc ::rocsize::datasheet::write {runs options} {
 
     lappend lines "Port impedances" "---------------" ""
     lappend lines "The impedances are read from the ports bench at tt, 27 C, 1.8 V with the LO running at 0 dBm. The LO input is taken at the LO tone itself, the RF output with a -30 dBm probe at 925 MHz and the IF input with a -30 dBm differential probe at 10 MHz, each port behind its 50 ohm source or load." ""
-    lappend lines {*}[table "Port impedances at tt, 27 C, 1.8 V" {Port Frequency "R (ohm)" "X (ohm)"} $port_rows]
+    lappend lines "The hand value of one LO side is Rt in parallel with Cin in series with the buffer gate, whose load is its gate capacitance plus its overlap times one plus the buffer gain, with the bias resistor across it. It takes the first cut's device parameters at tt, 27 C, 1.8 V (Rt [number [dict get $hand rt_ohm]] ohm, Cin [number [dict get $hand cin_ff]] fF, gate load [number [dict get $hand gate_ff]] fF at a buffer gain of [number [dict get $hand buffer_gain]]). The pair's hand value is twice that of one side." ""
+    lappend lines {*}[table "Port impedances at tt, 27 C, 1.8 V" {Port Frequency "R (ohm)" "X (ohm)" "Hand R (ohm)" "Hand X (ohm)"} $port_rows]
 
     lappend lines "Supply current and area" "-----------------------" ""
     lappend lines "Only the LO buffer and the bias references draw supply current. The idd row above gives it with the LO applied. The drawn area and its split are taken from the floorplan report." ""
