@@ -1873,7 +1873,8 @@ LO input's hand value beside them, the floorplan report, and four plots from gnu
 IF frequency from the ifbw runs, the output power against the available IF
 power from the p1db steps, both at tt, 27 C, 1.8 V and at ss and ff at
 their own conditions, the 40 isolation samples against the limit, and the
-layout drawn from the GDS by ``bin/layout-picture.py``. The data of the
+layout drawn from the GDS by ``bin/layout-picture.py`` in the Python that
+``$PYTHON_EXE`` names, or else ``python3``. The data of the
 first two plots is also printed as tables, so that every plotted figure is
 in the text.
 

@@ -277,16 +277,25 @@ test datasheet-6.1 {plots fail without gnuplot} -setup {
     set ::env(PATH) $saved
 } -returnCodes error -result {datasheet: gnuplot is not installed}
 
-test datasheet-6.2 {the layout picture fails without PYTHON_EXE} -setup {
+test datasheet-6.2 {the layout picture fails without PYTHON_EXE and python3} -setup {
     set saved [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}]
+    set path $::env(PATH)
     unset -nocomplain ::env(PYTHON_EXE)
+    set ::env(PATH) [scratch datasheet nopython]
+    auto_reset
 } -body {
     ::rocsize::datasheet::layout_picture nothing.gds nothing.png
 } -cleanup {
+    set ::env(PATH) $path
+    auto_reset
     if {$saved ne ""} {
         set ::env(PYTHON_EXE) $saved
     }
-} -returnCodes error -result {datasheet: PYTHON_EXE is unset, so KLayout cannot draw the layout}
+} -returnCodes error -result {datasheet: PYTHON_EXE is unset and python3 is not on PATH, so KLayout cannot draw the layout}
+
+test datasheet-6.2a {the layout picture of a missing GDS fails} -body {
+    ::rocsize::datasheet::layout_picture [file join [scratch datasheet nogds] mixer.gds] nothing.png
+} -returnCodes error -match glob -result {datasheet: no layout */mixer.gds}
 
 test datasheet-6.3 {a floorplan line that does not parse fails} -body {
     set path [file join [scratch datasheet floorplan] floorplan.txt]

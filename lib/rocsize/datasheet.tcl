@@ -549,16 +549,19 @@ proc ::rocsize::datasheet::terminal {path} {
     return "set terminal pngcairo size 900,600 font 'DejaVu Sans,12'\nset output '$path'\nset grid\nset key bottom right\n"
 }
 
-# Layout picture through KLayout's Python module.
+# Layout picture through KLayout's Python module, in the Python that
+# PYTHON_EXE names or else python3.
 proc ::rocsize::datasheet::layout_picture {gds png} {
-    if {![info exists ::env(PYTHON_EXE)] || $::env(PYTHON_EXE) eq ""} {
-        error "datasheet: PYTHON_EXE is unset, so KLayout cannot draw the layout"
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        set python $::env(PYTHON_EXE)
+    } elseif {[set python [auto_execok python3]] eq ""} {
+        error "datasheet: PYTHON_EXE is unset and python3 is not on PATH, so KLayout cannot draw the layout"
     }
     if {![file readable $gds]} {
         error "datasheet: no layout $gds"
     }
     set script [file join $::rocsize::root bin layout-picture.py]
-    if {[catch {exec $::env(PYTHON_EXE) $script $gds $png 2>@1} message]} {
+    if {[catch {exec {*}$python $script $gds $png 2>@1} message]} {
         error "datasheet: the layout picture failed: [lindex [split $message \n] 0]"
     }
     if {![file exists $png]} {

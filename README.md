@@ -41,7 +41,7 @@ Every point of a bench at one process corner (stimulus levels, temperatures and 
 | sky130A under `$PDK_ROOT` | device models and layout rules |
 | `signoff` | the project's sign-off command, installed on the machine |
 | gnuplot (Debian's gnuplot-nox) | the datasheet's plots |
-| KLayout's Python module under `$PYTHON_EXE` | the datasheet's layout picture |
+| KLayout's Python module in `$PYTHON_EXE`, or else in `python3` | the datasheet's layout picture |
 
 Sign-off is the command `signoff run signoff/mixer.toml`. It runs the kit's DRC and LVS, extracts parasitics, simulates the benches on the extracted netlist at every corner and mismatch sample of `signoff/mixer.limits.toml`, and holds each figure against the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every row, view and fault of the specification that is not met or not built yet, with its reason.
 
