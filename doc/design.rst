@@ -1849,7 +1849,7 @@ sign-off run folders, the first a whole ``signoff run`` with its
 ``report.json``. ``make datasheet`` gives it ``build/signoff/mixer`` and the
 commit at HEAD. Each row is taken whole from the first run that holds it,
 and the run labels are printed in the one line that starts with "Made
-from". The limits come from the locked limits and the project's
+from", together with the run's verdict. The limits come from the locked limits and the project's
 configuration, and the corners' own temperatures and supplies from the
 locked limits.
 
