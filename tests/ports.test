@@ -70,6 +70,11 @@ test ports-1.1 {a series RC on each LO side reads its own R and X within 2 perce
     list [agrees $figures lo_p [series 120 2e-12 915e6] 0.02] [agrees $figures lo_n [series 80 3e-12 915e6] 0.02]
 } -result {ok ok}
 
+test ports-1.1a {the small in-phase LO probe reads the same networks within 2 percent} -body {
+    set figures [run_case ports_rc]
+    list [agrees $figures lo_probe_p [series 120 2e-12 915e6] 0.02] [agrees $figures lo_probe_n [series 80 3e-12 915e6] 0.02]
+} -result {ok ok}
+
 test ports-1.2 {the RF port reads the series RC of the case at 925 MHz within 2 percent} -body {
     agrees [run_case ports_rc] rf [series 30 5e-12 925e6] 0.02
 } -result ok
@@ -85,8 +90,10 @@ test ports-1.4 {the LO pair of unequal sides reads the differential impedance of
     set zn [series 80 3e-12 915e6]
     set top [add [multiply $zp [add {50 0} $zn]] [multiply $zn [add {50 0} $zp]]]
     lassign [::rocsize::ports::divide $top [add {100 0} $zp $zn]] r x
-    agrees [run_case ports_rc] lo_diff [list [expr {2 * $r}] [expr {2 * $x}]] 0.02
-} -result ok
+    set figures [run_case ports_rc]
+    list [agrees $figures lo_diff [list [expr {2 * $r}] [expr {2 * $x}]] 0.02] \
+        [agrees $figures lo_probe_diff [list [expr {2 * $r}] [expr {2 * $x}]] 0.02]
+} -result {ok ok}
 
 # impedance from phasors
 
@@ -125,7 +132,7 @@ test ports-2.4 {a probe off the coherent grid fails} -body {
 
 proc post_case {name edit} {
     set folder [scratch ports post $name]
-    foreach file {ports_rf.dat ports_if.dat ports.stim} {
+    foreach file {ports_rf.dat ports_if.dat ports_lo.dat ports.stim} {
         file copy [file join $::root build tests ports ports_rc $file] [file join $folder $file]
     }
     apply [list {folder} $edit] $folder
@@ -137,6 +144,18 @@ test ports-3.1 {the post fails without the IF waveform} -setup {
 } -body {
     ::rocsize::ports::figures [post_case missing {file delete [file join $folder ports_if.dat]}]
 } -returnCodes error -match glob -result {ports: no waveform file */ports_if.dat}
+
+test ports-3.1a {the post fails without the LO probe waveform} -setup {
+    run_case ports_rc
+} -body {
+    ::rocsize::ports::figures [post_case nolo {file delete [file join $folder ports_lo.dat]}]
+} -returnCodes error -match glob -result {ports: no waveform file */ports_lo.dat}
+
+test ports-3.1b {an LO probe run the same as the first has no current step and fails} -setup {
+    run_case ports_rc
+} -body {
+    ::rocsize::ports::figures [post_case nostep {file copy -force [file join $folder ports_rf.dat] [file join $folder ports_lo.dat]}]
+} -returnCodes error -result {ports: no current at the probe frequency}
 
 test ports-3.2 {the post fails on a garbled stimulus line} -setup {
     run_case ports_rc

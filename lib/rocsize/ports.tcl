@@ -26,38 +26,58 @@ proc ::rocsize::ports::tone {table name frequency} {
 # Impedance into a port at one frequency, as {R X}, from the voltages on
 # both ends of the series source resistance.
 proc ::rocsize::ports::impedance {table source port frequency} {
-    variable resistance
-    set near [tone $table v($port) $frequency]
-    set current [subtract [tone $table v($source) $frequency] $near]
-    lassign [divide $near $current] r x
-    return [list [expr {$r * $resistance}] [expr {$x * $resistance}]]
+    return [ratio [pair $table $source $port $frequency]]
 }
 
-# Differential impedance of a port pair: the voltage across the pair over
-# the half-difference of the currents into its two sides.
+# Differential impedance of a port pair at one frequency.
 proc ::rocsize::ports::differential {table sources ports frequency} {
-    variable resistance
     lassign $sources source_p source_n
     lassign $ports port_p port_n
-    set near_p [tone $table v($port_p) $frequency]
-    set near_n [tone $table v($port_n) $frequency]
-    set current_p [subtract [tone $table v($source_p) $frequency] $near_p]
-    set current_n [subtract [tone $table v($source_n) $frequency] $near_n]
-    set across [subtract $near_p $near_n]
-    set current [lmap p $current_p n $current_n {expr {($p - $n) / 2.0}}]
-    lassign [divide $across $current] r x
+    return [across [pair $table $source_p $port_p $frequency] [pair $table $source_n $port_n $frequency]]
+}
+
+# Phasors of a source and its port at one frequency, each the difference
+# between two runs where a second table is given.
+proc ::rocsize::ports::pair {table source port frequency {base ""}} {
+    set ends [list [tone $table v($source) $frequency] [tone $table v($port) $frequency]]
+    if {$base ne ""} {
+        set ends [lmap end $ends start [list [tone $base v($source) $frequency] [tone $base v($port) $frequency]] {
+            subtract $end $start
+        }]
+    }
+    return $ends
+}
+
+# Impedance from the phasors at both ends of the series source
+# resistance, as {R X}.
+proc ::rocsize::ports::ratio {ends} {
+    variable resistance
+    lassign $ends far near
+    lassign [divide $near [subtract $far $near]] r x
     return [list [expr {$r * $resistance}] [expr {$x * $resistance}]]
 }
 
-# Figures of the ports bench from its two waveforms. The LO port is read at
-# the LO's own tone in the first run, because a probe at 915 MHz cannot be
-# told apart from the LO.
+# Differential impedance from the ends of both sides: the voltage across
+# the pair over the half-difference of the currents into its two sides.
+proc ::rocsize::ports::across {ends_p ends_n} {
+    variable resistance
+    lassign $ends_p far_p near_p
+    lassign $ends_n far_n near_n
+    set current [lmap p [subtract $far_p $near_p] n [subtract $far_n $near_n] {expr {($p - $n) / 2.0}}]
+    lassign [divide [subtract $near_p $near_n] $current] r x
+    return [list [expr {$r * $resistance}] [expr {$x * $resistance}]]
+}
+
+# Figures of the ports bench from its three waveforms. The LO port is read
+# twice: at the LO's own tone, which is what the LO source sees, and from
+# the small in-phase step of the third run against the first.
 proc ::rocsize::ports::figures {folder} {
-    set stimulus [::rocsize::bench::read_stimulus [file join $folder ports.stim] {flo frf fif}]
+    set stimulus [::rocsize::bench::read_stimulus [file join $folder ports.stim] {flo frf fif lo_step}]
     set figures [dict create]
     foreach {run names} {
         rf {lo_p_src lo_p lo_n_src lo_n rf_src rf}
         if {if_p_src if_p if_n_src if_n}
+        lo {lo_p_src lo_p lo_n_src lo_n}
     } {
         set path [file join $folder ports_$run.dat]
         if {![file exists $path]} {
@@ -77,6 +97,11 @@ proc ::rocsize::ports::figures {folder} {
     dict set results lo_p [impedance $tables(rf) lo_p_src lo_p $flo]
     dict set results lo_n [impedance $tables(rf) lo_n_src lo_n $flo]
     dict set results lo_diff [differential $tables(rf) {lo_p_src lo_n_src} {lo_p lo_n} $flo]
+    set probe_p [pair $tables(lo) lo_p_src lo_p $flo $tables(rf)]
+    set probe_n [pair $tables(lo) lo_n_src lo_n $flo $tables(rf)]
+    dict set results lo_probe_p [ratio $probe_p]
+    dict set results lo_probe_n [ratio $probe_n]
+    dict set results lo_probe_diff [across $probe_p $probe_n]
     dict set results rf [impedance $tables(rf) rf_src rf [dict get $stimulus frf]]
     dict set results if_diff [differential $tables(if) {if_p_src if_n_src} {if_p if_n} [dict get $stimulus fif]]
     dict for {name pair} $results {
