@@ -164,7 +164,7 @@ test datasheet-4.1 {a row without its typical figure fails} -body {
 
 test datasheet-4.2 {the missing typical figures are all named} -body {
     ::rocsize::datasheet::missing [found_with named [lrange $gain_lines 0 2]] $report
-} -match glob -result {gain_typical op1db op1db_typical op1db_bound op1db_bound_typical ifbw *port_if_diff_x}
+} -match glob -result {gain_typical op1db op1db_typical op1db_bound op1db_bound_typical ifbw *port_lo_probe_diff_x port_rf_r port_rf_x port_if_diff_r port_if_diff_x}
 
 test datasheet-4.3 {a typical figure at another condition fails} -body {
     line_of gain [found_with elsewhere [list {*}[lrange $gain_lines 0 2] "gain_typical,tt temp=125 vdd=1.8,-8.2,dB,layout"]]

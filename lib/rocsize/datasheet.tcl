@@ -18,11 +18,14 @@ namespace eval ::rocsize::datasheet {
 
     # port rows: label, frequency, row prefix
     variable ports {
-        "LO_P"             "915 MHz" port_lo_p
-        "LO_N"             "915 MHz" port_lo_n
-        "LO_P to LO_N"     "915 MHz" port_lo_diff
-        "RF"               "925 MHz" port_rf
-        "IF_P to IF_N"     "10 MHz"  port_if_diff
+        "LO_P, at the LO"              "915 MHz" port_lo_p
+        "LO_N, at the LO"              "915 MHz" port_lo_n
+        "LO_P to LO_N, at the LO"      "915 MHz" port_lo_diff
+        "LO_P, small probe"            "915 MHz" port_lo_probe_p
+        "LO_N, small probe"            "915 MHz" port_lo_probe_n
+        "LO_P to LO_N, small probe"    "915 MHz" port_lo_probe_diff
+        "RF"                           "925 MHz" port_rf
+        "IF_P to IF_N"                 "10 MHz"  port_if_diff
     }
 
     # the corners whose own condition the plots show, beside the typical one
@@ -618,8 +621,8 @@ proc ::rocsize::datasheet::write {runs options} {
         set x [typical_value $found ${row}_x]
         set line [list $label $frequency [number $r] [number $x]]
         switch -- $row {
-            port_lo_p - port_lo_n {lappend line {*}$side}
-            port_lo_diff {lappend line {*}$pair}
+            port_lo_p - port_lo_n - port_lo_probe_p - port_lo_probe_n {lappend line {*}$side}
+            port_lo_diff - port_lo_probe_diff {lappend line {*}$pair}
             default {lappend line "" ""}
         }
         lappend port_rows $line
@@ -720,7 +723,7 @@ proc ::rocsize::datasheet::write {runs options} {
     lappend lines {*}[corner_table $corners]
 
     lappend lines "Port impedances" "---------------" ""
-    lappend lines "The impedances are read from the ports bench at tt, 27 C, 1.8 V with the LO running at 0 dBm. The LO input is taken at the LO tone itself, the RF output with a -30 dBm probe at 925 MHz and the IF input with a -30 dBm differential probe at 10 MHz, each port behind its 50 ohm source or load." ""
+    lappend lines "The impedances are read from the ports bench at tt, 27 C, 1.8 V with the LO running at 0 dBm, each port behind its 50 ohm source or load. The LO input is read twice: at the LO tone itself, which is what the 0 dBm LO source sees, and as the small-signal impedance of an in-phase step of 10 percent in the LO amplitude. The RF output is read with a -30 dBm probe at 925 MHz and the IF input with a -30 dBm differential probe at 10 MHz." ""
     lappend lines "The hand value of one LO side is Rt in parallel with Cin in series with the buffer gate, whose load is its gate capacitance plus its overlap times one plus the buffer gain, with the bias resistor across it. It takes the first cut's device parameters at tt, 27 C, 1.8 V (Rt [number [dict get $hand rt_ohm]] ohm, Cin [number [dict get $hand cin_ff]] fF, gate load [number [dict get $hand gate_ff]] fF at a buffer gain of [number [dict get $hand buffer_gain]]). The pair's hand value is twice that of one side." ""
     lappend lines {*}[table "Port impedances at tt, 27 C, 1.8 V" {Port Frequency "R (ohm)" "X (ohm)" "Hand R (ohm)" "Hand X (ohm)"} $port_rows]
 
