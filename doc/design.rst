@@ -1579,19 +1579,27 @@ Ports
 ^^^^^
 
 ``benches/ports.sp`` reads the port impedances with the LO running at
-0 dBm from its two antiphase 50 ohm sources. It runs two transients in one
-process. In the first, a -30 dBm probe at 925 MHz (20 mV open-circuit
+0 dBm from its two antiphase 50 ohm sources. It runs three transients in
+one process. In the first, a -30 dBm probe at 925 MHz (20 mV open-circuit
 amplitude) drives RF through the 50 ohm that stands for the load, and the
 IF sources sit at 0 V. In the second, the RF probe is off and a -30 dBm
-differential probe at 10 MHz drives the IF sources. The probes run apart
-because the RF probe lands at 10 MHz on the IF ports. ``bin/rocsize post
-ports`` takes the complex single-bin DFT of each port voltage and of the
-source voltage behind its 50 ohm over the usual window, forms the port
-current as their difference over 50 ohm, and prints R and X of V/I. A
-differential figure is the voltage across the pair over half the
-difference of the two currents. The LO input is read at the LO tone
-itself, because a probe at 915 MHz cannot be told apart from the LO, so
-it is the impedance that the 0 dBm LO sees.
+differential probe at 10 MHz drives the IF sources. In the third, both
+probes are off and the LO amplitude is raised by 10 percent in phase
+(lo_step). The probes run apart because the RF probe lands at 10 MHz on
+the IF ports. ``bin/rocsize post ports`` takes the complex single-bin DFT
+of each port voltage and of the source voltage behind its 50 ohm over the
+usual window, forms the port current as their difference over 50 ohm, and
+prints R and X of V/I. A differential figure is the voltage across the
+pair over half the difference of the two currents.
+
+A probe at 915 MHz cannot be told apart from the LO within one run, so the
+LO input is read in two ways. The lo figures take V/I at the LO tone of the
+first run, which is the impedance that the 0 dBm LO source sees. The
+lo_probe figures take the differences of V and I at 915 MHz between the
+third run and the first, which is the small-signal impedance for a probe in
+phase with the LO. The RF probe of the first run puts nothing at 915 MHz on
+the LO ports, because it mixes only to 925 MHz plus or minus multiples of
+915 MHz.
 
 .. table:: ports figures
 
@@ -1601,6 +1609,9 @@ it is the impedance that the 0 dBm LO sees.
    lo_p_r_ohm, lo_p_x_ohm            LO_P at 915 MHz, LO_N driven in antiphase
    lo_n_r_ohm, lo_n_x_ohm            LO_N at 915 MHz
    lo_diff_r_ohm, lo_diff_x_ohm      across LO_P and LO_N at 915 MHz
+   lo_probe_p_r_ohm, ..._x_ohm       LO_P for the in-phase step of the LO
+   lo_probe_n_r_ohm, ..._x_ohm       LO_N for the in-phase step
+   lo_probe_diff_r_ohm, ..._x_ohm    across the pair for the in-phase step
    rf_r_ohm, rf_x_ohm                RF at 925 MHz, IF ports in 50 ohm
    if_diff_r_ohm, if_diff_x_ohm      across IF_P and IF_N at 10 MHz, RF in 50 ohm
    ================================  ===========================================
@@ -1623,7 +1634,8 @@ the two networks give with antiphase 50 ohm sources.
    IF pair       200 ohm, 100 pF each side: 400 - j318.31  400.66 - j318.73
    ============  ========================================  ====================
 
-The reactances at 915 MHz and 925 MHz read 0.7 percent low. That is the
+The lo_probe figures of this linear case equal the lo figures to six
+digits. The reactances at 915 MHz and 925 MHz read 0.7 percent low. That is the
 frequency warping of the trapezoidal integration at the 50 ps step,
 (omega h)^2 / 12 = 0.69 percent at 915 MHz, and it applies to the mixer's
 figures too.
@@ -1634,31 +1646,36 @@ cut's gate capacitance plus its overlap times one plus the buffer gain, with
 Rbb across it. With the first cut's tt parameters of
 ``tests/cases/firstcut_parameters.tcl`` and the committed sizing, Rt is
 639.2 ohm, Cin 429.4 fF, the gate load 75.3 fF at a buffer gain of 2.52 and
-Rbb 40.4 kohm. The ports runs below were made at commit 5c851c2, on the
+Rbb 40.4 kohm. The ports runs below were made at commit 4a835fd, on the
 schematic with ``bin/rocsize sim benches/ports.sp cells/mixer.spice`` and on
 the extracted netlist of the sign-off run at a624cca (the same netlist,
-byte for byte, as a fresh extraction at 5c851c2) with ``signoff sim
+byte for byte, as a fresh extraction at 4a835fd) with ``signoff sim
 signoff/mixer.toml conv p1db ifbw ports -j 1 --corner tt --samples 0 --at
 temp=27 --at vdd=1.8``.
 
 .. table:: LO input at 915 MHz, tt, 27 C, 1.8 V
 
-   ===========================  ==================  ==================
-   source                       one side (ohm)      pair (ohm)
-   ===========================  ==================  ==================
-   hand value                   599.4 - j139.6      1198.9 - j279.2
-   schematic                    587.5 - j129.5      1175.3 - j259.4
-   extracted                    587.4 - j155.6      1174.9 - j311.2
-   ===========================  ==================  ==================
+   ==================================  ==================  ==================
+   source                              one side (ohm)      pair (ohm)
+   ==================================  ==================  ==================
+   hand value                          599.4 - j139.6      1198.9 - j279.2
+   schematic, at the LO                587.5 - j129.5      1175.3 - j259.4
+   schematic, small probe              612.2 - j105.4      1223.8 - j211.0
+   extracted, at the LO                587.4 - j155.6      1174.9 - j311.2
+   extracted, small probe              615.0 - j145.0      1230.0 - j289.2
+   ==================================  ==================  ==================
 
-R agrees with the hand value within 2 percent. X is 7 percent under it on
-the schematic and 11 percent over it after extraction, where the wiring adds
-capacitance to the gate node. ``tests/ports.test`` runs the schematic case
-and holds each side within 5 percent in R and 15 percent in X of the hand
-value. The extracted run also read 46.49 - j18.64 ohm at RF and
-285.9 - j9.62 ohm across the IF pair (the schematic read 39.11 - j17.98 and
-261.8 - j6.91 ohm). The ports rows of ``signoff/mixer.toml`` run at tt
-alone, without a bound.
+After extraction the small-probe reading lies within 3 percent in R and
+4 percent in X of the hand value, and the reading at the LO within 2 percent
+in R and 11 percent in X. The two readings differ because the buffer's gate
+capacitance and gain change over the LO swing. On the schematic the small
+probe reads X 25 percent under the hand value, so the wiring of the gate
+node carries a good part of the input reactance. ``tests/ports.test`` runs
+the schematic case and holds each side at the LO within 5 percent in R and
+15 percent in X of the hand value. The extracted run also read
+46.49 - j18.64 ohm at RF and 285.9 - j9.62 ohm across the IF pair (the
+schematic read 39.11 - j17.98 and 261.8 - j6.91 ohm). The ports rows of
+``signoff/mixer.toml`` run at tt alone, without a bound.
 
 Typical rows
 ^^^^^^^^^^^^
@@ -1884,16 +1901,16 @@ from the committed one, the "Made from" line aside. The PNG files are not
 compared. Two runs of the generator on the same runs gave identical PNG
 files with gnuplot 6.0.
 
-The typical and ports runs add four ngspice processes with nine
-transients to a sign-off run. In the ``signoff sim`` run named under
-"Ports", one at a time on one core under ``nice`` while eight other
-simulations shared the machine, p1db took 181 s, conv 34 s, ifbw 43 s and
-ports 92 s, 362 s with the extraction. The generator took 4.5 s before it measured the device parameters for the
+The typical and ports runs add four ngspice processes with ten transients
+to a sign-off run. In the ``signoff sim`` run named under "Ports", one at a
+time on one core under ``nice`` while eight other simulations shared the
+machine, p1db took 184 s, conv 43 s, ifbw 38 s and ports 90 s, 367 s with
+the extraction. The generator took 4.5 s before it measured the device parameters for the
 hand value itself, with ``benches/device.sp`` at tt, which adds about 6 s.
 No CI run with them has been timed.
 
 The committed datasheet was made from the sign-off run of commit a624cca
-(the same sizing and drawn geometry as commit 5c851c2) and, for the typical
+(the same sizing and drawn geometry as commit 4a835fd) and, for the typical
 and ports rows that it lacks, from the ``signoff sim`` run named under
 "Ports", on the same extracted netlist. A whole ``signoff run`` of the
 branch that holds these rows has not been made, so the committed datasheet

@@ -19,7 +19,7 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, a gat
 
 The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build (`make views` also copies the floorplan report to `reports/floorplan.txt`, compared the same way), and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
 
-The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression), ifbw (IF bandwidth) and ports (port impedances). The ports bench runs the LO at 0 dBm and reads R and X of the LO input at 915 MHz (each side and across the pair), of the RF output at 925 MHz with a -30 dBm probe and of the IF input at 10 MHz with a -30 dBm differential probe. Its rows, and the typical rows of conv, p1db and ifbw at tt, 27 C, 1.8 V, are stretch rows without a bound, so they are printed and gate nothing. Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
+The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression), ifbw (IF bandwidth) and ports (port impedances). The ports bench runs the LO at 0 dBm and reads R and X of the LO input at 915 MHz (each side and across the pair, at the LO tone and for a small in-phase step of the LO), of the RF output at 925 MHz with a -30 dBm probe and of the IF input at 10 MHz with a -30 dBm differential probe. Its rows, and the typical rows of conv, p1db and ifbw at tt, 27 C, 1.8 V, are stretch rows without a bound, so they are printed and gate nothing. Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
 Every point of a bench at one process corner (stimulus levels, temperatures and supplies) runs in one ngspice process with one load of the model library, one point after another, with the supply and the temperature set by `alterparam` and `reset`. Different benches at one corner still load it once each (see `signoff/pending`). A transient that passes 60000 time points is stopped by ngspice and fails the run, so a hung run ends by count and not by the clock. `make runner-check` extracts the built layout with `signoff extract` and checks that a point which follows another in one process gives the same figures, to six digits, as a process of its own (conv, p1db, ifbw, search, device and p1db_drive). It needs `make layout` and takes about 15 minutes of one core.
 
