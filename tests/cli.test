@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias|datasheet|datasheet-check *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
@@ -75,5 +75,17 @@ test cli-1.11 {sim with -set and no value, or a garbled setting, gives its usage
 test cli-1.12 {bias of a missing sizing exits 1 before any run} -body {
     lindex [command_line bias [file join $cases no_such.sizing.tcl] [file join [scratch cli bias] out.tcl]] 0
 } -result 1
+
+test cli-1.13 {datasheet with a run and no label, or an unknown option, gives its usage} -body {
+    list [lindex [command_line datasheet build/signoff/mixer] 0] [lindex [command_line datasheet -pages x run label] 0]
+} -result {2 2}
+
+test cli-1.14 {datasheet-check of two datasheets whose figures differ prints the line and exits 1} -body {
+    set folder [scratch cli datasheet]
+    write_file [file join $folder a.rst] "Made from run a.\ngain -9.119\n"
+    write_file [file join $folder b.rst] "Made from run b.\ngain -9.2\n"
+    set status [catch {exec tclsh $rocsize datasheet-check [file join $folder a.rst] [file join $folder b.rst]} message]
+    list $status [lindex [split $message \n] 0] [lindex [split $message \n] end]
+} -result {1 {2: gain -9.119 | gain -9.2} {rocsize: datasheet: the figures differ from the committed datasheet on 1 lines}}
 
 cleanupTests
