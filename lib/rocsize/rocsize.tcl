@@ -27,7 +27,7 @@ proc ::rocsize::replace {path text module} {
     return $path
 }
 
-foreach module {spec meas sizing netlist dft sweep tones bench p1db ifbw deck ngspice drive firstcut search evaluate resistors floorplan} {
+foreach module {spec meas sizing netlist dft sweep tones bench p1db ifbw deck ngspice drive firstcut search evaluate resistors floorplan model} {
     source [file join $::rocsize::home $module.tcl]
 }
 
