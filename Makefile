@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff clean
+.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff model-check clean
 
 all: netlist layout resistors
 
@@ -43,6 +43,12 @@ firstcut-check:
 
 signoff: netlist layout resistors
 	signoff run signoff/mixer.toml
+
+# the Verilog-A model against the extracted figures of the last sign-off run
+VALUES ?= build/signoff/mixer/spec/values.csv
+
+model-check:
+	tclsh bin/rocsize model-check $(VALUES)
 
 clean:
 	rm -rf build

@@ -12,11 +12,14 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, a gat
 | tests | `make test` |
 | the runner's points against processes of their own, on the extracted cell | `make runner-check` |
 | first cut against ngspice | `make firstcut-check` |
+| Verilog-A model against the last sign-off run | `make model-check` |
 | continuous integration | `bash .ci/run` |
 
 `make netlist` writes `cells/mixer.spice` from `design/mixer.sizing.tcl`, and `make layout` draws the cell in Magic into `build/gds/mixer.gds`, runs Magic's full DRC, writes the LEF to `build/lef/mixer.lef` and the floorplan report to `build/floorplan.txt`, and then runs the guard check (`bin/check-guard.tcl`), which fails the build when a matched pair has no closed tap ring on VSS. `make resistors` checks every drawn resistor against the schematic. It runs apart from the layout build, so that a short drawn into the layout still reaches sign-off's LVS. Nothing under `build/` is committed.
 
 The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build (`make views` also copies the floorplan report to `reports/floorplan.txt`, compared the same way), and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
+
+The Verilog-A model is `views/mixer.va` (module `mixer_va`), wrapped as the subcircuit `mixer` with the cell's seven ports in `views/mixer_va.spice`. Its parameter sets, one `.lib` section per corner (`tt`, `ss_reslow_caplow`, `ff_reslow_caplow`), are in the generated file `views/mixer_va.lib`. OpenVAF compiles the model into `build/`, and ngspice loads it with `pre_osdi` before it reads the circuit. `bin/rocsize fit RUNS [-run LABEL] [-devices PATH] [-output PATH]` fits the parameter sets to the extracted runs of a sign-off run folder (such as `build/signoff/mixer`) and writes `views/mixer_va.lib`, whose first line names the command and the run. `make model-check` runs conv and p1db on the model at the twelve conditions through the project's runner and compares gain and op1db with the extracted figures in `build/signoff/mixer/spec/values.csv` (`make model-check VALUES=PATH` reads another), and fails on a difference over 1 dB or an op1db that is a lower bound on either side. CI runs it after sign-off.
 
 The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression) and ifbw (IF bandwidth). Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
