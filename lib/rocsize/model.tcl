@@ -340,9 +340,10 @@ proc ::rocsize::model::solve {jacobian residuals} {
     return $steps
 }
 
-# Fit the scale factors of every corner to the extracted runs at the fitted
+# Fit the knobs of every corner to the extracted runs at the fitted
 # conditions, by a fixed count of Gauss-Newton iterations with forward
-# differences. Returns the parameter sets by section and a log of the fit.
+# differences, each step held within the knob's bounds and move. Returns the
+# parameter sets by section and a log of the fit.
 proc ::rocsize::model::fit {runs sizing devices osdi folder} {
     variable corners
     variable fitted
@@ -374,6 +375,7 @@ proc ::rocsize::model::fit {runs sizing devices osdi folder} {
         dict set current $corner [dict map {name settings} $knobs {lindex $settings 0}]
     }
     set log {}
+    set best [dict create]
     for {set iteration 0} {$iteration <= $iterations} {incr iteration} {
         set base [evaluate $starts $current $osdi [file join $folder base] $runs_list]
         set lines {}
@@ -383,6 +385,10 @@ proc ::rocsize::model::fit {runs sizing devices osdi folder} {
                 [join [lmap name $names {format "%s %.5g" $name [dict get $current $corner $name]}] ", "] \
                 [join [lmap value $residual {format %.3f $value}] " "]]
             dict set distances $corner $residual
+            set squares [tcl::mathop::+ {*}[lmap value $residual {expr {$value * $value}}]]
+            if {![dict exists $best $corner] || $squares < [lindex [dict get $best $corner] 0]} {
+                dict set best $corner [list $squares $iteration [dict get $current $corner]]
+            }
         }
         lappend log {*}$lines
         if {$iteration == $iterations} break
@@ -419,10 +425,12 @@ proc ::rocsize::model::fit {runs sizing devices osdi folder} {
         }
     }
 
+    # the iterations need not fall monotonically, so each corner keeps its best
     set sets [dict create]
     dict for {corner entry} $corners {
-        dict set sets [section [dict get $entry condition]] \
-            [adjust [dict get $starts $corner] [dict get $current $corner]]
+        lassign [dict get $best $corner] squares iteration chosen
+        lappend log [format "%s: iteration %d kept, sum of squares %.4f" $corner $iteration $squares]
+        dict set sets [section [dict get $entry condition]] [adjust [dict get $starts $corner] $chosen]
     }
     return [list $sets $log]
 }
