@@ -1329,6 +1329,193 @@ with ``xschem -n -q`` and compares the instance line with the subcircuit's
 port list, and a copy with LO_P and LO_N swapped must differ.
 
 
+Verilog-A model
+---------------
+
+``views/mixer.va`` holds the module ``mixer_va``, a behavioural model of
+the cell built from the cell's own elements, for transmitter simulations
+around the mixer. ``views/mixer_va.spice`` wraps it as the subcircuit
+``mixer`` with the seven ports in the order of ``cells/mixer.spice``, so a
+testbench of the cell runs on the model unchanged. OpenVAF compiles the
+module into ``build/`` with ``--target_cpu generic``, and the deck loads it
+with ``pre_osdi`` in a control block ahead of the circuit. The process
+corner selects a ``.lib`` section of the generated parameter file
+``views/mixer_va.lib``, named as the runner labels the corner (``tt``,
+``ss_reslow_caplow``, ``ff_reslow_caplow``). A corner without a section
+fails before any run. The temperature enters through ``$temperature`` and
+the supply through V(VDD).
+
+Every transistor of the model (M1, M2, the references MB1 and MB2, the
+buffer devices M3 and M4 and the mirror M6) carries the long-channel EKV
+current with its bulk on VSS,
+
+   I = 2 n beta Ut^2 [ln^2(1 + exp((Vg - Vt - n Vs) / (2 n Ut)))
+   - ln^2(1 + exp((Vg - Vt - n Vd) / (2 n Ut)))],
+
+which is symmetric in drain and source, runs from subthreshold through
+saturation to triode, and gives beta (Vg - Vt) of channel conductance at
+small drain voltage. Ut is kT/q at ``$temperature``, Vt moves by kt1 per
+kelvin from tnom (27 C) and beta scales as (T/Tnom)^ute. The switch
+overdrive falls as the IF swings the source, so compression comes out of
+the channels and is not written into the model. The references are the
+same devices as diodes from VB1 and VB2 to their IF nodes with Rbs, Rb and
+Cbp around them, so the bias rides on the IF node, follows it through the
+Rb-Cc pole and droops as a peak detector at large IF levels, as the cell
+does. The buffer halves are common-source stages with their RL loads to VDD,
+which limit at cutoff and in triode and draw their current from VDD. The
+rest is linear.
+
+.. table:: Elements of the model
+
+   ==============  ====================================  ==================
+   element         model                                 parameters
+   ==============  ====================================  ==================
+   M1, M2          EKV channel RF to IF_P and IF_N,      sw_beta, sw_vth,
+                   half of the gate charge at each end   sw_n, sw_cg
+   gate nodes      capacitance to VSS                    cgp
+   MB1, MB2        EKV diode VB1 to IF_P, VB2 to IF_N    ref_beta, ref_vth
+   Rbs, Rb, Cbp    linear                                rbs, rb, cbp
+   Cc, Cs          linear, Cs from each IF node to VSS   cc, cs
+   M3, M4, RL      EKV stages with loads to VDD          buf_beta, buf_vth,
+                                                         rl
+   M6, Rref, Rbb   EKV diode and linear resistors        mirror_beta, rref,
+                                                         rbb
+   Cin, Rt         linear                                cin, rt
+   ==============  ====================================  ==================
+
+The parameter ``drive`` (0 by default) ties G1 to LO_N and G2 to LO_P
+through 1 kS, which bypasses the buffer and the coupling for a fixed gate
+drive. Only the hand check below uses it.
+
+Fit
+^^^
+
+``bin/rocsize fit RUNS`` reads the extracted runs of a sign-off run folder
+and writes ``views/mixer_va.lib``. Its starting values come from the
+committed sizing and the first cut's device parameters (see "Device
+testbench"), which the command measures at tt (27 C), ss (125 C) and ff
+(-40 C) and takes back to 27 C with kt1 = -1 mV/K and ute = -1.5. The square
+law fits of the diodes give beta/2 and the model beta/2n, so their beta is
+multiplied by n = 1.3. Four knobs per corner are then fitted: a factor on
+sw_beta, the gate capacitance cgp, ute, and a factor on buf_beta. The
+targets are the gain and the current of conv and the op1db of p1db at each
+fitted condition, read from the posts that sign-off keeps beside each run,
+with the current as 10 log10 of the ratio. The fit takes four Gauss-Newton
+iterations from forward differences, with each step clipped to the knob's
+bounds, and keeps the iteration of each corner with the least sum of
+squares. An extracted op1db that is a lower bound, or a model op1db that
+ends its sweep on the step count, stops the fit.
+
+Each corner is fitted at two of its four conditions and only compared at
+the other two. The compared pair holds the highest and the lowest op1db of
+the corner, so the model must reach them from the other diagonal.
+
+.. table:: Conditions of the fit
+
+   ==========  ================================  ================================
+   corner      fitted                            compared only
+   ==========  ================================  ================================
+   tt, ss, ff  -40 C, 1.62 V and 125 C, 1.98 V   -40 C, 1.98 V and 125 C, 1.62 V
+   ==========  ================================  ================================
+
+The committed file came from ``bin/rocsize fit`` on the sign-off run folder
+of the CI run at commit a624cca (the sizing of ``design/mixer.sizing.tcl``),
+with the generator of commit 173825d, which holds the file. It kept
+iteration 4 at tt and iteration 3 at ss and ff.
+
+.. table:: Fitted knobs, fit on the CI run at commit a624cca
+
+   ======  ================  ========  ======  =================
+   corner  factor on         cgp, fF   ute     factor on
+           sw_beta                             buf_beta
+   ======  ================  ========  ======  =================
+   tt      0.788             72.5      -0.99   0.855
+   ss      0.564             67.4      -1.18   0.942
+   ff      1.188             113.8     -1.34   0.986
+   ======  ================  ========  ======  =================
+
+cgp stands for the extracted wiring on the gate nodes, which lowers the LO
+swing at the gates. Without it the model read op1db about 2 dB above the
+extracted cell at every fitted condition (iteration 0 of the same fit).
+An earlier fit in a scratch folder, with one threshold shift of switches
+and references as the op1db knob, diverged, because the references follow
+the switch threshold and the shift barely moved op1db.
+
+Hand check
+^^^^^^^^^^
+
+With the buffer bypassed, Cs, Cg, cgp and Cbp at zero and Rb and Rbs at
+1e12 ohm, the IF sources see two time-varying conductances in series with
+their own 50 ohm, into the 50 ohm load. The output is then the IF times
+h(t) = (G1 - G2) / (G1 + G2 + 1/50), where each G is the channel
+conductance g in series with 50 ohm, and the gain at flo + fif is |h1|^2 / 2
+for the fundamental h1 of h(t). With ideal switches this gives 2/pi^2. At
+sw_beta = 80 mS/V, sw_vth = 0.6 V, n = 1.3, 27 C and gates at
+0.8 V + 0.8 V sin(2 pi flo t) in antiphase, the closed form gives
+-8.348 dB and the model -8.354 dB at -20 dBm through the conv post
+(``tests/cases/model_hand.sp``, test ``model-5.1``, which holds them within
+0.1 dB).
+
+Comparison with sign-off
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+``make model-check`` compiles the model, runs conv and p1db on it at the
+twelve conditions through the project's runner (one process per bench and
+corner, four points each) and reads the extracted gain, op1db and
+op1db_bound of the same conditions from sign-off's
+``build/signoff/mixer/spec/values.csv``. It prints each difference with its
+condition and the worst of each figure, and fails when a difference exceeds
+1 dB, when either op1db is a lower bound, or when a row is missing or a
+line of the file does not parse. CI runs it after ``signoff run``.
+
+.. table:: Model against the CI run at commit a624cca, make model-check on the working tree of commit 173825d
+
+   ======  ======  =====  ========  ========  ======  =========  =========  ======
+   corner  temp    vdd    gain,     gain,     diff    op1db,     op1db,     diff
+                          extr.     model                extr.      model
+   ======  ======  =====  ========  ========  ======  =========  =========  ======
+   tt      -40     1.62   -8.150    -8.028    +0.122  -3.717     -3.939     -0.221
+   tt      -40     1.98   -7.984    -7.837    +0.146  -2.362     -2.030     +0.332
+   tt      125     1.62   -8.721    -9.015    -0.295  -5.230     -5.702     -0.472
+   tt      125     1.98   -8.517    -8.670    -0.154  -3.579     -3.610     -0.032
+   ss      -40     1.62   -8.409    -8.320    +0.089  -4.030     -4.029     +0.000
+   ss      -40     1.98   -8.321    -8.095    +0.225  -2.765     -2.228     +0.538
+   ss      125     1.62   -9.119    -9.655    -0.536  -5.529     -5.952     -0.423
+   ss      125     1.98   -8.921    -9.207    -0.286  -4.059     -3.895     +0.164
+   ff      -40     1.62   -7.962    -7.790    +0.171  -3.906     -4.057     -0.152
+   ff      -40     1.98   -7.790    -7.659    +0.131  -2.869     -2.604     +0.265
+   ff      125     1.62   -8.688    -8.803    -0.114  -5.611     -6.167     -0.556
+   ff      125     1.98   -8.469    -8.564    -0.095  -4.262     -4.220     +0.042
+   ======  ======  =====  ========  ========  ======  =========  =========  ======
+
+Gain is in dB and op1db in dBm. The worst gain difference is -0.54 dB at
+ss, 125 C, 1.62 V and the worst op1db difference -0.56 dB at ff, 125 C,
+1.62 V, both at conditions that were only compared. No op1db on either side
+is a lower bound. The model runs took 40 s with one worker on a machine
+whose eight cores were busy.
+
+The model holds gain and op1db only. In the same run its two halves are
+exactly matched, so it reads 83 to 126 dB of isolation against 67 to 70 dB
+extracted, and its second LO harmonic reads -11 to -16 dBc against -7 to
+-11 dBc. Its supply current lies within 5 percent of the extracted (4.8
+percent under at tt, -40 C, 1.98 V), and the reference current into IF_P,
+which the fit does not target, reads 1.3 to 2.0 times the extracted (6.9 uA
+against 3.5 uA at tt, -40 C, 1.62 V). IF bandwidth, noise and mismatch are
+not modelled.
+
+Speed
+^^^^^
+
+One conv point on the model at tt, 27 C, 1.8 V, a whole ngspice process
+with the model load and the 300 ns transient, took 0.36 s to 0.56 s of wall
+time in three runs under ``nice -n 19`` (0.3 s of user time each) on the
+working tree of commit 173825d, while the area search held the eight cores.
+The extracted netlist was not run beside it, so the ratio that the
+hand-over asks for has not been measured in one session. For scale only,
+one conv transient of the extracted cell at the same condition took 67.9 s
+in the earlier measurement that ``signoff/pending`` records under the CI
+time.
+
 Faults
 ------
 
