@@ -11,7 +11,7 @@ proc command_line {args} {
 
 test cli-1.1 {no command gives one usage line and exit 2} -body {
     lassign [command_line] code lines
-    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias *" [lindex $lines 0]]
+    list $code [llength $lines] [string match "usage: rocsize netlist|post|tones|sim|firstcut|firstcut-check|size|resistors|build|evaluate|compare|bias|fit|model-check *" [lindex $lines 0]]
 } -result {2 1 1}
 
 test cli-1.2 {an unknown command gives the same line} -body {
@@ -36,6 +36,18 @@ test cli-1.4a {size with a bad option or a count under 1 stops before any run} -
     list [command_line size -limit] [command_line size -budget 3] [command_line size -limit 0] \
         [command_line size -workers two]
 } -result {{2 {{usage: rocsize size [-limit N] [-workers N] [-start SIZING] [-report PATH] [-winner PATH]}}} {2 {{usage: rocsize size [-limit N] [-workers N] [-start SIZING] [-report PATH] [-winner PATH]}}} {1 {{rocsize: size: -limit must be a whole number from 1: 0}}} {1 {{rocsize: size: -workers must be a whole number from 1: two}}}}
+
+test cli-1.4b {fit without a run folder, or with one that holds no spec folder, stops before any run} -body {
+    list [command_line fit] [command_line fit [file join $cases no_such_run]]
+} -match glob -result {{2 {{usage: rocsize fit RUNS *}}} {1 {{rocsize: fit: * holds no sign-off spec folder}}}}
+
+test cli-1.4c {model-check on a missing values file fails in one line} -body {
+    command_line model-check [file join $cases no_such_values.csv] -workers 1
+} -match glob -result {1 {{rocsize: model: no values file *no_such_values.csv}}}
+
+test cli-1.4d {model-check with a bad worker count gives its error} -body {
+    list [command_line model-check -workers] [command_line model-check -workers 0]
+} -result {{2 {{usage: rocsize model-check [VALUES] [-workers N]}}} {1 {{rocsize: model-check: -workers must be a whole number from 1: 0}}}}
 
 test cli-1.5 {a failure deep in the package prints one line and exits 1} -body {
     command_line sim [file join $root benches conv.sp] [file join $cases no_such.spice]

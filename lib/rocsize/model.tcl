@@ -195,7 +195,6 @@ proc ::rocsize::model::write {bench library name osdi folder points} {
 # Run conv and p1db of the model at the given corners and conditions, one
 # process per bench and corner. Returns a dict of condition label to figures.
 proc ::rocsize::model::simulate {library osdi folder runs {count ""}} {
-    variable wrapper
     variable workers
     if {$count eq ""} {
         set count $workers
