@@ -1454,7 +1454,9 @@ sw_beta = 80 mS/V, sw_vth = 0.6 V, n = 1.3, 27 C and gates at
 0.8 V + 0.8 V sin(2 pi flo t) in antiphase, the closed form gives
 -8.348 dB and the model -8.354 dB at -20 dBm through the conv post
 (``tests/cases/model_hand.sp``, test ``model-5.1``, which holds them within
-0.1 dB).
+0.1 dB). The same closed form moves by -1.06 dB at half that sw_beta and by
++0.56 dB at twice it, so the check catches a factor of 2 in the channel
+conductance.
 
 Comparison with sign-off
 ^^^^^^^^^^^^^^^^^^^^^^^^
