@@ -1,7 +1,7 @@
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIZING := design/mixer.sizing.tcl
 
-.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff datasheet clean
+.PHONY: all netlist layout resistors views test drawable runner-check firstcut-check signoff datasheet model-check clean
 
 all: netlist layout resistors
 
@@ -47,6 +47,12 @@ signoff: netlist layout resistors
 # datasheet and its plots from the sign-off run in build/signoff/mixer
 datasheet:
 	tclsh bin/rocsize datasheet build/signoff/mixer "the sign-off run in build/signoff/mixer at commit $$(git rev-parse --short HEAD)"
+
+# the Verilog-A model against the extracted figures of the last sign-off run
+VALUES ?= build/signoff/mixer/spec/values.csv
+
+model-check:
+	tclsh bin/rocsize model-check $(VALUES)
 
 clean:
 	rm -rf build
