@@ -1129,14 +1129,14 @@ and VB1 the same to 0.1 mV, so the 300 ns runs have settled.
 
 .. table:: IF port current, extracted netlist, -20 dBm of IF
 
-   ====================  ==========  ==========  ==========  =============
-   condition             out of      out of      into the    per reference
-                         IF_P, uA    IF_N, uA    RF load, uA uA
-   ====================  ==========  ==========  ==========  =============
-   tt, 27 C, 1.8 V       7.9         9.7         50.5        34.0
-   ss, 125 C, 1.62 V     10.5        11.8        42.6        32.4
-   ff, -40 C, 1.98 V     10.6        12.7        70.2        46.8
-   ====================  ==========  ==========  ==========  =============
+   ====================  ==========  ==========  ============  =============
+   condition             out of      out of      into the      per reference
+                         IF_P, uA    IF_N, uA    RF load, uA   uA
+   ====================  ==========  ==========  ============  =============
+   tt, 27 C, 1.8 V       7.9         9.7         50.5          34.0
+   ss, 125 C, 1.62 V     10.5        11.8        42.6          32.4
+   ff, -40 C, 1.98 V     10.6        12.7        70.2          46.8
+   ====================  ==========  ==========  ============  =============
 
 Each reference puts its whole current into its IF node. The conv bench
 prints the mean current out of each IF port (iif_p_ua, iif_n_ua), and the
@@ -1452,7 +1452,7 @@ With the buffer bypassed, Cs, Cg, cgp and Cbp at zero and Rb and Rbs at
 1e12 ohm, the IF sources see two time-varying conductances in series with
 their own 50 ohm, into the 50 ohm load. The output is then the IF times
 h(t) = (G1 - G2) / (G1 + G2 + 1/50), where each G is the channel
-conductance g in series with 50 ohm, and the gain at flo + fif is |h1|^2 / 2
+conductance g in series with 50 ohm, and the gain at flo + fif is ``|h1|^2 / 2``
 for the fundamental h1 of h(t). With ideal switches this gives 2/pi^2. At
 sw_beta = 80 mS/V, sw_vth = 0.6 V, n = 1.3, 27 C and gates at
 0.8 V + 0.8 V sin(2 pi flo t) in antiphase, the closed form gives
@@ -2024,17 +2024,17 @@ resample of that time.
 
 .. table:: Switch core with ideal drive, tt, 27 C, 1.8 V, schematic
 
-   ==============================================  ========  ========  ===========
-   change                                          gain_db   lo2_dbc   1830 MHz
-                                                                       at RF
-   ==============================================  ========  ========  ===========
-   none                                            -7.49     -8.61     -36.1 dBm
-   IF off                                          n/a       n/a       -36.4 dBm
-   50 mV at 1830 MHz on both drives, sine phase    -7.50     -8.34     -35.8 dBm
-   100 mV at 1830 MHz on both drives, sine phase   -7.51     -7.80     -35.3 dBm
-   100 mV at 1830 MHz on both drives, cosine phase -7.76     -13.13    -40.9 dBm
-   gate bias 1.35 V from an ideal source           -10.86    -11.99    -42.9 dBm
-   ==============================================  ========  ========  ===========
+   ================================================  ========  ========  ===========
+   change                                            gain_db   lo2_dbc   1830 MHz
+                                                                         at RF
+   ================================================  ========  ========  ===========
+   none                                              -7.49     -8.61     -36.1 dBm
+   IF off                                            n/a       n/a       -36.4 dBm
+   50 mV at 1830 MHz on both drives, sine phase      -7.50     -8.34     -35.8 dBm
+   100 mV at 1830 MHz on both drives, sine phase     -7.51     -7.80     -35.3 dBm
+   100 mV at 1830 MHz on both drives, cosine phase   -7.76     -13.13    -40.9 dBm
+   gate bias 1.35 V from an ideal source             -10.86    -11.99    -42.9 dBm
+   ================================================  ========  ========  ===========
 
 With no harmonic on the drive, each gate carries 6.5 mV at 1830 MHz against
 849 mV at 915 MHz, and the RF tone moves with the gate harmonic by only
