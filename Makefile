@@ -44,15 +44,17 @@ firstcut-check:
 signoff: netlist layout resistors
 	signoff run signoff/mixer.toml
 
-# datasheet and its plots from the sign-off run in build/signoff/mixer
-datasheet:
-	tclsh bin/rocsize datasheet build/signoff/mixer "the sign-off run in build/signoff/mixer at commit $$(git rev-parse --short HEAD)"
-
-# the Verilog-A model against the extracted figures of the last sign-off run
+# the Verilog-A model against the extracted figures of the last sign-off run,
+# and the comparison that the datasheet prints
 VALUES ?= build/signoff/mixer/spec/values.csv
+MODEL_CHECK ?= build/model/check.csv
 
 model-check:
-	tclsh bin/rocsize model-check $(VALUES)
+	tclsh bin/rocsize model-check $(VALUES) -output $(MODEL_CHECK)
+
+# datasheet and its plots from the sign-off run in build/signoff/mixer and the model check of that run
+datasheet:
+	tclsh bin/rocsize datasheet -model $(MODEL_CHECK) build/signoff/mixer "the sign-off run in build/signoff/mixer at commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build

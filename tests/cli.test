@@ -47,7 +47,17 @@ test cli-1.4c {model-check on a missing values file fails in one line} -body {
 
 test cli-1.4d {model-check with a bad worker count gives its error} -body {
     list [command_line model-check -workers] [command_line model-check -workers 0]
-} -result {{2 {{usage: rocsize model-check [VALUES] [-workers N]}}} {1 {{rocsize: model-check: -workers must be a whole number from 1: 0}}}}
+} -result {{2 {{usage: rocsize model-check [VALUES] [-workers N] [-output PATH]}}} {1 {{rocsize: model-check: -workers must be a whole number from 1: 0}}}}
+
+test cli-1.4e {a model-check that stops early leaves no comparison from the check before} -body {
+    set path [file join [scratch cli model] check.csv]
+    write_file $path "an older comparison\n"
+    list [command_line model-check [file join $cases no_such_values.csv] -workers 1 -output $path] [file exists $path]
+} -match glob -result {{1 {{rocsize: model: no values file *no_such_values.csv}}} 0}
+
+test cli-1.4f {datasheet without its model check fails in one line} -body {
+    command_line datasheet -model [file join $cases no_such_check.csv] [scratch cli run] label
+} -match glob -result {1 {{rocsize: datasheet: no model check *no_such_check.csv}}}
 
 test cli-1.5 {a failure deep in the package prints one line and exits 1} -body {
     command_line sim [file join $root benches conv.sp] [file join $cases no_such.spice]

@@ -312,4 +312,149 @@ test datasheet-6.5 {a datasheet without runs, or without the sizing option, fail
         [catch {::rocsize::datasheet::write {{build/signoff/mixer run}} {limits a config b floorplan c gds d doc e plots f scratch g}} second] $second
 } -result {1 {datasheet: no run is given} 1 {datasheet: the option sizing is missing}}
 
+# model check
+
+set model_values [file join $cases model_values.csv]
+
+# model check of the values fixture, the model equal to the extracted but
+# for the changes given by condition
+proc model_check {name {changes {}}} {
+    set extracted [::rocsize::model::extracted $::model_values]
+    set model $extracted
+    dict for {key change} $changes {
+        dict for {figure value} $change {
+            dict set model $key $figure [expr {[dict get $model $key $figure] + $value}]
+        }
+    }
+    set path [file join [scratch datasheet model $name] check.csv]
+    ::rocsize::model::write_comparison $path $model $extracted {
+        command "bin/rocsize model-check model_values.csv" values model_values.csv
+        library "written by hand for the tests; do not edit"
+    }
+    return $path
+}
+
+# model check with each line passed through a command
+proc model_edited {name command} {
+    set path [model_check $name]
+    set lines [split [contents $path] \n]
+    write_file $path [join [apply [list lines $command] $lines] \n]
+    return $path
+}
+
+proc model_found {} {
+    set lines [lrange [split [string trim [contents $::model_values]] \n] 1 end]
+    return [::rocsize::datasheet::gather [list [list [run_with model_run $lines] run]] $::corners]
+}
+
+test datasheet-7.1 {the model check reads back as it was written} -body {
+    set check [::rocsize::datasheet::read_model_check [model_check trip {{ss 125 1.62} {gain_db 0.25 op1db_dbm -0.5}}]]
+    set extracted [::rocsize::model::extracted $model_values]
+    set wrong 0
+    foreach row [dict get $check rows] {
+        set key [::rocsize::model::key [dict get $row corner] [dict get $row temp] [dict get $row vdd]]
+        foreach {column figure} {gain_extracted_db gain_db op1db_extracted_dbm op1db_dbm} {
+            if {[dict get $row $column] != [dict get $extracted $key $figure]} {
+                incr wrong
+            }
+        }
+    }
+    set row [lindex [dict get $check rows] 6]
+    list [dict get $check command] [dict get $check limit_db] [llength [dict get $check rows]] $wrong \
+        [dict get $row corner] [dict get $row temp] [dict get $row vdd] \
+        [dict get $row gain_model_db] [dict get $row gain_difference_db] [dict get $row op1db_difference_db] \
+        [dict get $row op1db_bound_model]
+} -result {{bin/rocsize model-check model_values.csv} 1.0 12 0 ss 125 1.62 -8.86939 0.250000 -0.500000 0}
+
+test datasheet-7.2 {a missing model check fails} -body {
+    ::rocsize::datasheet::read_model_check [file join [scratch datasheet model none] check.csv]
+} -returnCodes error -match glob -result {datasheet: no model check */check.csv}
+
+test datasheet-7.3 {a garbled line of the model check fails on its line} -body {
+    ::rocsize::datasheet::read_model_check [model_edited garbled {
+        lmap line $lines {regsub {^tt,125,1.98,.*$} $line {tt;125;1.98;-8.5}}
+    }]
+} -returnCodes error -match glob -result {datasheet: *check.csv:10: expected 11 fields: tt;125;1.98;-8.5}
+
+test datasheet-7.4 {a model check without one of the twelve conditions fails} -body {
+    ::rocsize::datasheet::read_model_check [model_edited missing {
+        lsearch -all -inline -not -glob $lines {ff,-40,1.98,*}
+    }]
+} -returnCodes error -match glob -result {datasheet: *check.csv has no row at ff, -40 C, 1.98 V}
+
+test datasheet-7.5 {a figure of the model check that is not a number fails} -body {
+    ::rocsize::datasheet::read_model_check [model_edited number {
+        lmap line $lines {regsub {^(ss,-40,1.62,[^,]*),[^,]*,} $line {\1,-8.4x,}}
+    }]
+} -returnCodes error -match glob -result {datasheet: *check.csv:11: gain_model_db is not a number: -8.4x}
+
+test datasheet-7.6 {a difference that is not the model less the extracted fails} -body {
+    ::rocsize::datasheet::read_model_check [model_edited difference {
+        lmap line $lines {regsub {^(tt,-40,1.62,[^,]*,[^,]*),[^,]*,} $line {\1,0.5,}}
+    }]
+} -returnCodes error -match glob -result {datasheet: *check.csv:7: the gain difference is not the model's figure less the extracted}
+
+test datasheet-7.7 {a model check without its limit or its header fails} -body {
+    list [catch {::rocsize::datasheet::read_model_check [model_edited limit {lsearch -all -inline -not -glob $lines limit_db,*}]} first] $first \
+        [catch {::rocsize::datasheet::read_model_check [model_edited header {lsearch -all -inline -not -glob $lines corner,*}]} second] $second
+} -match glob -result {1 {datasheet: *check.csv lacks its limit_db line} 1 {datasheet: *check.csv:6: unparsed line: tt,-40,1.62,*}}
+
+test datasheet-7.8 {the worst difference is picked from unequal values in both orders} -body {
+    set result {}
+    foreach changes {
+        {{tt -40 1.62} {gain_db 0.3 op1db_dbm -0.2} {ff 125 1.98} {gain_db -0.5 op1db_dbm 0.7}}
+        {{tt -40 1.62} {gain_db -0.5 op1db_dbm 0.7} {ff 125 1.98} {gain_db 0.3 op1db_dbm -0.2}}
+    } {
+        set rows [dict get [::rocsize::datasheet::read_model_check [model_check order $changes]] rows]
+        foreach figure {gain op1db} {
+            foreach list [list $rows [lreverse $rows]] {
+                lassign [::rocsize::datasheet::model_worst $list $figure] value row
+                lappend result [format %+.3f $value] [dict get $row corner] [dict get $row temp]
+            }
+        }
+    }
+    set result
+} -result {-0.500 ff 125 -0.500 ff 125 +0.700 ff 125 +0.700 ff 125 -0.500 tt -40 -0.500 tt -40 +0.700 tt -40 +0.700 tt -40}
+
+test datasheet-7.9 {a failed check is printed, with a difference just past 1 dB marked as failing} -body {
+    set check [::rocsize::datasheet::read_model_check [model_check past {
+        {ss 125 1.62} {op1db_dbm 1.001} {tt 125 1.98} {gain_db -0.999}
+    }]]
+    set lines [::rocsize::datasheet::model_section $check]
+    set index [lsearch -exact $lines "     - +1.001"]
+    list [lindex $lines $index] [lindex $lines $index+1] \
+        [lindex $lines [expr {[lsearch -exact $lines "     - -0.999"] + 4}]] \
+        [expr {[lsearch -glob $lines "*The model fails the comparison at 1 of the 12 conditions."] >= 0}] \
+        [expr {[lsearch -glob $lines "*exceeds 1 dB*"] >= 0}]
+} -result {{     - +1.001} {     - fail} {     - pass} 1 1}
+
+test datasheet-7.10 {a check that passes says so, and names the fit of its parameter sets} -body {
+    set lines [::rocsize::datasheet::model_section [::rocsize::datasheet::read_model_check [model_check pass]]]
+    list [expr {[lsearch -glob $lines "*passes the comparison at all 12 conditions."] >= 0}] \
+        [lsearch -inline -glob $lines "The parameter sets*"] [llength [lsearch -all -exact $lines "     - fail"]]
+} -result {1 {The parameter sets are those of views/mixer_va.lib, written by hand for the tests.} 0}
+
+test datasheet-7.11 {an op1db that is a lower bound is printed as one and fails} -body {
+    set check [::rocsize::datasheet::read_model_check [model_check bound {{ff -40 1.62} {op1db_bound 1}}]]
+    set lines [::rocsize::datasheet::model_section $check]
+    set index [lsearch -glob $lines "     - ≥ *"]
+    list [lindex $lines $index] [lindex $lines $index+2]
+} -result {{     - ≥ -3.9057} {     - fail}}
+
+test datasheet-7.12 {the model check of the datasheet's own run is taken} -body {
+    ::rocsize::datasheet::model_run [model_found] [::rocsize::datasheet::read_model_check [model_check own]]
+} -result {}
+
+test datasheet-7.13 {a model check of another run is refused} -body {
+    set path [model_check other]
+    write_file $path [string map {,-8.40884, ,-8.5, -8.40884, -8.5,} [contents $path]]
+    set check [::rocsize::datasheet::read_model_check $path]
+    ::rocsize::datasheet::model_run [model_found] $check
+} -returnCodes error -result {datasheet: the model check has the extracted gain at ss, -40 C, 1.62 V as -8.5, the run -8.40884, so it was made on another run}
+
+test datasheet-7.14 {a datasheet without its model check fails before any run} -body {
+    ::rocsize::datasheet::write {{build/signoff/mixer run}} [dict create limits $limits config $config sizing a \
+        floorplan b gds c doc d plots e scratch f model [file join [scratch datasheet model absent] check.csv]]
+} -returnCodes error -match glob -result {datasheet: no model check */absent/check.csv}
+
 cleanupTests

@@ -127,6 +127,36 @@ test model-2.10 {nothing to compare fails} -body {
     lindex [::rocsize::model::compare {} {}] 2
 } -result {{no extracted figures to compare}}
 
+# comparison file
+
+set about {command "bin/rocsize model-check model_values.csv" values model_values.csv library "written by hand; do not edit"}
+
+test model-6.1 {a failed comparison still writes its file, with the failing condition in it} -body {
+    set path [file join [scratch model conclude] check.csv]
+    lassign [::rocsize::model::conclude {*}[figures {{ss -40 1.98} {gain_db 1.2}}] $path $about] text failures
+    set check [::rocsize::datasheet::read_model_check $path]
+    set row [lindex [dict get $check rows] 5]
+    list $failures [dict get $row corner] [dict get $row temp] [dict get $row vdd] [dict get $row gain_difference_db] \
+        [::rocsize::datasheet::model_fails $row [dict get $check limit_db]] [lindex [split $text \n] end-1]
+} -result {{{gain_db differs by +1.200 dB at ss, -40 C, 1.98 V, over 1 dB}} ss -40 1.98 1.200000 1 {worst gain_db difference +1.200 dB at ss, -40 C, 1.98 V}}
+
+test model-6.2 {a comparison with a figure that is not a number is not written} -body {
+    set path [file join [scratch model nonfinite] check.csv]
+    lassign [figures {}] model extracted
+    dict set model {tt 125 1.62} gain_db NaN
+    list [catch {::rocsize::model::write_comparison $path $model $extracted $about} message] $message [file exists $path]
+} -result {1 {model: the model gain_db at tt, 125 C, 1.62 V is not a finite number: NaN} 0}
+
+test model-6.3 {the committed parameter library names the fit that wrote it} -body {
+    ::rocsize::model::library_note $::rocsize::model::library
+} -match glob -result {written by bin/rocsize fit * from the extracted runs of the sign-off run *; do not edit}
+
+test model-6.4 {a parameter library without its first comment fails} -body {
+    set path [file join [scratch model note] mixer_va.lib]
+    write_file $path ".lib tt\n.endl tt\n"
+    ::rocsize::model::library_note $path
+} -returnCodes error -match glob -result {model: *mixer_va.lib does not begin with a comment line naming its fit}
+
 # fit
 
 test model-3.1 {the least-squares step solves a known system} -body {

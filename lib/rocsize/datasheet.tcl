@@ -572,9 +572,202 @@ proc ::rocsize::datasheet::layout_picture {gds png} {
     }
 }
 
+# Comparison that model-check wrote, as a dict of its command, values,
+# library, limit_db and rows, the rows in the model's order of corners,
+# temperatures and supplies.
+proc ::rocsize::datasheet::read_model_check {path} {
+    package require csv
+    set columns $::rocsize::model::columns
+    set about [dict create]
+    set found [dict create]
+    set header 0
+    set number 0
+    foreach line [split [contents $path "model check"] \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {::csv::split $line} fields]} {
+            error "datasheet: $path:$number: unparsed line: $line"
+        }
+
+        # command, values file, library note and limit, then the header
+        if {!$header} {
+            if {$line eq [join $columns ,]} {
+                set header 1
+                continue
+            }
+            if {[llength $fields] != 2 || [lindex $fields 0] ni {command values library limit_db}} {
+                error "datasheet: $path:$number: unparsed line: $line"
+            }
+            lassign $fields key value
+            if {[dict exists $about $key]} {
+                error "datasheet: $path:$number: $key is given twice"
+            }
+            dict set about $key $value
+            continue
+        }
+
+        # one condition
+        if {[llength $fields] != [llength $columns]} {
+            error "datasheet: $path:$number: expected [llength $columns] fields: $line"
+        }
+        set row [dict create]
+        foreach column $columns field $fields {
+            dict set row $column $field
+        }
+        foreach column [lrange $columns 1 end] {
+            if {![::rocsize::finite [dict get $row $column]]} {
+                error "datasheet: $path:$number: $column is not a number: [dict get $row $column]"
+            }
+        }
+        foreach column {op1db_bound_extracted op1db_bound_model} {
+            if {[dict get $row $column] ni {0 1}} {
+                error "datasheet: $path:$number: $column reads [dict get $row $column], not 0 or 1"
+            }
+        }
+        foreach {figure unit} {gain db op1db dbm} {
+            set difference [expr {[dict get $row ${figure}_model_$unit] - [dict get $row ${figure}_extracted_$unit]}]
+            if {abs($difference - [dict get $row ${figure}_difference_db]) > 1e-4} {
+                error "datasheet: $path:$number: the $figure difference is not the model's figure less the extracted"
+            }
+        }
+        set corner [dict get $row corner]
+        if {![dict exists $::rocsize::model::corners $corner]} {
+            error "datasheet: $path:$number: $corner is no corner of the model"
+        }
+        set key [::rocsize::model::key $corner [dict get $row temp] [dict get $row vdd]]
+        if {[dict exists $found $key]} {
+            error "datasheet: $path:$number: the condition $corner, [dict get $row temp] C, [dict get $row vdd] V is given twice"
+        }
+        dict set found $key $row
+    }
+    if {!$header} {
+        error "datasheet: $path lacks the header [join $columns ,]"
+    }
+    foreach key {command values library limit_db} {
+        if {![dict exists $about $key]} {
+            error "datasheet: $path lacks its $key line"
+        }
+    }
+    if {![::rocsize::finite [dict get $about limit_db]] || [dict get $about limit_db] <= 0} {
+        error "datasheet: $path gives a limit of [dict get $about limit_db] dB"
+    }
+
+    # all twelve conditions and no other
+    set rows {}
+    foreach corner [dict keys $::rocsize::model::corners] {
+        foreach {temp vdd} [::rocsize::model::square] {
+            set key [::rocsize::model::key $corner $temp $vdd]
+            if {![dict exists $found $key]} {
+                error "datasheet: $path has no row at $corner, $temp C, $vdd V"
+            }
+            lappend rows [dict get $found $key]
+            dict unset found $key
+        }
+    }
+    if {[dict size $found]} {
+        lassign [lindex [dict keys $found] 0] corner temp vdd
+        error "datasheet: $path has a row at $corner, $temp C, $vdd V, which the model check does not run"
+    }
+    return [dict merge $about [dict create rows $rows]]
+}
+
+proc ::rocsize::datasheet::model_condition {row} {
+    return [dict create corner [dict get $row corner] sample "" temp [dict get $row temp] vdd [dict get $row vdd]]
+}
+
+# The check must hold the extracted figures of the datasheet's own run, so
+# that a check of another run is refused.
+proc ::rocsize::datasheet::model_run {found check} {
+    foreach row [dict get $check rows] {
+        set condition [model_condition $row]
+        foreach {name column} {gain gain_extracted_db op1db op1db_extracted_dbm} {
+            set figure ""
+            foreach value [values $found $name] {
+                if {[same_condition [lindex $value 1] $condition]} {
+                    set figure [lindex $value 0]
+                    break
+                }
+            }
+            if {$figure eq ""} {
+                error "datasheet: no run holds $name at [describe $condition] to hold the model check to"
+            }
+            if {abs($figure - [dict get $row $column]) > 1e-9} {
+                error "datasheet: the model check has the extracted $name at [describe $condition] as [dict get $row $column], the run $figure, so it was made on another run"
+            }
+        }
+        if {[bounded $found op1db_bound $condition] != [dict get $row op1db_bound_extracted]} {
+            error "datasheet: the model check and the run disagree on whether the op1db at [describe $condition] is a lower bound"
+        }
+    }
+}
+
+# Largest difference of gain or op1db by magnitude, as {difference row}.
+# The first of equal magnitudes wins.
+proc ::rocsize::datasheet::model_worst {rows figure} {
+    if {[llength $rows] == 0} {
+        error "datasheet: no model row to pick from"
+    }
+    set column ${figure}_difference_db
+    set chosen [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {abs([dict get $row $column]) > abs([dict get $chosen $column])} {
+            set chosen $row
+        }
+    }
+    return [list [dict get $chosen $column] $chosen]
+}
+
+proc ::rocsize::datasheet::model_fails {row limit} {
+    return [expr {abs([dict get $row gain_difference_db]) > $limit || abs([dict get $row op1db_difference_db]) > $limit
+        || [dict get $row op1db_bound_extracted] || [dict get $row op1db_bound_model]}]
+}
+
+proc ::rocsize::datasheet::difference {value} {
+    return [format %+.3f $value]
+}
+
+# Model section. A failed check is printed with its failing conditions, and
+# the datasheet is still made.
+proc ::rocsize::datasheet::model_section {check} {
+    set limit [dict get $check limit_db]
+    set rows {}
+    set failing 0
+    foreach row [dict get $check rows] {
+        set fails [model_fails $row $limit]
+        incr failing $fails
+        lappend rows [list [dict get $row corner] [number [dict get $row temp]] [number [dict get $row vdd]] \
+            [number [dict get $row gain_extracted_db]] [number [dict get $row gain_model_db]] \
+            [difference [dict get $row gain_difference_db]] \
+            [number [dict get $row op1db_extracted_dbm] [dict get $row op1db_bound_extracted]] \
+            [number [dict get $row op1db_model_dbm] [dict get $row op1db_bound_model]] \
+            [difference [dict get $row op1db_difference_db]] [expr {$fails ? "fail" : "pass"}]]
+    }
+    set worst {}
+    foreach {figure label} {gain "Conversion gain" op1db "Output 1 dB compression"} {
+        lassign [model_worst [dict get $check rows] $figure] value row
+        lappend worst [list $label [difference $value] [describe [model_condition $row]]]
+    }
+    set count [llength $rows]
+    if {$failing} {
+        set verdict "The model fails the comparison at $failing of the $count conditions."
+    } else {
+        set verdict "The model passes the comparison at all $count conditions."
+    }
+    set note [regsub {;\s*do not edit$} [dict get $check library] ""]
+
+    set lines [list "Model" "-----" ""]
+    lappend lines "The Verilog-A model (module mixer_va) is run on benches conv and p1db at the $count conditions of the locked corners, and its conversion gain and output 1 dB compression are compared with those of the extracted netlist in the sign-off run named above. A condition fails when either difference exceeds [number $limit] dB or when either op1db is a lower bound (≥). $verdict" ""
+    lappend lines "The parameter sets are those of views/mixer_va.lib, $note." ""
+    lappend lines {*}[table "Model against the extracted netlist, benches conv and p1db" \
+        {Corner "Temp (C)" "VDD (V)" "Gain, extracted (dB)" "Gain, model (dB)" "Gain difference (dB)" \
+            "op1db, extracted (dBm)" "op1db, model (dBm)" "op1db difference (dB)" Result} $rows]
+    lappend lines {*}[table "Worst differences of the model" {Figure "Difference (dB)" "Worst at"} $worst]
+    return $lines
+}
+
 # Write the datasheet and its plots. Runs are {folder label} pairs, the
 # first a whole sign-off run with its report. Options: limits, config,
-# sizing, floorplan, gds, doc, plots, scratch.
+# sizing, floorplan, gds, doc, plots, scratch, model.
 proc ::rocsize::datasheet::write {runs options} {
     variable rows
     variable ports
@@ -582,11 +775,12 @@ proc ::rocsize::datasheet::write {runs options} {
     if {[llength $runs] == 0} {
         error "datasheet: no run is given"
     }
-    foreach key {limits config sizing floorplan gds doc plots scratch} {
+    foreach key {limits config sizing floorplan gds doc plots scratch model} {
         if {![dict exists $options $key]} {
             error "datasheet: the option $key is missing"
         }
     }
+    set check [read_model_check [dict get $options model]]
     set spec [::rocsize::spec::load [dict get $options limits]]
     set corners [dict get $spec corners]
     set report [read_report [file join [lindex $runs 0 0] report.json]]
@@ -596,6 +790,7 @@ proc ::rocsize::datasheet::write {runs options} {
     if {[llength $missing]} {
         error "datasheet: no run holds the rows [join $missing {, }]"
     }
+    model_run $found $check
     set scratch [dict get $options scratch]
     set plots [dict get $options plots]
     file mkdir $scratch $plots
@@ -706,7 +901,7 @@ proc ::rocsize::datasheet::write {runs options} {
     set floorplan_rows [floorplan [dict get $options floorplan]]
     set lines [list ".. generated by bin/rocsize datasheet from sign-off's spec/values.csv and report.json; do not edit" "" \
         "Mixer datasheet" "===============" ""]
-    lappend lines "$run_mark[join [lmap run $runs {lindex $run 1}] {, and }]. The verdict of the sign-off run is $verdict, with its open items in the project's pending list." ""
+    lappend lines "$run_mark[join [lmap run $runs {lindex $run 1}] {, and }]. The verdict of the sign-off run is $verdict, with its open items in the project's pending list. The model figures are from [dict get $check command]." ""
     lappend lines {*}[description]
 
     lappend lines "Ports" "-----" ""
@@ -739,8 +934,7 @@ proc ::rocsize::datasheet::write {runs options} {
     lappend lines {*}[figure isolation.png "LO-to-RF isolation of the [llength $samples] fixed-seed mismatch samples, bench conv, at tt, 27 C, 1.8 V, with the specification's limit."]
     lappend lines {*}[figure layout.png "Layout of mixer as drawn from the sign-off run's GDS, [number [lindex $floorplan_rows 0 1]] um2."]
 
-    lappend lines "Model" "-----" ""
-    lappend lines "No comparison of the Verilog-A model with the extracted netlist is part of this datasheet, because the model is not built yet." ""
+    lappend lines {*}[model_section $check]
 
     ::rocsize::replace [dict get $options doc] [join $lines \n] datasheet
     return [dict get $options doc]
