@@ -1474,6 +1474,32 @@ condition and the worst of each figure, and fails when a difference exceeds
 1 dB, when either op1db is a lower bound, or when a row is missing or a
 line of the file does not parse. CI runs it after ``signoff run``.
 
+The comparison is also written to ``build/model/check.csv`` for the
+datasheet, through a temporary file, and it is written when the comparison
+fails as well. The file starts with the command and its commit, the
+values file, the first line of ``views/mixer_va.lib`` and the limit, each on
+a line of its own, followed by a table with one line per condition. Each
+line holds the extracted and model gain and op1db, their differences and the
+two op1db bound flags. The previous file is removed before the model is
+compiled, so that a check which stops before its comparison (no compiler, a
+missing values file, a failed run) leaves no file behind.
+
+.. table:: Columns of the comparison table
+
+   =========================  ================================================
+   column                     content
+   =========================  ================================================
+   corner, temp, vdd          condition (tt, ss, ff, C, V)
+   gain_extracted_db          extracted gain, as read from the values file
+   gain_model_db              model gain
+   gain_difference_db         model less extracted
+   op1db_extracted_dbm        extracted op1db, as read from the values file
+   op1db_model_dbm            model op1db
+   op1db_difference_db        model less extracted
+   op1db_bound_extracted      1 where the extracted op1db is a lower bound
+   op1db_bound_model          1 where the model op1db is a lower bound
+   =========================  ================================================
+
 .. table:: Model against the CI run at commit a624cca, make model-check on the working tree of commit 173825d
 
    ======  ======  =====  ========  ========  ======  =========  =========  ======
@@ -2088,9 +2114,26 @@ layout drawn from the GDS by ``bin/layout-picture.py`` in the Python that
 first two plots is also printed as tables, so that every plotted figure is
 in the text.
 
-After sign-off, ``.ci/run`` runs ``make datasheet`` and ``bin/rocsize
-datasheet-check``, which fails when any line of the new datasheet differs
-from the committed one, the "Made from" line aside. The PNG files are not
+The Model section prints the comparison that ``make model-check`` wrote
+(``-model PATH`` names another file). It gives the extracted and model gain
+and op1db at each of the twelve conditions with their differences, marks a
+condition as failing when a difference exceeds the limit of the file or an
+op1db is a lower bound, gives the worst difference of each figure with its
+condition, and names the fit from the first line of the parameter library.
+The command that made the comparison is added to the "Made from" line. A
+failed comparison is printed with its failing conditions and is not
+refused, so the datasheet of such a run still shows where the model
+departs. The generator fails, before any run of its own, when the file is
+missing, when a line does not parse or holds a figure that is not a number,
+when a difference is not the model's figure less the extracted, when one of
+the twelve conditions is missing or another is added, and when the
+extracted figures are not those of the datasheet's own run at the same
+conditions.
+
+After sign-off, ``.ci/run`` runs ``make model-check`` and then, when
+sign-off exited 0, ``make datasheet`` and ``bin/rocsize datasheet-check``,
+which fails when any line of the new datasheet differs from the committed
+one, the "Made from" line aside. The PNG files are not
 compared. Two runs of the generator on the same runs gave identical PNG
 files with gnuplot 6.0.
 
@@ -2109,7 +2152,12 @@ and ports rows that it lacks, from the ``signoff sim`` run named under
 branch that holds these rows has not been made, so the committed datasheet
 is not yet what ``make datasheet`` gives after one. Only such a run can
 show that the typical and ports runs of ``signoff run`` name their folders
-as ``signoff sim`` does.
+as ``signoff sim`` does. Its Model section came from ``bin/rocsize
+model-check`` on the values file of the same sign-off run at commit
+ede9abf, with the committed parameter library. The generator of that
+commit, run on the same two runs as before, changed only the "Made from"
+line and the Model section. The twelve model runs took 50 s with one worker
+under ``nice``.
 
 Simulation runner
 -----------------

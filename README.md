@@ -20,13 +20,13 @@ The delivered cell is `mixer`: two nfet_01v8 switches pumped in antiphase, a gat
 
 The hand-over views are in `views/`: `mixer.lef`, a copy of the LEF that `make views` takes from the layout build and that sign-off compares with each new build (`make views` also copies the floorplan report to `reports/floorplan.txt`, compared the same way), and the xschem symbol `mixer.sym` with the testbench schematic `mixer_tb.sch` that places it. Run xschem from `views/`, whose `xschemrc` adds the folder to the symbol path.
 
-The Verilog-A model is `views/mixer.va` (module `mixer_va`), wrapped as the subcircuit `mixer` with the cell's seven ports in `views/mixer_va.spice`. Its parameter sets, one `.lib` section per corner (`tt`, `ss_reslow_caplow`, `ff_reslow_caplow`), are in the generated file `views/mixer_va.lib`. OpenVAF compiles the model into `build/`, and ngspice loads it with `pre_osdi` before it reads the circuit. `bin/rocsize fit RUNS [-run LABEL] [-devices PATH] [-output PATH]` fits the parameter sets to the extracted runs of a sign-off run folder (such as `build/signoff/mixer`) and writes `views/mixer_va.lib`, whose first line names the command and the run. `make model-check` runs conv and p1db on the model at the twelve conditions through the project's runner and compares gain and op1db with the extracted figures in `build/signoff/mixer/spec/values.csv` (`make model-check VALUES=PATH` reads another), and fails on a difference over 1 dB or an op1db that is a lower bound on either side. CI runs it after sign-off.
+The Verilog-A model is `views/mixer.va` (module `mixer_va`), wrapped as the subcircuit `mixer` with the cell's seven ports in `views/mixer_va.spice`. Its parameter sets, one `.lib` section per corner (`tt`, `ss_reslow_caplow`, `ff_reslow_caplow`), are in the generated file `views/mixer_va.lib`. OpenVAF compiles the model into `build/`, and ngspice loads it with `pre_osdi` before it reads the circuit. `bin/rocsize fit RUNS [-run LABEL] [-devices PATH] [-output PATH]` fits the parameter sets to the extracted runs of a sign-off run folder (such as `build/signoff/mixer`) and writes `views/mixer_va.lib`, whose first line names the command and the run. `make model-check` runs conv and p1db on the model at the twelve conditions through the project's runner and compares gain and op1db with the extracted figures in `build/signoff/mixer/spec/values.csv` (`make model-check VALUES=PATH` reads another), and fails on a difference over 1 dB or an op1db that is a lower bound on either side. It writes the comparison to `build/model/check.csv` (`make model-check MODEL_CHECK=PATH` writes another) on a failed comparison too, and removes the previous file before it starts, so that a check which stops early leaves none. CI runs it after sign-off.
 
 The testbenches in `benches/` that sign-off runs are conv (conversion gain, isolation, second LO harmonic and supply current), conv_choke, p1db (output compression), ifbw (IF bandwidth) and ports (port impedances). The ports bench runs the LO at 0 dBm and reads R and X of the LO input at 915 MHz (each side and across the pair, at the LO tone and for a small in-phase step of the LO), of the RF output at 925 MHz with a -30 dBm probe and of the IF input at 10 MHz with a -30 dBm differential probe. Its rows, and the typical rows of conv, p1db and ifbw at tt, 27 C, 1.8 V, are stretch rows without a bound, so they are printed and gate nothing. Rocsize alone runs device (single devices for the first cut), p1db_drive (compression with ideal LO drive on the switch core), search (the -20 dBm reference and one compression point, for the area search) and settle (conv over 500 ns with the mean of both gate biases over the usual window and the last 200 ns). `bin/rocsize tones TOP` prints the IF tone set of ifbw for a top frequency in Hz.
 
 Every point of a bench at one process corner (stimulus levels, temperatures and supplies) runs in one ngspice process with one load of the model library, one point after another, with the supply and the temperature set by `alterparam` and `reset`. Different benches at one corner still load it once each (see `signoff/pending`). A transient that passes 60000 time points is stopped by ngspice and fails the run, so a hung run ends by count and not by the clock. `make runner-check` extracts the built layout with `signoff extract` and checks that a point which follows another in one process gives the same figures, to six digits, as a process of its own (conv, p1db, ifbw, search, device and p1db_drive). It needs `make layout` and takes about 15 minutes of one core.
 
-`make datasheet` writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from `build/signoff/mixer/spec/values.csv`, `report.json` and the run folders of that sign-off run, `reports/floorplan.txt` and `build/gds/mixer.gds`, so it follows `make signoff`. `bin/rocsize datasheet [-doc PATH] [-plots FOLDER] [-floorplan PATH] [-gds PATH] RUN LABEL [RUN LABEL ...]` does the same from given runs, each row taken whole from the first run that holds it, and the labels name the runs in the datasheet. It fails when a row, a typical figure or a port figure is missing. CI runs `make datasheet` after sign-off and `bin/rocsize datasheet-check`, which fails when any line of the new datasheet differs from the committed one, the line that names the runs aside.
+`make datasheet` writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from `build/signoff/mixer/spec/values.csv`, `report.json` and the run folders of that sign-off run, `build/model/check.csv`, `reports/floorplan.txt` and `build/gds/mixer.gds`, so it follows `make signoff` and `make model-check`. `bin/rocsize datasheet [-doc PATH] [-plots FOLDER] [-floorplan PATH] [-gds PATH] [-model PATH] RUN LABEL [RUN LABEL ...]` does the same from given runs, each row taken whole from the first run that holds it, and the labels name the runs in the datasheet. Its Model section prints the comparison in `build/model/check.csv`, or in the `-model` file. It fails when a row, a typical figure or a port figure is missing, and when the comparison is missing, does not parse, lacks one of the twelve conditions or holds extracted figures other than those of the datasheet's run. A failed comparison is printed with its failing conditions. CI runs `make datasheet` after sign-off and `bin/rocsize datasheet-check`, which fails when any line of the new datasheet differs from the committed one, the line that names the runs aside.
 
 `bin/rocsize bias SIZING OUTPUT` sizes the gate bias references and their bypasses of a sizing by the first cut's rules, fills the row of caps again and writes the result; the committed sizing came from the shared-reference sizing `reports/shared_reference.sizing.tcl` that way. `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
 
