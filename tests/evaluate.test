@@ -229,4 +229,19 @@ test evaluate-9.4 {a step where no candidate can be biased draws nothing and rec
     list [llength $::given] [llength $results] [dict get [lindex $::rocsize::evaluate::steps 0] build]
 } -result {0 1 0.0}
 
+test evaluate-9.5 {the winner is the sizing that its step drew, references and row included} -body {
+    set ::rocsize::evaluate::drawn_as [dict create]
+    step_with_stand_in [list [dict merge $searchstart {cc_w 8.0 cc_l 8.0}] $searchstart]
+    set drawn [lindex $::given 0]
+    set winner [::rocsize::evaluate::winner [dict merge $searchstart {cc_w 8.0 cc_l 8.0}]]
+    list [expr {$winner eq $drawn}] [expr {[dict get $winner bsw_nf] != [dict get $searchstart bsw_nf]}] \
+        [expr {[dict get $winner cbp_w] != [dict get $searchstart cbp_w]}]
+} -result {1 1 1}
+
+test evaluate-9.6 {a best point that no step drew fails} -body {
+    set ::rocsize::evaluate::drawn_as [dict create]
+    step_with_stand_in [list $searchstart]
+    ::rocsize::evaluate::winner [dict merge $searchstart {sw_w 7.0}]
+} -returnCodes error -match glob -result {evaluate: the best point was never drawn by a step: 7.0 *}
+
 cleanupTests

@@ -447,6 +447,7 @@ proc ::rocsize::evaluate::step {folder parameters workers log candidates} {
     # each candidate gets the gate bias references and bypasses that the
     # first cut's rules give for its switches and coupling caps, and its caps
     # drawn to the floorplan's row; one with no such reference fails alone
+    variable drawn_as
     set sized {}
     set failed {}
     foreach sizing $candidates {
@@ -456,6 +457,7 @@ proc ::rocsize::evaluate::step {folder parameters workers log candidates} {
         } else {
             lappend sized $rebiased
             lappend failed ""
+            dict set drawn_as [searched $sizing] $rebiased
         }
     }
     set drawn {}
@@ -526,14 +528,32 @@ proc ::rocsize::evaluate::size {start folder limit {workers ""} {log ""}} {
     if {$log ne ""} {
         dict set problem progress $log
     }
+    variable drawn_as [dict create]
     if {[catch {::rocsize::search::minimize $problem} result]} {
         set result [dict create error $result]
     } elseif {[dict exists $result best point]} {
-        dict set result best point [::rocsize::sizing::fill_row [dict get $result best point]]
+        dict set result best point [winner [dict get $result best point]]
     }
     dict set result steps $steps
     dict set result evaluated $evaluated
     return $result
+}
+
+# Values of the searched variables of a sizing, in the search's order.
+proc ::rocsize::evaluate::searched {sizing} {
+    variable variables
+    return [lmap variable $variables {dict get $sizing [lindex $variable 0]}]
+}
+
+# The best point as its step drew and evaluated it, references and row
+# included, so that the winner written is the sizing that met the rows.
+proc ::rocsize::evaluate::winner {point} {
+    variable drawn_as
+    set key [searched $point]
+    if {![dict exists $drawn_as $key]} {
+        error "evaluate: the best point was never drawn by a step: $key"
+    }
+    return [dict get $drawn_as $key]
 }
 
 # Short report of a search: its steps, every evaluation and the best.
