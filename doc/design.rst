@@ -963,8 +963,9 @@ Searched sizing
 ---------------
 
 The searched sizing is evaluation 117 of the second search run, with the
-shared reference. The committed sizing is this one with the per-side gate
-bias added (section "Per-side gate bias"). Every device and resistor of the
+shared reference. With the per-side gate bias added (section "Per-side gate
+bias") it was the committed sizing until the full search from the first
+cut replaced it (section "Full search from the first cut"). Every device and resistor of the
 searched sizing is drawn as below, and a MIM capacitor of sides w and l is
 2 fF/um^2 x (w + 0.15 um)(l + 0.15 um).
 
@@ -1047,8 +1048,8 @@ The 40 mismatch samples ranged from 61.86 dB over a median of 69.40 dB to
 Per-side gate bias
 ------------------
 
-The committed sizing is the searched sizing above with a gate bias
-reference on each IF node in place of the shared one, written by
+The earlier committed sizing was the searched sizing above with a gate
+bias reference on each IF node in place of the shared one, written by
 ``bin/rocsize bias reports/shared_reference.sizing.tcl
 design/mixer.sizing.tcl``. Each reference is 6 x 0.5 um / 0.16 um on 4 um
 of xhigh_po, and each bypass holds the capacitance of an 11.5 um square,
@@ -1148,6 +1149,166 @@ conv runs at commit 5540917 and the tt row a ``bin/rocsize sim
 benches/conv.sp`` run on the same extracted netlist. The IF source must
 take these currents to ground, and with DC-blocked IF ports and RF load the
 IF nodes float up and the gain fails (finding C5 of the design review).
+
+Full search from the first cut
+------------------------------
+
+The committed sizing is the winner of one search from the first cut,
+``bin/rocsize size -start design/firstcut.sizing.tcl -limit 300 -workers 8
+-report reports/size_full_run.txt`` at commit 9d0643c. Each step sized the
+bias references and bypasses of its candidates by the first cut's rules
+(see "Area search"). The run is kept in ``reports/size_full_run.txt``.
+
+.. table:: Full search, first cut to winner
+
+   ===============================  =======================================
+   item                             figure
+   ===============================  =======================================
+   evaluations                      300, of which 102 failed a margin and
+                                    none failed to draw or simulate
+   steps                            74
+   wall time                        11251 s (3.1 h) on 8 workers
+   drawing and extraction           705 s
+   ngspice                          600 runs of 1500 transients, 9421 s
+   ended by                         the evaluation limit
+   first cut, evaluated             5809.3 um^2, tau margin +0.029
+   winner                           evaluation 288, 4683.8 um^2
+   ===============================  =======================================
+
+The machine also ran the single-core model and datasheet work of other
+tasks, one niced run at a time, while the search ran. A step took 152 s on
+average, against about 120 s in the plan. One conv transient on the
+extracted cell with the per-side bias took 60.4 s against 50.2 s with the
+shared reference, each on a core of its own at ss, 125 C, 1.62 V (the
+pending row on the CI time).
+
+The least feasible area fell to 4995.4 um^2 by evaluation 10, to 4769.2 um^2
+by evaluation 34 and to 4701.3 um^2 by evaluation 97. From there it crept:
+4688.8 um^2 at evaluation 174 and 4683.8 um^2 at evaluation 288, each of
+those falls just over the criterion's 0.1 percent once the smaller ones
+before it were added up. The run stopped on its limit 12 evaluations after
+the last counted fall, with a simplex spread of 0.154 in log units, which
+is ln(14/12): one vertex still held twelve switch fingers where the others
+held fourteen. The criterion was not reached. In the last 40 evaluations
+the simplex moved sw_w between 5.42 and 5.51 um, Cc between 11.06 and
+11.26 um of row width, buf_w between 5.76 and 6.19 um and rl_l between
+4.17 and 4.26 um, kept sw_l at 0.16 um and buf_nf at 4, and tried sw_nf
+from 12 to 20 in reflections that never passed. Every one of those 40
+candidates had compression as its worst margin.
+
+The report's closing sizing line of this run prints the start's bias
+references (8 fingers on 3 um, a 9.34 um bypass) with the best point,
+because the command then wrote the search's point and not the sizing that
+its step had drawn. Commit 8bfcea3 mended that. The committed sizing is
+the one that step 71 drew and evaluated (candidate 1), with 4 reference
+fingers of 0.5 um on 6.5 um of xhigh_po and a 5.18 um bypass, and its
+layout build gives the same 4683.8 um^2.
+
+.. table:: Committed sizing against the first cut and the earlier sizing
+
+   ==========  ==========  ==============  ==============
+   key         first cut   earlier         committed
+                           committed
+   ==========  ==========  ==============  ==============
+   sw_w        5.0         5.19            5.51
+   sw_l        0.15        0.16            0.16
+   sw_nf       14          14              14
+   bsw_nf      8           6               4
+   rbsw_l      3.0         4.0             6.5
+   cc_w        22.0        13.79           11.18
+   cc_l        22.0        28.67           15.56
+   cbp_w       13.5        4.56            5.18
+   cbp_l       13.5        28.67           15.56
+   cs_w        30.0        29.22           29.19
+   buf_w       5.0         6.1             6.13
+   buf_nf      4           6               4
+   rl_l        4.5         3.48            4.18
+   cin_w       12.0        7.3             9.25
+   cin_l       12.0        28.67           15.56
+   ==========  ==========  ==============  ==============
+
+As capacitances, Cc fell from 0.80 pF to 0.36 pF per side and the bypass
+from 0.27 pF to 0.17 pF. The per-side bias had left op1db 2.4 dB to
+spare, and the search spent it on a smaller Cc and a buffer of four fingers
+in place of six, until compression bound again.
+
+.. table:: Extracted netlist of the committed sizing, worst of twelve conditions
+
+   =============  ===============  ==========================  ===========  ==========
+   row            worst            condition                   limit        margin
+   =============  ===============  ==========================  ===========  ==========
+   gain           -9.48 dB         ss, 125 C, 1.62 V           -10 dB       0.52 dB
+   op1db          -7.85 dBm        ff, 125 C, 1.62 V           -8 dBm       0.15 dB
+   ifbw           1070 MHz or      every condition             50 MHz       lower bound
+                  more
+   isolation      66.89 dB         tt, 125 C, 1.98 V           25 dB        41.9 dB
+   isolation_mc   59.53 dB         tt, sample 8 of 40          25 dB        34.5 dB
+   idd            1.89 mA          ff, -40 C, 1.98 V           4 mA         53 percent
+   area           4683.8 um^2      bounding box                12000 um^2   61 percent
+   gain_choke     -9.03 dB         ss                          -10 dB       0.97 dB
+   lo2 (stretch)  -10.93 dBc       ff, -40 C, 1.98 V           -30 dBc      missed
+   =============  ===============  ==========================  ===========  ==========
+
+These are ``signoff run signoff/mixer.toml`` on the working tree of commit
+8bfcea3 with this sizing, its netlist and its layout (spec check 548 s on
+this 8-core machine). Every binding row passed, and op1db_bound was 0 at
+every condition. The 40 mismatch samples ranged from 59.53 dB over a median
+of 64.93 dB to 76.10 dB. Compression and gain are the active rows. The
+search's own margins at the winner were +0.025 dB of compression at
+-7 - G, +0.52 dB of gain, 53 percent of idd, 59 percent of tau and 61
+percent of area. The least op1db is now at ff, 125 C, 1.62 V, where it was
+for the earlier committed sizing, and ss at the same temperature and
+supply reads 0.09 dB more.
+
+The same start was run twice more with a limit of 12 at commit 8bfcea3,
+each in a worktree of its own and one after the other, under ``nice -n 19``
+beside the sign-off run below. Both reports hold the same twelve
+evaluations, areas, margins and best, and differ only in the wall times
+(714 s and 629 s) and the step times. The twelve evaluations are also those
+of the first twelve of the full run at commit 9d0643c. Both winners are the
+same sizing, the one that the full run's second step drew for evaluation 10
+(4995.4 um^2), references included. The first of the two is kept as
+``reports/size_rerun.txt``.
+
+Where the least area lies
+^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The winner draws 4683.8 um^2, 1.361 times the RF-short bound of
+3441.2 um^2, against 1.585 for the earlier committed sizing.
+
+.. table:: Floorplan of the committed sizing
+
+   ====================  ============  ====================================
+   part                  area          note
+   ====================  ============  ====================================
+   Cs, four units        3408.2 um^2   29.19 um squares, the rule's least
+   Cc, two               347.9 um^2    11.18 x 15.56 um
+   Cin, two              287.9 um^2    9.25 x 15.56 um
+   Cbp, two              161.2 um^2    5.18 x 15.56 um
+   open and routing      478.6 um^2    the drawn area less the plates
+   drawn area            4683.8 um^2   59.50 x 78.72 um
+   ====================  ============  ====================================
+
+The width of the cell is the Cs bank, two 29.19 um units and the gap
+between them, and no searched variable moves it. The height is the bank,
+the channel under the row of caps and the row. The row is 25.6 um wide per
+side and as high as Cc, Cbp and Cin of one side need, so each square
+micron of those plates costs about 1.16 um^2 of drawn area. What sets the
+least area is therefore the RF-short rule, which fixes the bank, and
+compression, which holds Cc, and with it the row, where the search left
+it.
+
+Under 4500 um^2 the cell must lose 184 um^2, 3.1 um of height. From the
+row alone that is 20 percent of Cc, Cbp and Cin together, 79 um^2 of plate
+per side. The search found no such Cc that kept compression, and Cin, Rt,
+Rb and Rbb are held at the start's values. The change that would reach it
+is the RF short. Drawn on both MIM layers of the kit, stacked, its four
+units would need about half the footprint if the second layer gives the
+same capacitance per area, and the bank would no longer set the width.
+Nothing of this was drawn or simulated here. A smaller RF short under the same rule is not open, because
+the rule's least side is already drawn. Searching Cin, or a buffer that
+drives a smaller Cc to the same swing, would take part of the 184 um^2 but
+not, on the figures of this run, all of it.
 
 Layout
 ------

@@ -305,7 +305,7 @@ test datasheet-6.3 {a floorplan line that does not parse fails} -body {
 
 test datasheet-6.4 {the committed floorplan report reads into rows} -body {
     lindex [::rocsize::datasheet::floorplan [file join $root reports floorplan.txt]] 0
-} -result {{drawn area} 5453.4 um2 {(59.58 x 91.53 um)}}
+} -result {{drawn area} 4683.8 um2 {(59.50 x 78.72 um)}}
 
 test datasheet-6.5 {a datasheet without runs, or without the sizing option, fails} -body {
     list [catch {::rocsize::datasheet::write {} {}} first] $first \

@@ -198,12 +198,14 @@ test drive-6.3 {a repeated drive amplitude fails before any run} -body {
 
 # bench
 
-# Two points of the committed switch core at tt, 27 C, 1.8 V, in one process.
+# Two points of the switch core of the per-side sizing committed before the
+# full search, at tt, 27 C, 1.8 V, in one process.
+set per_side [::rocsize::sizing::load [file join $cases per_side.sizing.tcl]]
 # The sweep of 0.5 to 0.75 V in steps of 0.05 V read the crossing at
 # 0.6134 V between 0.6 and 0.65 V.
-test drive-7.1 {the committed switch core crosses -8 dBm between 0.6 and 0.65 V of drive at tt} -body {
+test drive-7.1 {the per-side sizing's switch core crosses -8 dBm between 0.6 and 0.65 V of drive at tt} -body {
     set folder [scratch drive tt]
-    set crossing [::rocsize::drive::swing $committed {process tt temp 27 vdd 1.8} $folder {0.6 0.65} 2]
+    set crossing [::rocsize::drive::swing $per_side {process tt temp 27 vdd 1.8} $folder {0.6 0.65} 2]
     set ratio [expr {[dict get $crossing gate_v] / [dict get $crossing adrv]}]
     set stimulus [::rocsize::bench::read_stimulus [file join $folder sweep 2 p1db.stim] adrv]
     list [dict get $crossing bracket] [near [dict get $crossing adrv] 0.6134 0.01] \

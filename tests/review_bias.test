@@ -52,10 +52,12 @@ test review-bias-1.2 {the bypass that the rule gives the hand cut holds its rati
         >= $::rocsize::firstcut::bypass_ratio}
 } -result 1
 
-# ngspice read gm = 0.641 mS for XMB1 at the operating point at ff, -40 C,
-# 1.98 V, resistors and capacitors low
+# ngspice read gm = 0.641 mS for XMB1 of the per-side sizing committed
+# before the full search at the operating point at ff, -40 C, 1.98 V,
+# resistors and capacitors low
 test review-bias-1.3 {the square-law conductance at ff is within 10 percent of ngspice's 0.641 mS} -body {
-    near [expr {1e3 * [review_conductance [dict get $fixed ff_m40c_1v98] $committed]}] 0.641 0.064
+    set per_side [::rocsize::sizing::load [file join $cases per_side.sizing.tcl]]
+    near [expr {1e3 * [review_conductance [dict get $fixed ff_m40c_1v98] $per_side]}] 0.641 0.064
 } -result 1
 
 # recharge rule

@@ -28,9 +28,9 @@ Every point of a bench at one process corner (stimulus levels, temperatures and 
 
 `make datasheet` writes `doc/datasheet.rst` and its plots in `doc/datasheet/` from `build/signoff/mixer/spec/values.csv`, `report.json` and the run folders of that sign-off run, `build/model/check.csv`, `reports/floorplan.txt` and `build/gds/mixer.gds`, so it follows `make signoff` and `make model-check`. `bin/rocsize datasheet [-doc PATH] [-plots FOLDER] [-floorplan PATH] [-gds PATH] [-model PATH] RUN LABEL [RUN LABEL ...]` does the same from given runs, each row taken whole from the first run that holds it, and the labels name the runs in the datasheet. Its Model section prints the comparison in `build/model/check.csv`, or in the `-model` file. It fails when a row, a typical figure or a port figure is missing, and when the comparison is missing, does not parse, lacks one of the twelve conditions or holds extracted figures other than those of the datasheet's run. A failed comparison is printed with its failing conditions. CI runs `make datasheet` after sign-off and `bin/rocsize datasheet-check`, which fails when any line of the new datasheet differs from the committed one, the line that names the runs aside.
 
-`bin/rocsize bias SIZING OUTPUT` sizes the gate bias references and their bypasses of a sizing by the first cut's rules, fills the row of caps again and writes the result; the committed sizing came from the shared-reference sizing `reports/shared_reference.sizing.tcl` that way. `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
+`bin/rocsize bias SIZING OUTPUT` sizes the gate bias references and their bypasses of a sizing by the first cut's rules, fills the row of caps again and writes the result; the earlier committed sizing came from the shared-reference sizing `reports/shared_reference.sizing.tcl` that way. The area search sizes the references of each candidate by the same rules. `bin/rocsize firstcut OUTPUT` measures the device parameters at tt and at the two extreme conditions with `benches/device.sp`, sizes the cell from the first-cut equations and writes the sizing to OUTPUT, through a temporary file. `design/firstcut.sizing.tcl` is its output and is committed. `make firstcut-check` compares that first cut with ngspice on switch Ron, conversion gain, the gate swing that compression needs and the driven buffer current, and fails on a ratio outside its bound unless `signoff/pending` lists it.
 
-`bin/rocsize size [-limit N] [-workers N] [-start SIZING]` runs the area search from the first cut or the given start, on 8 workers and for at most 300 evaluations unless told otherwise. The candidates of a step are drawn and extracted with `signoff extract` side by side, each in its own folder under `build/size`, and each is then simulated in two ngspice processes: ss at 125 C, 1.62 V, and ff at 125 C, 1.62 V followed by -40 C, 1.98 V. The search ends on its convergence criterion or at the evaluation limit, and the least-area candidate that meets every row is written to `build/size/winner.sizing.tcl`. The committed sizing changes only when a winner passes `signoff run` whole. `bin/rocsize evaluate [-folder PATH] [-p1db] SIZING ...` evaluates given sizings the same way, side by side, in `build/evaluate` or the given folder, and prints their figures, margins and times; with `-p1db` it also runs the p1db bench on each extracted netlist where the search compresses it, and fails when a candidate's compression margin and its worst op1db + 8 dBm differ in sign or cannot be compared. Two evaluations at once need folders of their own.
+`bin/rocsize size [-limit N] [-workers N] [-start SIZING]` runs the area search from the first cut or the given start, on 8 workers and for at most 300 evaluations unless told otherwise. The candidates of a step are drawn and extracted with `signoff extract` side by side, each in its own folder under `build/size`, and each is then simulated in two ngspice processes: ss at 125 C, 1.62 V, and ff at 125 C, 1.62 V followed by -40 C, 1.98 V. The search ends on its convergence criterion or at the evaluation limit, and the least-area candidate that meets every row is written to `build/size/winner.sizing.tcl`. The committed sizing changes only when a winner passes `signoff run` whole. A full search from the first cut took 300 evaluations in 74 steps and 11251 s (3.1 hours) on 8 workers of this 8-core machine, and stopped at its limit before its criterion (`reports/size_full_run.txt`, commit 9d0643c). A short search, for example `bin/rocsize size -limit 12 -report build/size_short.txt`, runs the opening simplex of eight candidates and one step of four, the same evaluations in the same order as the first twelve of a full run. `bin/rocsize evaluate [-folder PATH] [-p1db] SIZING ...` evaluates given sizings the same way, side by side, in `build/evaluate` or the given folder, and prints their figures, margins and times; with `-p1db` it also runs the p1db bench on each extracted netlist where the search compresses it, and fails when a candidate's compression margin and its worst op1db + 8 dBm differ in sign or cannot be compared. Two evaluations at once need folders of their own.
 
 `bin/rocsize sim DECK NETLIST [CORNER [TEMP [VDD]]] [-res low|high] [-cap low|high]` runs one testbench on a schematic or extracted netlist at one condition, in its own folder under `build/sim`, and prints the figures and the wall time. `-set NAME=VALUE` sets a bench parameter at every point (for example `-set pif_dbm=2` for the IF level of settle). Given a corner and several pairs of temperature and supply (`sim DECK NETLIST ss 125 1.62 -40 1.98`), it runs them in turn in one process and prints the figures of each. Bad input to any command gives one line on stderr and a non-zero exit. The locked ss and ff corners take resistors and capacitors low, so they are run with `-res low -cap low`, as sign-off runs them.
 
