@@ -1583,20 +1583,23 @@ the corner, so the model must reach them from the other diagonal.
    tt, ss, ff  -40 C, 1.62 V and 125 C, 1.98 V   -40 C, 1.98 V and 125 C, 1.62 V
    ==========  ================================  ================================
 
-The committed file came from ``bin/rocsize fit`` on the sign-off run folder
-of the CI run at commit a624cca (the sizing of ``design/mixer.sizing.tcl``),
-with the generator of commit 173825d, which holds the file. It kept
-iteration 4 at tt and iteration 3 at ss and ff.
+The element values come from the sizing, so a new sizing needs a new fit.
+The committed file came from ``bin/rocsize fit build/signoff/mixer`` on the
+sign-off run of the committed sizing (the working tree that became commit
+a59c25f, section "Full search from the first cut"). It kept iteration 2 at
+tt and iteration 3 at ss and ff. The first fit, on the CI run at commit
+a624cca with the earlier sizing, kept iteration 4 at tt and read factors of
+0.788, 0.564 and 1.188 on sw_beta.
 
-.. table:: Fitted knobs, fit on the CI run at commit a624cca
+.. table:: Fitted knobs, fit on the sign-off run of the committed sizing
 
    ======  ================  ========  ======  =================
    corner  factor on         cgp, fF   ute     factor on
            sw_beta                             buf_beta
    ======  ================  ========  ======  =================
-   tt      0.788             72.5      -0.99   0.855
-   ss      0.564             67.4      -1.18   0.942
-   ff      1.188             113.8     -1.34   0.986
+   tt      0.714             53.0      -1.02   1.063
+   ss      0.683             58.1      -1.19   0.890
+   ff      1.658             92.6      -1.42   1.046
    ======  ================  ========  ======  =================
 
 cgp stands for the extracted wiring on the gate nodes, which lowers the LO
@@ -1661,33 +1664,37 @@ missing values file, a failed run) leaves no file behind.
    op1db_bound_model          1 where the model op1db is a lower bound
    =========================  ================================================
 
-.. table:: Model against the CI run at commit a624cca, make model-check on the working tree of commit 173825d
+.. table:: Model against the sign-off run of the committed sizing, make model-check at commit a59c25f
 
    ======  ======  =====  ========  ========  ======  =========  =========  ======
    corner  temp    vdd    gain,     gain,     diff    op1db,     op1db,     diff
                           extr.     model                extr.      model
    ======  ======  =====  ========  ========  ======  =========  =========  ======
-   tt      -40     1.62   -8.150    -8.028    +0.122  -3.717     -3.939     -0.221
-   tt      -40     1.98   -7.984    -7.837    +0.146  -2.362     -2.030     +0.332
-   tt      125     1.62   -8.721    -9.015    -0.295  -5.230     -5.702     -0.472
-   tt      125     1.98   -8.517    -8.670    -0.154  -3.579     -3.610     -0.032
-   ss      -40     1.62   -8.409    -8.320    +0.089  -4.030     -4.029     +0.000
-   ss      -40     1.98   -8.321    -8.095    +0.225  -2.765     -2.228     +0.538
-   ss      125     1.62   -9.119    -9.655    -0.536  -5.529     -5.952     -0.423
-   ss      125     1.98   -8.921    -9.207    -0.286  -4.059     -3.895     +0.164
-   ff      -40     1.62   -7.962    -7.790    +0.171  -3.906     -4.057     -0.152
-   ff      -40     1.98   -7.790    -7.659    +0.131  -2.869     -2.604     +0.265
-   ff      125     1.62   -8.688    -8.803    -0.114  -5.611     -6.167     -0.556
-   ff      125     1.98   -8.469    -8.564    -0.095  -4.262     -4.220     +0.042
+   tt      -40     1.62   -8.345    -8.286    +0.059  -5.261     -5.251     +0.011
+   tt      -40     1.98   -8.228    -8.057    +0.171  -4.022     -3.699     +0.323
+   tt      125     1.62   -9.000    -9.428    -0.428  -6.768     -7.037     -0.269
+   tt      125     1.98   -8.787    -9.050    -0.263  -5.420     -5.077     +0.343
+   ss      -40     1.62   -8.693    -8.484    +0.209  -6.236     -6.422     -0.186
+   ss      -40     1.98   -8.617    -8.385    +0.232  -4.947     -4.600     +0.346
+   ss      125     1.62   -9.479    -9.880    -0.402  -7.759     -8.141     -0.382
+   ss      125     1.98   -9.279    -9.509    -0.230  -6.445     -6.293     +0.152
+   ff      -40     1.62   -8.156    -7.993    +0.163  -6.062     -6.185     -0.124
+   ff      -40     1.98   -8.046    -7.887    +0.159  -4.826     -4.811     +0.015
+   ff      125     1.62   -8.983    -8.988    -0.005  -7.850     -8.329     -0.478
+   ff      125     1.98   -8.741    -8.811    -0.070  -6.637     -6.608     +0.029
    ======  ======  =====  ========  ========  ======  =========  =========  ======
 
-Gain is in dB and op1db in dBm. The worst gain difference is -0.54 dB at
-ss, 125 C, 1.62 V and the worst op1db difference -0.56 dB at ff, 125 C,
+Gain is in dB and op1db in dBm. The worst gain difference is -0.43 dB at
+tt, 125 C, 1.62 V and the worst op1db difference -0.48 dB at ff, 125 C,
 1.62 V, both at conditions that were only compared. No op1db on either side
-is a lower bound. The model runs took 40 s with one worker on a machine
-whose eight cores were busy.
+is a lower bound. The model runs took 35 s with one worker on a machine
+that was running the test suite beside them. Before the refit, the
+parameters fitted to the earlier sizing read op1db 1.07 to 2.72 dB above
+this netlist at every condition and failed the check. On the CI run at
+commit a624cca with the earlier sizing and its own fit, the worst
+differences were -0.54 dB of gain and -0.56 dB of op1db.
 
-The model holds gain and op1db only. In the same run its two halves are
+The model holds gain and op1db only. In the check on the CI run at commit a624cca its two halves are
 exactly matched, so it reads 83 to 126 dB of isolation against 67 to 70 dB
 extracted, and its second LO harmonic reads -11 to -16 dBc against -7 to
 -11 dBc. Its supply current lies within 5 percent of the extracted (4.8
@@ -1699,15 +1706,15 @@ not modelled.
 Speed
 ^^^^^
 
-One conv point on the model at tt, 27 C, 1.8 V, a whole ngspice process
-with the model load and the 300 ns transient, took 0.36 s to 0.56 s of wall
-time in three runs under ``nice -n 19`` (0.3 s of user time each) on the
-working tree of commit 173825d, while the area search held the eight cores.
-The extracted netlist was not run beside it, so the ratio that the
-hand-over asks for has not been measured in one session. For scale only,
-one conv transient of the extracted cell at the same condition took 67.9 s
-in the earlier measurement that ``signoff/pending`` records under the CI
-time.
+The conv deck of sign-off's typical run (tt, 27 C, 1.8 V) on the extracted
+netlist of the committed sizing, and the model's conv deck at the same
+condition and stimulus, were each run as one whole ngspice process with one
+thread, one after the other in one session, on a machine whose eight cores
+were busy with the test suite and a short search. The extracted run took
+39.35 s and the model 0.53 s of wall time, a ratio of 74. Both include
+loading the models. The extracted gain read -8.5586 dB, as sign-off's, and
+the model -8.2983 dB with the parameters of the earlier fit, which were
+committed at the time.
 
 Faults
 ------
@@ -2024,8 +2031,8 @@ The hand value of one LO side (``::rocsize::ports::hand``) is Rt in
 parallel with Cin in series with the buffer gate, whose load is the first
 cut's gate capacitance plus its overlap times one plus the buffer gain, with
 Rbb across it. With the first cut's tt parameters of
-``tests/cases/firstcut_parameters.tcl`` and the committed sizing, Rt is
-639.2 ohm, Cin 429.4 fF, the gate load 75.3 fF at a buffer gain of 2.52 and
+``tests/cases/firstcut_parameters.tcl`` and the sizing committed before
+the full search, Rt is 639.2 ohm, Cin 429.4 fF, the gate load 75.3 fF at a buffer gain of 2.52 and
 Rbb 40.4 kohm. The ports runs below were made at commit 4a835fd, on the
 schematic with ``bin/rocsize sim benches/ports.sp cells/mixer.spice`` and on
 the extracted netlist of the sign-off run at a624cca (the same netlist,
@@ -2306,19 +2313,13 @@ the extraction. The generator took 4.5 s before it measured the device parameter
 hand value itself, with ``benches/device.sp`` at tt, which adds about 6 s.
 No CI run with them has been timed.
 
-The committed datasheet was made from the sign-off run of commit a624cca
-(the same sizing and drawn geometry as commit 4a835fd) and, for the typical
-and ports rows that it lacks, from the ``signoff sim`` run named under
-"Ports", on the same extracted netlist. A whole ``signoff run`` of the
-branch that holds these rows has not been made, so the committed datasheet
-is not yet what ``make datasheet`` gives after one. Only such a run can
-show that the typical and ports runs of ``signoff run`` name their folders
-as ``signoff sim`` does. Its Model section came from ``bin/rocsize
-model-check`` on the values file of the same sign-off run at commit
-ede9abf, with the committed parameter library. The generator of that
-commit, run on the same two runs as before, changed only the "Made from"
-line and the Model section. The twelve model runs took 50 s with one worker
-under ``nice``.
+The committed datasheet is what ``make datasheet`` gave after ``make
+model-check``, at commit a59c25f, on the whole ``signoff run`` of the
+committed sizing (the working tree that became that commit, with the
+typical and ports rows). That run named its typical and ports folders as
+the generator reads them. An earlier datasheet, from the sign-off run of
+commit a624cca and a ``signoff sim`` run for the typical and ports rows,
+was replaced by it.
 
 Simulation runner
 -----------------
